@@ -1,0 +1,45 @@
+vinca wake: whole macro, 10 us of power-down released into mid-scale
+.include benches/fixture.spice
+.include spice/vinca_dac.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vload vdda_load 0 {vdd}
+vddd vddd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* STIMULUS
+* Code 255 until 92 ns and code 0 after it give the LSB. pd is high from 200 ns to 10.2075 us, so that it
+* falls while clk is low, and code 128 is applied 105 ns before the release. The clock runs throughout.
+vclk clk 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+vlow d_low 0 pwl(0 {vdd} 92n {vdd} 92.1n 0)
+vd7 d7 0 pwl(0 {vdd} 92n {vdd} 92.1n 0 10.1025u 0 10.1026u {vdd})
+vpd pd 0 pwl(0 0 200n 0 200.1n {vdd} 10.2075u {vdd} 10.2076u 0)
+vtest test_en 0 0
+
+* MACRO
+xpins d_low d_low d_low d_low d_low d_low d_low d7 clk pd test_en
++ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin vbench bench_pins
+xiref iref_source vbench bench_iref
+viref iref_source iref_pin 0
+xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin done
++ iref_pin outp outn vdda vddd 0 vinca_dac
+xload outp outn vdda_load 0 vinca_load
+
+.tran 50p 11.7075u 0 1n
+.control
+save v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
+echo "full_scale_sample_s 9.95e-08" > wake_timing.txt
+echo "zero_sample_s 1.95e-07" >> wake_timing.txt
+echo "entry_s 2e-07" >> wake_timing.txt
+echo "release_s 1.02075e-05" >> wake_timing.txt
+echo "window_s 1.5e-06" >> wake_timing.txt
+echo "final_s 2e-07" >> wake_timing.txt
+echo "powerdown_from_s 2.2e-06" >> wake_timing.txt
+echo "powerdown_to_s 1e-05" >> wake_timing.txt
+.endc
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (R1 to R3 below). Each row gives the failing case, its severity, what the design does about it and the run or test that covers it. Where that run needs a part that is not built yet, the row names the part and its key in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR 1
+     - iref shunted to vss in power-down keeps 31.25 uA flowing, so the power-down current is about 34 uA against 5 uA
+     - serious
+     - A series switch in vinca_pd opens the iref path. The benches feed iref from a kit PMOS mirror on a bench supply and count the current into the pin
+     - wake bench at ff_085C_1v98, ipd_ua with ipd_iref_ua beside it
+   * - DR 2
+     - A kit clock gate alone takes about 2.5 uA at 100 MHz and 1.98 V, and the plan's budget lines added to 7 uA
+     - serious
+     - A static gate stops the cells' clock after the drivers are forced off. Bench pin drivers sit on their own supply
+     - wake bench at ff_085C_1v98, ipd_vdda_ua, ipd_vddd_ua and ipd_iref_ua
+   * - DR 3
+     - With pd high from supply-up the held lines were never charged, and the wake took 0.6 to 0.8 us
+     - serious
+     - Bias-ready starts low at supply-up (its timer capacitor starts discharged). While it is low the mirror runs with the lines connected and the cells conducting, whatever pd says
+     - make wake-supply (wake_supply bench), supplies ramped under pd, results in doc/runs.rst
+   * - DR 4
+     - A sequencer on the raw clock draws about 40 uA in power-down
+     - serious
+     - clk_seq in vinca_pd is clk gated by test_en alone, so the sequencer's clock is still in functional mode and in power-down
+     - needs the sequencer's routed netlist in the wake bench. Pending as design_review_dr4
+   * - DR 5
+     - Capacitance-only extraction cannot show the vss drop, and 1 mV between unary and binary sources gives 0.21 LSB of DNL
+     - serious
+     - The vss grid is to be sized from sheet resistance, with the worst drop printed by the layout script
+     - needs the drawn array. Pending as design_review_dr5
+   * - DR 6
+     - The default reltol of 1e-3 is coarser than the 0.87 mV settling band
+     - serious
+     - ``[spice] options = "reltol=1e-4"`` in signoff/vinca.toml, and a step limit in the settle and ramp decks
+     - settle and ramp at ss_n40C_1v62 with reltol 1e-4 and 1e-5, results in doc/runs.rst
+   * - DR 7
+     - A crossing near mid-swing leaves both NMOS switches of the MSB cell off for about 120 ps at ss_n40C_1v62
+     - minor
+     - The driver's output stage crosses high, above the level where one switch of the pair still conducts
+     - settle bench, common_min_v and common_dip_v of the cell that switches at 127 to 128
+   * - DR 8
+     - The output time constant is 0.61 ns at ss_n40C_1v62, over the old 0.55 ns budget
+     - minor
+     - Budget restated at 0.61 ns, with switch drains and wiring at most 0.25 pF a side
+     - settle bench, tau_ns
+   * - DR 9
+     - Droop, step and vbc budgets added to 0.67 LSB at mid-scale
+     - minor
+     - Droop 0.15 mV, step 0.15 mV, vbc 10 mV
+     - wake bench, vbn_droop_mv, vbn_error_mv, vbc_droop_mv and vbc_error_mv
+   * - DR 10
+     - The settling row spoke of the differential output while the plan judged single-ended outputs
+     - minor
+     - settle_ns is the worse single-ended output, and settle_differential_ns is printed beside it
+     - tests/test_settle.py, worse output in either order
+   * - DR 11
+     - In test mode the seq path had 0.7 ns of margin at 100 MHz and 50% duty
+     - minor
+     - The flow constrains seq against the next rising edge with 3 ns for the decoder path
+     - needs the sequencer and its flow. Pending as vinca:spec:flow_setup
+   * - DR 12
+     - The wake run adds 1000 clocked power-down periods, 17 to 20 minutes a corner
+     - minor
+     - wake has ``minutes = 40`` and its CPU time is recorded
+     - CPU times in doc/runs.rst
+   * - R1
+     - Lines charged while the cells are off hold the charge of devices with zero Vds. On release the sources saturate, vbn rises and the current goes towards twice nominal
+     - serious
+     - vinca_pd isolates vbn and vbc while the cells still conduct and forces the switches off only after that. A pd that comes before bias-ready keeps the cells conducting
+     - wake bench at every corner, and make wake-supply
+   * - R2
+     - No bench passes a test-mode code through the real mux, so a swapped seq bit meets every row
+     - serious
+     - A ramp with test_en high and the routed sequencer supplying the codes through the mux, held to the ramp's INL limit
+     - needs the sequencer. Pending as testmode_ramp
+   * - R3
+     - After a long power-down a short wake lets half-charged lines be isolated again
+     - serious
+     - Bias-ready is cleared at every release and set again only once the reconnected lines have settled
+     - wake bench, and the pd block bench with a second pd during reconnection

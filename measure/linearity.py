@@ -1,0 +1,73 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.waveform import MeasurementError, endpoint_linearity, run_folder
+
+UNARY = [f"t{k}" for k in range(1, 8)]
+BINARY = [f"b{j}" for j in range(5)]
+STATES = ["off"] + UNARY + BINARY
+CODES = 256
+FILENAME = "cell_currents.txt"
+
+
+def read_currents(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    currents = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        try:
+            current = float(value)
+        except ValueError:
+            current = math.nan
+        if not equals or name not in STATES or not math.isfinite(current):
+            raise MeasurementError(f"{path}:{number}: cannot read {line!r}")
+        if name in currents:
+            raise MeasurementError(f"{path}:{number}: {name} given twice")
+        currents[name] = current
+    missing = [name for name in STATES if name not in currents]
+    if missing:
+        raise MeasurementError(f"{path}: no current for {', '.join(missing)}")
+    return currents
+
+
+def code_currents(currents):
+    """Output current of every code, from the all-off current and one state per cell."""
+    off = currents["off"]
+    cell = {name: currents[name] - off for name in UNARY + BINARY}
+    codes = []
+    for code in range(CODES):
+        unary, binary = divmod(code, 32)
+        total = off + sum(cell[name] for name in UNARY[:unary])
+        total += sum(cell[name] for j, name in enumerate(BINARY) if binary >> j & 1)
+        codes.append(total)
+    return codes
+
+
+def linearity(codes):
+    """Largest DNL and endpoint INL magnitudes, in LSB."""
+    lsb, inl, dnl = endpoint_linearity(codes)
+    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), lsb
+
+
+def main():
+    try:
+        dnl, inl, lsb = linearity(code_currents(read_currents(run_folder() / FILENAME)))
+    except MeasurementError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    print(f"lsb_ua = {lsb * 1e6:.6f}")
+    print(f"dnl_lsb = {dnl:.6f}")
+    print(f"inl_lsb = {inl:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

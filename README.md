@@ -1,0 +1,67 @@
+# vinca-steer
+
+vinca-steer is an 8-bit segmented current-steering DAC hard macro for SKY130, built at transistor level. It updates at 100 MS/s and steers 1 mA full scale between two outputs, each loaded by 400 ohm of res_high_po to vdda and 1 pF. The three MSBs drive seven unary cells of 32 units through a thermometer decoder, and the five LSBs drive binary cells of 16, 8, 4, 2 and 1 units. Every cell is a group of cascoded NMOS unit sources behind one NMOS differential switch pair, and one latched driver a cell retimes the code so that all twelve pairs move on the same clock edge.
+
+In power-down the cells are forced off and the bias mirror stops, while the gates of the whole array are held on isolation switches. On release the array restarts from its held bias instead of recharging about 10 pF from the 31.25 uA reference, which is how the macro wakes within 200 ns.
+
+## Block diagram
+
+```
+ d[7:0] ──┐                      t[7:1] ┌──────────────┐ tp/tn[7:1] ┌─────────────────────┐ outp ─┬─ 400 ohm ─ vdda
+          ├─ mux ─ vinca_decoder ───────┤ 12 x         ├────────────┤ vinca_array         │       └─ 1 pF
+ seq[7:0]─┘  (test_en)    b[4:0] ───────┤ vinca_driver ├────────────┤ 255 units, dummies  │ outn ─┬─ 400 ohm ─ vdda
+ clk ── clock gate (vinca_pd) ──────────┤ retime, off  │ bp/bn[4:0] │ 12 switch pairs     │       └─ 1 pF
+                                        └──────────────┘            └──────────┬──────────┘
+ iref ── series switch ── vinca_bias ── vbn_m, vbc_m ── isolation (vinca_pd) ── vbn, vbc
+ pd ──── vinca_pd ── off, clock gate, iref switch, isolation, ready
+```
+
+| Cell | View | Function |
+|---|---|---|
+| vinca_bias | xschem | Cascode mirror fed at iin by 8 x I_unit, reference of 8 unit sources and cascodes, makes vbn_m and vbc_m |
+| vinca_array | SPICE typed out by scripts/gen_array.py | 255 unit sources and cascodes, each its own instance, in a 16 x 16 common-centroid matrix with a ring of dummies, and 12 switch pairs |
+| vinca_driver | xschem | Master-slave retiming on the rising clock edge, high-crossing output stage, asynchronous force-off |
+| vinca_decoder | SPICE of sky130_fd_sc_hd cells | Test mux, 3-to-7 thermometer decoder, delay-matched binary bits |
+| vinca_pd | xschem | iref series switch, isolation of vbn and vbc, force-off, clock gates, bias-ready timing |
+| vinca_load | SPICE | The specified output load, for benches |
+| vinca_dac | SPICE, hand-written | The macro, parent of the cells above |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| d[7:0] | in | Code, offset binary, captured on the rising edge of clk |
+| clk | in | 100 MHz update clock |
+| pd | in | Power-down, high active, asynchronous |
+| test_en | in | Selects the sequencer code in place of d, changed only while clk is low |
+| rst_n | in | Asynchronous reset of the sequencer |
+| done | out | Sequencer finished (held low until the sequencer exists) |
+| iref | in | 31.25 uA into the pin from a PMOS source, opened in power-down |
+| outp, outn | out | outp carries code x I_unit and outn (255 - code) x I_unit, with I_unit = 3.906 uA |
+| vdda, vddd, vss | supply | Analog and digital 1.8 V supplies and ground. The loads return to vdda |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The design needs ngspice, xschem, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a signoff run whose last line is SIGNOFF PASS is signed off. On a fresh machine two commands do all of the set-up and the work:
+
+    make typ     # the whole macro at tt_027C_1v80: the code ramp, then 0/255 and the major carry
+    make test    # the pytest cases of the measurement code, then signoff run signoff/vinca.toml
+
+`make corners` repeats `make typ` at ss_n40C_1v62 and ff_085C_1v98, `make wake` releases a 10 us power-down into mid-scale at tt_027C_1v80, and `make wake-supply` ramps the supplies under pd before the same release, at all three corners. `.ci/run` installs the packages, builds the netlists, prints signoff/pending and runs `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf schematics, netlisted into build/spice by `make netlist` |
+| spice | SPICE cells and the parent vinca_dac |
+| scripts | Generators of typed-out netlists |
+| benches | Plain ngspice decks of the signoff benches, and block benches in benches/blocks |
+| measure | Python measurements run after the decks (linearity, ramp, settling, wake) |
+| tests | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
+| signoff | The configuration, the locked limits and the pending list |
+| doc | Design review, design notes and recorded runs |
