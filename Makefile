@@ -48,9 +48,7 @@ wake: netlist
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(TYPICAL)
 
 wake-supply: netlist
-	$(SIGNOFF) sim $(CONFIG) wake_supply --corner $(TYPICAL)
-	$(SIGNOFF) sim $(CONFIG) wake_supply --corner $(SLOW)
-	$(SIGNOFF) sim $(CONFIG) wake_supply --corner $(FAST)
+	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(TYPICAL),$(SLOW),$(FAST)
 
 converge: netlist
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW) -D tolerance=1e-5

@@ -33,7 +33,7 @@ xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test
 + iref_pin outp outn vdda vddd 0 vinca_dac
 xload outp outn vdda_load 0 vinca_load
 
-.tran 20p 2610n 0 500p
+.tran 20p 2610n 0 1n
 .control
 save v(outp) v(outn) i(vload)
 run

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With pd high from supply-up the held lines were never charged, and the wake took 0.6 to 0.8 us
      - serious
      - Bias-ready starts low at supply-up (its timer capacitor starts discharged). While it is low the mirror runs with the lines connected and the cells conducting, whatever pd says
-     - make wake-supply (wake_supply bench), supplies ramped under pd, results in doc/runs.rst
+     - wake_sequence row of the project's own at ss_n40C_1v62 (supplies ramped under pd), and make wake-supply at all three corners, results in doc/runs.rst
    * - DR 4
      - A sequencer on the raw clock draws about 40 uA in power-down
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Lines charged while the cells are off hold the charge of devices with zero Vds. On release the sources saturate, vbn rises and the current goes towards twice nominal
      - serious
      - vinca_pd isolates vbn and vbc while the cells still conduct and forces the switches off only after that. A pd that comes before bias-ready keeps the cells conducting
-     - wake bench at every corner, and make wake-supply
+     - wake bench at every corner, and the wake_sequence row at ss_n40C_1v62
    * - R2
      - No bench passes a test-mode code through the real mux, so a swapped seq bit meets every row
      - serious
@@ -86,4 +86,4 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - After a long power-down a short wake lets half-charged lines be isolated again
      - serious
      - Bias-ready is cleared at every release and set again only once the reconnected lines have settled
-     - wake bench, and the pd block bench with a second pd during reconnection
+     - wake_sequence row at ss_n40C_1v62 (a 200 ns wake, then pd again before bias-ready, then 10 us), and benches/blocks/pd_sequence.sp, which shows off and the iref switch held low until bias-ready returns. A power-down of 100 ms that really discharges the lines is too long to simulate, so no run shows the discharged case itself

@@ -51,7 +51,7 @@ The design needs ngspice, xschem, the sky130A kit under PDK_ROOT, Python 3 with 
     make typ     # the whole macro at tt_027C_1v80: the code ramp, then 0/255 and the major carry
     make test    # the pytest cases of the measurement code, then signoff run signoff/vinca.toml
 
-`make corners` repeats `make typ` at ss_n40C_1v62 and ff_085C_1v98, `make wake` releases a 10 us power-down into mid-scale at tt_027C_1v80, and `make wake-supply` ramps the supplies under pd before the same release, at all three corners. `.ci/run` installs the packages, builds the netlists, prints signoff/pending and runs `make test`.
+`make corners` repeats `make typ` at ss_n40C_1v62 and ff_085C_1v98, `make wake` releases a 10 us power-down into mid-scale at tt_027C_1v80, and `make wake-supply` ramps the supplies under pd, gives a 200 ns wake and a second pd before bias-ready is set again, and then makes the same release, at all three corners. `.ci/run` installs the packages, builds the netlists, prints signoff/pending and runs `make test`.
 
 ## Layout of the repository
 
