@@ -51,8 +51,8 @@ wake-supply: netlist
 	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(TYPICAL),$(SLOW),$(FAST)
 
 converge: netlist
-	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW) -D tolerance=1e-5
-	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW) -D tolerance=1e-5
+	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW) -D tolerance=1e-5 --out build/signoff/converge_settle
+	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW) -D tolerance=1e-5 --out build/signoff/converge_ramp
 
 # TESTS
 test: pytest signoff

@@ -31,3 +31,15 @@ Driver and decoder
 - **Power-down leakage of the standard PMOS.** pfet_01v8 at L=0.15 leaks about 52 nA/um at ff_085C_1v98, so the first driver drew 3.4 uA (41 uA for twelve). Every PMOS is now pfet_01v8_hvt (0.074 nA/um), with the output PMOS widened from 32 to 48 um and the clock, slave and sense stages upsized to keep the speed. One driver now leaks 3.6 nA there.
 - **First clock edge lost at ss_n40C_1v62.** The operating point left the master latch against d, and its 0.42 um keepers at L=0.15 beat the 0.5 um pass gates. The keepers are now at L=0.5 and the master pass gates 1 um wide.
 - **Skew of 21 ps with a 16 um output PMOS.** Most of it was the output resistance times the difference between the MSB and LSB gate loads. The 48 um output PMOS brings it to 7.8 ps at ss_n40C_1v62.
+
+Benches
+-------
+
+- **Ramp timed out.** The first ramp ran past its 20 minutes at every corner. The whole macro has about 1700 BSIM4 devices and costs about 30 ms a time point, and a settle run that forced 20 ps steps needed 14,000 points for 255 ns. A short run of 80 ns at ss_n40C_1v62 took 79 s with SPARSE and a 50 ps step limit, 143 s with no step limit (which left ngspice at the 10 ps print step) and 44 to 52 s with KLU and a limit of 50 ps to 1 ns. The configuration now adds ``klu`` to the options, ramp limits its step to 1 ns and settle to 50 ps, and ramp and wake have 90 minutes.
+- **Compatibility mode in hand runs.** A deck copied out of a run folder and run by hand stopped with a fatal BSIM4 parameter check on the hvt keepers at ss_n40C_1v62. signoff runs ngspice with ``set ngbehavior=hsa``, and the kit needs it. Hand runs now use the same .spiceinit lines.
+
+Open findings
+-------------
+
+- **Power-down current at the slow corner.** The wake bench reads 0.43 uA into vddd in power-down at ss_n40C_1v62, against 0.003 uA at tt_027C_1v80 and 0.021 uA at ff_085C_1v98. It is a steady current between the clock edges, not the edges themselves, so some node on vddd sits between the rails at -40 C. We have not found it yet. The row holds the fast corner at 5 uA, and this is well inside it, but the cause is still to be found.
+- **Held lines while the cells are off.** In power-down vbn falls from 0.894 V to 0.783 V and vbc from 1.26 V to 0.81 V at tt_027C_1v80, because the sources and cascodes out of saturation hold more channel charge. The charge is conserved, so both lines come back when the cells restart (vbn within 0.10 mV 50 ns after the release). This is the intended behaviour of isolating while the cells conduct, and the wake bench reads the held lines after the restart for that reason.

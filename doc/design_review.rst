@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Droop, step and vbc budgets added to 0.67 LSB at mid-scale
      - minor
      - Droop 0.15 mV, step 0.15 mV, vbc 10 mV
-     - wake bench, vbn_droop_mv, vbn_error_mv, vbc_droop_mv and vbc_error_mv
+     - wake bench, vbn_droop_mv, vbn_held_mv, vbc_droop_mv and vbc_held_mv (the held lines 50 ns after the release, against their final values)
    * - DR 10
      - The settling row spoke of the differential output while the plan judged single-ended outputs
      - minor

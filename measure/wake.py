@@ -3,6 +3,11 @@ import sys
 from measure.settle import supply_current
 from measure.waveform import column, crossing, entry, mean_over, run, settling_time, value_at
 
+# The held lines are read 50 ns after the release, once the cells conduct again and before the lines are
+# reconnected. While the cells are off the lines sit lower, because the devices out of saturation hold
+# more channel charge, and they come back when the cells restart.
+RESTARTED_S = 50e-9
+
 
 def measure(table, timing):
     time = column(table, "time")
@@ -39,9 +44,8 @@ def measure(table, timing):
         figures[f"ipd_{name}_ua"] = mean_over(time, current, start, end) * 1e6
     for line in ("vbn", "vbc"):
         held = column(table, f"v(xdut.{line})")
-        at_release = value_at(time, held, edge)
-        figures[f"{line}_droop_mv"] = (at_release - value_at(time, held, entered)) * 1e3
-        figures[f"{line}_error_mv"] = (at_release - value_at(time, held, stop)) * 1e3
+        figures[f"{line}_droop_mv"] = (value_at(time, held, edge) - value_at(time, held, entered)) * 1e3
+        figures[f"{line}_held_mv"] = (value_at(time, held, edge + RESTARTED_S) - value_at(time, held, stop)) * 1e3
     return figures
 
 

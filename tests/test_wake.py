@@ -56,7 +56,7 @@ def test_held_line_droop():
     figures = wake.measure(bench(4.0, 4.0, droop=0.2e-3), TIMING)
     # the line falls linearly over the power-down, and is read from 100 ns after entry
     assert figures["vbn_droop_mv"] == pytest.approx(-0.2 * (1.7 - 0.1) / 1.7, abs=2e-3)
-    assert figures["vbn_error_mv"] == pytest.approx(0.0, abs=2e-3)
+    assert figures["vbn_held_mv"] == pytest.approx(0.0, abs=2e-3)
 
 
 def test_release_edge_must_exist():

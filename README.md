@@ -42,7 +42,36 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (no block is drawn yet), simulated by `signoff sim signoff/vinca.toml BENCH` at the corners named, with reltol 1e-4. doc/runs.rst has the runs in full. The signoff run in CI repeats each row at the corners of that row.
+
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | From | Status |
+|---|---|---|---|---|---|---|
+| DNL, linearity bench, worst of 20 seeds | within 0.5 LSB | 0.18 | 0.21 | 0.16 | schematic | met |
+| INL, linearity bench, worst of 20 seeds | within 1 LSB | 0.16 | 0.19 | 0.15 | schematic | met |
+| Settling at the major carry, worse output (settle) | 5 ns | 2.21 | 3.01 | 2.11 | schematic | met, extracted array not drawn yet |
+| Wake-up into mid-scale (wake) | 200 ns | 6.2 | 7.3 | 5.6 | schematic | met |
+| Wake-up, stretch | 100 ns | 6.2 | 7.3 | 5.6 | schematic | met |
+| Active supply current (settle) | 3 mA | 1.94 | | | schematic | met |
+| Power-down current (wake) | 5 uA | | | 0.023 | schematic | met |
+| Whole macro, ramp INL at 100 MS/s (ramp) | 1 LSB | 0.020 | 0.014 | 0.033 | schematic | met |
+| Model against transistors | 0.25 LSB | | | | | not built (pending) |
+| SFDR at 1 MHz through the model | 50 dBc | | | | | not built (pending) |
+| Test sequencer bench, reset test, flow | 0 failures, 0 slack | | | | | not built (pending) |
+
+Other figures of the same runs, not judged by a row:
+
+| Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 |
+|---|---|---|---|
+| Differential settling, settle_differential_ns | 1.29 ns | 2.04 ns | 1.05 ns |
+| Output time constant, tau_ns | 0.44 ns | 0.55 ns | 0.33 ns |
+| MSB common node, lowest through 127 to 128 | 0.936 V | 0.701 V | 1.178 V |
+| MSB common node dip | 18 mV | 12 mV | 20 mV |
+| Power-down current into vdda, vddd and iref | 0.0001, 0.0028, 0.0000 uA | 0.0001, 0.433, 0.0000 uA | 0.0019, 0.0208, 0.0001 uA |
+| Held vbn, 50 ns after release, against its final value | 0.10 mV | 0.06 mV | 0.12 mV |
+| Held vbc, 50 ns after release, against its final value | 3.7 mV | 2.9 mV | 4.9 mV |
+| Full-scale output current (ramp) | 0.982 mA | 0.957 mA | 0.989 mA |
+
+The area is not reported yet, because no block is drawn.
 
 ## Running it
 
