@@ -102,16 +102,86 @@ The wake figures of the held lines were read again from the same waveforms after
 Convergence of the simulator tolerance
 --------------------------------------
 
-The settling band at ss_n40C_1v62 is 0.87 mV, so we repeated settle and ramp there at ``reltol=1e-5`` (``make converge``).
+The settling band at ss_n40C_1v62 is 0.87 mV, so we repeated settle there at ``reltol=1e-5`` (``make converge``, first half).
 
-CONVERGE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_n40C_1v62
+     - reltol 1e-4 (SPARSE)
+     - reltol 1e-5 (KLU)
+     - Difference
+   * - settle_ns
+     - 3.006
+     - 3.002
+     - 0.003 ns
+   * - settle_differential_ns
+     - 2.041
+     - 2.036
+     - 0.005 ns
+   * - idd_ma
+     - 1.819
+     - 1.819
+     - 0.000 mA
+   * - common_min_v
+     - 0.7012
+     - 0.7011
+     - 0.1 mV
+
+The ramp at ``reltol=1e-5`` (the second half of ``make converge``) was still running when this was written, so the ramp has no convergence figure yet. It is listed in signoff/pending as converge_ramp.
 
 Supplies rising under pd
 ------------------------
 
-WAKE_SEQUENCE_TABLE
+The wake_sequence bench ramps every supply from 0 V over 1 us with pd high, releases pd at 4.0075 us for 200 ns, so that bias-ready is cleared and pd returns before it is set again, then holds pd for 10 us and releases it into code 128. The project's row wake_sequence holds its wake_ns to the specification's 200 ns at ss_n40C_1v62. One run, ``signoff sim signoff/vinca.toml wake_sequence --corner ss_n40C_1v62``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v62
+   * - wake_ns (worse of outp and outn)
+     - 7.34 ns
+   * - wake_differential_ns
+     - 7.18 ns
+   * - ipd_ua (second power-down)
+     - 0.602 uA, of which 0.602 uA into vddd
+   * - vbn_held_mv, vbc_held_mv
+     - 0.063 mV, 2.92 mV
+
+The waveforms show each step of the sequence. The lines charge with the cells conducting until bias-ready rises near 2.7 us, and only then are they isolated and the cells forced off. After the 200 ns wake, the second pd leaves the cells conducting until bias-ready rises again near 6.3 us. ``make wake-supply`` runs the same bench at tt_027C_1v80 and ff_085C_1v98 too. Those two runs were started and stopped unfinished to free the machine for the CI run, so they have no figures here.
 
 CPU time
 --------
 
-CPU_TABLE
+Wall time of each run, read from the times of the files in its run folder (the deck written at the start, the post script's log at the end). Eight runs shared the eight cores, so each is close to one core's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - linearity, one seed
+     - 2 to 3 s
+     -
+     -
+   * - settle
+     - 4.3 min
+     - 7.2 min (reltol 1e-5)
+     -
+   * - ramp
+     - 26.8 min
+     - 25.4 min
+     - 24.5 min
+   * - wake
+     - 29.8 min
+     - 28.5 min
+     - 30.5 min
+   * - wake_sequence
+     -
+     - 58 min
+     -
+
+The whole signoff run therefore has wake_sequence at ss_n40C_1v62 on its critical path and takes longer than the 30 minutes that CI aims at.

@@ -51,6 +51,7 @@ Every figure below is from the schematic netlists (no block is drawn yet), simul
 | Settling at the major carry, worse output (settle) | 5 ns | 2.21 | 3.01 | 2.11 | schematic | met, extracted array not drawn yet |
 | Wake-up into mid-scale (wake) | 200 ns | 6.2 | 7.3 | 5.6 | schematic | met |
 | Wake-up, stretch | 100 ns | 6.2 | 7.3 | 5.6 | schematic | met |
+| Wake-up after supplies rose under pd, project row (wake_sequence) | 200 ns | | 7.3 | | schematic | met |
 | Active supply current (settle) | 3 mA | 1.94 | | | schematic | met |
 | Power-down current (wake) | 5 uA | | | 0.023 | schematic | met |
 | Whole macro, ramp INL at 100 MS/s (ramp) | 1 LSB | 0.020 | 0.014 | 0.033 | schematic | met |
