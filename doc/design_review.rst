@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The default reltol of 1e-3 is coarser than the 0.87 mV settling band
      - serious
      - ``[spice] options = "reltol=1e-4"`` in signoff/vinca.toml, and a step limit in the settle and ramp decks
-     - settle at ss_n40C_1v62 with reltol 1e-4 and 1e-5 in doc/runs.rst (settle_ns within 0.003 ns). The ramp's run at 1e-5 is pending as converge_ramp
+     - settle and ramp at ss_n40C_1v62 with reltol 1e-4 and 1e-5 (make converge), in doc/runs.rst: settle_ns within 0.003 ns, inl_lsb within 0.000001 LSB
    * - DR 7
      - A crossing near mid-swing leaves both NMOS switches of the MSB cell off for about 120 ps at ss_n40C_1v62
      - minor

@@ -102,14 +102,14 @@ The wake figures of the held lines were read again from the same waveforms after
 Convergence of the simulator tolerance
 --------------------------------------
 
-The settling band at ss_n40C_1v62 is 0.87 mV, so we repeated settle there at ``reltol=1e-5`` (``make converge``, first half).
+The settling band at ss_n40C_1v62 is 0.87 mV, so we repeated settle and ramp there at ``reltol=1e-5`` (``make converge``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at ss_n40C_1v62
-     - reltol 1e-4 (SPARSE)
-     - reltol 1e-5 (KLU)
+     - reltol 1e-4
+     - reltol 1e-5
      - Difference
    * - settle_ns
      - 3.006
@@ -127,8 +127,16 @@ The settling band at ss_n40C_1v62 is 0.87 mV, so we repeated settle there at ``r
      - 0.7012
      - 0.7011
      - 0.1 mV
+   * - ramp inl_lsb
+     - 0.013692
+     - 0.013691
+     - 0.000001 LSB
+   * - ramp dnl_lsb
+     - 0.0014513
+     - 0.0014472
+     - 0.000004 LSB
 
-The ramp at ``reltol=1e-5`` (the second half of ``make converge``) was still running when this was written, so the ramp has no convergence figure yet. It is listed in signoff/pending as converge_ramp.
+The settle run at 1e-4 used SPARSE and the others KLU. Both figures moved far less than the 0.1 ns and 0.05 LSB that the design review asked for. The ramp at 1e-5 took 60 minutes.
 
 Supplies rising under pd
 ------------------------
