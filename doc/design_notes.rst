@@ -41,5 +41,5 @@ Benches
 Open findings
 -------------
 
-- **Power-down current that depends on the state.** The wake bench reads 0.43 uA into vddd in power-down at ss_n40C_1v62, against 0.003 uA at tt_027C_1v80 and 0.021 uA at ff_085C_1v98. It is a steady current between the clock edges, not the edges themselves, and it depends on the history: after the supplies rose under pd (wake_sequence bench) it is 0.145 uA at tt_027C_1v80 and 0.60 uA at ss_n40C_1v62. Some node on vddd is left between the rails in one of its states. We have not found it yet. The row holds the fast corner at 5 uA, and this is well inside it, but the cause is still to be found.
+- **Power-down current that depends on the state.** The wake bench reads 0.43 uA into vddd in power-down at ss_n40C_1v62, against 0.003 uA at tt_027C_1v80 and 0.021 uA at ff_085C_1v98. It is a steady current between the clock edges, not the edges themselves, and it depends on the history: after the supplies rose under pd (wake_sequence bench) it is 0.145 uA at tt_027C_1v80, 0.60 uA at ss_n40C_1v62 and 0.14 uA at ff_085C_1v98. Some node on vddd is left between the rails in one of its states. We have not found it yet. The row holds the fast corner at 5 uA, and this is well inside it, but the cause is still to be found.
 - **Held lines while the cells are off.** In power-down vbn falls from 0.894 V to 0.783 V and vbc from 1.26 V to 0.81 V at tt_027C_1v80, because the sources and cascodes out of saturation hold more channel charge. The charge is conserved, so both lines come back when the cells restart (vbn within 0.10 mV 50 ns after the release). This is the intended behaviour of isolating while the cells conduct, and the wake bench reads the held lines after the restart for that reason.

@@ -141,7 +141,7 @@ The settle run at 1e-4 used SPARSE and the others KLU. Both figures moved far le
 Supplies rising under pd
 ------------------------
 
-The wake_sequence bench ramps every supply from 0 V over 1 us with pd high, releases pd at 4.0075 us for 200 ns, so that bias-ready is cleared and pd returns before it is set again, then holds pd for 10 us and releases it into code 128. The project's row wake_sequence holds its wake_ns to the specification's 200 ns at ss_n40C_1v62. The runs are ``signoff sim signoff/vinca.toml wake_sequence --corner CORNER``, the row's own at ss_n40C_1v62 and ``make wake-supply``'s at tt_027C_1v80:
+The wake_sequence bench ramps every supply from 0 V over 1 us with pd high, releases pd at 4.0075 us for 200 ns, so that bias-ready is cleared and pd returns before it is set again, then holds pd for 10 us and releases it into code 128. The project's row wake_sequence holds its wake_ns to the specification's 200 ns at ss_n40C_1v62. The runs are ``signoff sim signoff/vinca.toml wake_sequence --corner CORNER``, the row's own at ss_n40C_1v62 and ``make wake-supply``'s at tt_027C_1v80 and ff_085C_1v98:
 
 .. list-table::
    :header-rows: 1
@@ -149,20 +149,25 @@ The wake_sequence bench ramps every supply from 0 V over 1 us with pd high, rele
    * - Figure
      - tt_027C_1v80
      - ss_n40C_1v62
+     - ff_085C_1v98
    * - wake_ns (worse of outp and outn)
      - 6.24 ns
      - 7.34 ns
+     - 5.50 ns
    * - wake_differential_ns
      - 6.08 ns
      - 7.18 ns
+     - 5.37 ns
    * - ipd_ua (second power-down)
      - 0.145 uA, all but 0.0001 uA into vddd
      - 0.602 uA, all but 0.0001 uA into vddd
+     - 0.140 uA, of which 0.138 uA into vddd
    * - vbn_held_mv, vbc_held_mv
      - 0.116 mV, 3.70 mV
      - 0.063 mV, 2.92 mV
+     - 0.149 mV, 4.98 mV
 
-The waveforms at ss_n40C_1v62 show each step of the sequence. The lines charge with the cells conducting until bias-ready rises near 2.7 us, and only then are they isolated and the cells forced off. After the 200 ns wake, the second pd leaves the cells conducting until bias-ready rises again near 6.3 us. The run at ff_085C_1v98 had not finished when this was written, so it has no figures here.
+The waveforms at ss_n40C_1v62 show each step of the sequence. The lines charge with the cells conducting until bias-ready rises near 2.7 us, and only then are they isolated and the cells forced off. After the 200 ns wake, the second pd leaves the cells conducting until bias-ready rises again near 6.3 us.
 
 CPU time
 --------
