@@ -2,6 +2,7 @@ CONFIG := signoff/vinca.toml
 SIGNOFF := signoff
 PYTHON := python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TYPICAL := tt_027C_1v80
 SLOW := ss_n40C_1v62
 FAST := ff_085C_1v98
@@ -9,7 +10,7 @@ FAST := ff_085C_1v98
 XSCHEM_CELLS := vinca_bias vinca_pd vinca_driver
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist array typ corners wake wake-supply converge test pytest signoff clean
+.PHONY: all netlist array layout plot typ corners wake wake-supply converge test pytest signoff clean
 
 all: netlist
 
@@ -32,6 +33,19 @@ build/generated/vinca_driver.sch: scripts/gen_driver_schematic.py
 
 array: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py
+
+# LAYOUT
+# Magic exits 0 when a script stops on a Tcl error, so the log must hold the script's last line.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/vinca_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vinca_array.tcl </dev/null >build/layout/vinca_array.log 2>&1 \
+		|| { cat build/layout/vinca_array.log; exit 1; }
+	@grep '^vinca_array:' build/layout/vinca_array.log || true
+	@grep -q '^vinca_array: done' build/layout/vinca_array.log || { tail -n 20 build/layout/vinca_array.log; exit 1; }
+
+plot: layout
+	klayout -zz -r scripts/plot_layout.py
 
 # SIMULATIONS
 typ: netlist
@@ -61,7 +75,8 @@ pytest:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
+	$(SIGNOFF) run signoff/vinca_array.toml
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -16,15 +16,6 @@ SWITCH_LENGTH = 0.15
 SWITCH_WIDTH_PER_UNIT = 0.5
 DIFFUSION = 0.29
 
-# Wire estimate for a layout not yet drawn. The pitch is a guess at one unit
-# (source over cascode) with its straps, and the capacitance is metal 2 over
-# field with fringe.
-PITCH_X = 4.0
-PITCH_Y = 8.0
-WIRE_FF_PER_UM = 0.1
-GATE_LINE_FF = 10.0
-OUTPUT_WIRE_FF = 60.0
-
 
 def quad_groups():
     """Quarter-matrix positions, innermost first, with their four mirror images."""
@@ -109,16 +100,6 @@ def spread(grid, cell):
     return sum((p[0] - CENTRE) ** 2 + (p[1] - CENTRE) ** 2 for p in points) / len(points)
 
 
-def route_length(points):
-    """Row straps across the occupied columns plus one spine, in um."""
-    rows = {}
-    for r, c in points:
-        rows.setdefault(r, []).append(c)
-    straps = sum((max(cs) - min(cs) + 1) * PITCH_X for cs in rows.values())
-    spine = (max(rows) - min(rows) + 1) * PITCH_Y
-    return straps + spine
-
-
 def junction(width):
     area = width * DIFFUSION
     perimeter = 2 * (width + DIFFUSION)
@@ -173,23 +154,6 @@ def netlist(grid):
         position = frame(r, c)
         lines.append(nfet(f"xdummy_source_{position}", "vss", "vss", "vss", SOURCE))
         lines.append(nfet(f"xdummy_cascode_{position}", "vss", "vss", "vss", CASCODE))
-
-    lines += ["", "* ESTIMATED WIRE LOADS",
-              f"* From the placement at a {PITCH_X} x {PITCH_Y} um pitch and {WIRE_FF_PER_UM} fF/um, until the layout is extracted."]
-    everything = [(r, c) for r in range(-1, SIZE + 1) for c in range(-1, SIZE + 1)]
-    bias_ff = route_length(everything) * WIRE_FF_PER_UM
-    lines.append(f"cwire_vbn vbn vss {bias_ff:.0f}f")
-    lines.append(f"cwire_vbc vbc vss {bias_ff:.0f}f")
-    for cell in UNARY + BINARY:
-        points = [p for p, owner in grid.items() if owner == cell]
-        common_ff = route_length(points) * WIRE_FF_PER_UM
-        lines.append(f"cwire_common_{cell} common_{cell} vss {common_ff:.0f}f")
-    for cell in UNARY + BINARY:
-        kind, index = cell[0], cell[1]
-        lines.append(f"cwire_{kind}p{index} {kind}p{index} vss {GATE_LINE_FF:.0f}f")
-        lines.append(f"cwire_{kind}n{index} {kind}n{index} vss {GATE_LINE_FF:.0f}f")
-    lines.append(f"cwire_outp outp vss {OUTPUT_WIRE_FF:.0f}f")
-    lines.append(f"cwire_outn outn vss {OUTPUT_WIRE_FF:.0f}f")
 
     lines += ["", ".ends vinca_array"]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,31 @@
+import os
+import sys
+
+import pya
+
+GDS = "build/layout/vinca_array.gds"
+PNG = "doc/plots/vinca_array_layout.png"
+LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+HEIGHT = 1100
+
+if not os.path.isfile(GDS):
+    print(f"plot_layout: {GDS} is missing, run make layout first", file=sys.stderr)
+    sys.exit(1)
+if not os.path.isfile(LAYERS):
+    print(f"plot_layout: {LAYERS} is missing", file=sys.stderr)
+    sys.exit(1)
+
+view = pya.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(LAYERS)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+
+# Keep the aspect of the cell so that the image has no empty margins
+box = view.active_cellview().cell.dbbox()
+width = int(HEIGHT * box.width() / box.height())
+view.save_image(PNG, width, HEIGHT)
+print(f"wrote {PNG}, {width} x {HEIGHT}, {os.path.getsize(PNG) // 1024} kB")
