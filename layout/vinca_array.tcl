@@ -332,14 +332,18 @@ tap_band $ring_left $ring_top [expr {$ring_right + $ring_width}] [expr {$ring_to
 # COMMON TRACKS AND SPINES
 # Each spine takes the free column nearest its switch pair, so it jogs little on its way down.
 set pair_pitch 3.4
-set pair_span 2.7
+set pair_span 1.2
+set pair_outp_offset 0.15
+set pair_common_offset 0.6
+set pair_outn_offset 1.05
+set pair_gates {0.3 0.75}
 set pair_count [llength $pairs]
 set pairs_left [expr {($frame_width - ($pair_count - 1) * $pair_pitch - $pair_span) / 2}]
 set next_column 1
 set index 0
 foreach owner $pairs {
     set pair_x($owner) [expr {$pairs_left + $index * $pair_pitch}]
-    set target [expr {$pair_x($owner) + 1.35}]
+    set target [expr {$pair_x($owner) + $pair_common_offset}]
     set best $next_column
     set last_free [expr {$frame - 2 - ($pair_count - 1 - $index)}]
     for {set column $next_column} {$column <= $last_free} {incr column} {
@@ -391,8 +395,9 @@ foreach {net bar} [list vbc $vbc_bar vbn $vbn_bar] {
 }
 
 # SWITCH PAIRS
-# Each pair is one strip: outp contact, gate of the outp switch, common contact, gate of the outn
-# switch, outn contact. The strips hang from one top edge, and gates leave at the bottom on metal1.
+# Each pair is one strip of minimum contacted width: outp contact, gate of the outp switch, common
+# contact, gate of the outn switch, outn contact. The strips stand on one base line. Their gates run
+# down past the output buses to staggered contacts, so no gate wire crosses an output.
 set channel_top [expr {$bottom_bar_top - $bar_height - 0.6}]
 foreach owner $pairs {
     if {![info exists spine_top($owner)]} {
@@ -402,7 +407,7 @@ foreach owner $pairs {
 set left_movers {}
 set right_movers {}
 foreach owner $pairs {
-    set pair_center($owner) [expr {$pair_x($owner) + 1.35}]
+    set pair_center($owner) [expr {$pair_x($owner) + $pair_common_offset}]
     if {$pair_center($owner) < $spine_center($owner) - 0.01} {
         lappend left_movers $owner
     } elseif {$pair_center($owner) > $spine_center($owner) + 0.01} {
@@ -423,15 +428,15 @@ foreach owner $right_movers {
 }
 set channel_bottom [expr {$channel_top - 0.5 - 0.7 * ($levels - 1) - 0.6}]
 set switch_band_top $channel_bottom
-set strip_hang [expr {$switch_band_top - $ring_width - 1.6}]
 set widest 0
 foreach owner $pairs {
     set widest [expr {max($widest, $pair_width($owner))}]
 }
-set gate_contact_low [expr {$strip_hang - $widest - 0.63}]
-set outp_bus [list [expr {$gate_contact_low - 1.6}] [expr {$gate_contact_low - 0.6}]]
-set outn_bus [list [expr {$gate_contact_low - 3.0}] [expr {$gate_contact_low - 2.0}]]
-set bottom_band_top [expr {[lindex $outn_bus 0] - 0.6}]
+set strip_base [expr {$switch_band_top - $ring_width - 1.6 - $widest}]
+set outp_bus [list [expr {$strip_base - 1.6}] [expr {$strip_base - 0.6}]]
+set outn_bus [list [expr {$strip_base - 3.0}] [expr {$strip_base - 2.0}]]
+set gate_contacts [list [expr {$strip_base - 3.5}] [expr {$strip_base - 4.1}]]
+set bottom_band_top [expr {[lindex $gate_contacts end] - 0.8}]
 set pin_row [expr {$bottom_band_top - $ring_width - 1.0}]
 
 proc contact_column {x low high} {
@@ -442,40 +447,35 @@ proc contact_column {x low high} {
 
 foreach owner $pairs {
     set x $pair_x($owner)
-    set width $pair_width($owner)
     set length $pair_length($owner)
-    set top $strip_hang
-    set bottom [expr {$top - $width}]
-    set outp_x [expr {$x + 0.35}]
-    set common_x [expr {$x + 1.35}]
-    set outn_x [expr {$x + 2.35}]
-    set gates [list [expr {$x + 0.7}] $pair_gate($owner,outp) [expr {$x + 2.0 - $length}] $pair_gate($owner,outn)]
+    set bottom $strip_base
+    set top [expr {$bottom + $pair_width($owner)}]
+    set outp_x [expr {$x + $pair_outp_offset}]
+    set common_x [expr {$x + $pair_common_offset}]
+    set outn_x [expr {$x + $pair_outn_offset}]
     rect ndiff $x $bottom [expr {$x + $pair_span}] $top
     foreach contact [list $outp_x $common_x $outn_x] {
         contact_column $contact $bottom $top
     }
 
-    # Gates and their pins
-    foreach {gate_left net} $gates {
-        set gate_right [expr {$gate_left + $length}]
-        set middle [expr {($gate_left + $gate_right) / 2}]
-        rect poly $gate_left [expr {$bottom - 0.3}] $gate_right [expr {$top + 0.13}]
-        rect poly [expr {$middle - 0.135}] [expr {$bottom - 0.63}] [expr {$middle + 0.135}] [expr {$bottom - 0.3}]
-        rect pc [expr {$middle - 0.085}] [expr {$bottom - 0.55}] [expr {$middle + 0.085}] [expr {$bottom - 0.38}]
-        rect locali [expr {$middle - 0.085}] [expr {$bottom - 0.63}] [expr {$middle + 0.085}] [expr {$bottom - 0.3}]
-        rect mcon [expr {$middle - 0.085}] [expr {$bottom - 0.55}] [expr {$middle + 0.085}] [expr {$bottom - 0.38}]
-        rect metal1 [expr {$middle - 0.115}] $pin_row [expr {$middle + 0.115}] [expr {$bottom - 0.32}]
+    # Gates down past the buses, then to their pins
+    foreach offset $pair_gates net [list $pair_gate($owner,outp) $pair_gate($owner,outn)] contact $gate_contacts {
+        set middle [expr {$x + $offset + $length / 2}]
+        rect poly [expr {$x + $offset}] [expr {$contact - 0.165}] [expr {$x + $offset + $length}] [expr {$top + 0.13}]
+        rect poly [expr {$middle - 0.135}] [expr {$contact - 0.165}] [expr {$middle + 0.135}] [expr {$contact + 0.165}]
+        rect pc [expr {$middle - 0.085}] [expr {$contact - 0.085}] [expr {$middle + 0.085}] [expr {$contact + 0.085}]
+        rect locali [expr {$middle - 0.085}] [expr {$contact - 0.165}] [expr {$middle + 0.085}] [expr {$contact + 0.165}]
+        rect mcon [expr {$middle - 0.085}] [expr {$contact - 0.085}] [expr {$middle + 0.085}] [expr {$contact + 0.085}]
+        rect metal1 [expr {$middle - 0.115}] $pin_row [expr {$middle + 0.115}] [expr {$contact + 0.145}]
         lappend gate_pins $net [expr {$middle - 0.115}] [expr {$middle + 0.115}]
     }
 
     # Outputs down to their buses
-    rect metal1 [expr {$outp_x - 0.115}] [lindex $outp_bus 0] [expr {$outp_x + 0.115}] $top
-    rect metal1 [expr {$outn_x - 0.115}] [lindex $outn_bus 0] [expr {$outn_x + 0.115}] $top
     foreach x_bus [list $outp_x $outn_x] bus [list $outp_bus $outn_bus] {
+        rect metal1 [expr {$x_bus - 0.115}] [lindex $bus 0] [expr {$x_bus + 0.115}] $top
         rect metal1 [expr {$x_bus - 0.13}] [lindex $bus 0] [expr {$x_bus + 0.13}] [lindex $bus 1]
+        rect via1 [expr {$x_bus - 0.13}] [expr {[lindex $bus 0] + 0.05}] [expr {$x_bus + 0.13}] [expr {[lindex $bus 1] - 0.05}]
     }
-    rect via1 [expr {$outp_x - 0.13}] [expr {[lindex $outp_bus 0] + 0.05}] [expr {$outp_x + 0.13}] [expr {[lindex $outp_bus 1] - 0.05}]
-    rect via1 [expr {$outn_x - 0.13}] [expr {[lindex $outn_bus 0] + 0.05}] [expr {$outn_x + 0.13}] [expr {[lindex $outn_bus 1] - 0.05}]
 
     # Common node up to its spine
     rect metal1 [expr {$common_x - 0.13}] $bottom [expr {$common_x + 0.13}] [expr {$top + 0.59}]
