@@ -542,9 +542,9 @@ puts [format "vinca_array: %d units, %d dummies, %d switch pairs, frame %d x %d"
 
 # VSS DROP
 # Extraction is capacitance only, so the vss grid is checked here: every unit sinks its share of 1 mA
-# into the rail under it, and the metal4 bars are the pins. Sheet and via resistances are those of the
-# extract section of the kit's Magic technology (sky130A), typical and high corner, in ohm.
-# The contact of each unit to its rail is the same for all and adds no difference.
+# into the rail under it, and each metal4 pin bar is held at 0 V along its length. Sheet and via
+# resistances are those of the extract section of the kit's Magic technology (sky130A), typical and
+# high corner, in ohm. The contact of each unit to its rail is the same for all and adds no difference.
 set unit_current [expr {1e-3 / 256}]
 set sheet(typical) {metal1 0.125 metal4 0.047 via1 4.5 via2 3.41 via3 3.41}
 set sheet(high) {metal1 0.145 metal4 0.056 via1 15.0 via2 8.0 via3 8.0}
