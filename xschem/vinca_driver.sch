@@ -86,25 +86,25 @@ C {devices/lab_pin.sym} 720 -280 0 1 {name=l45 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 680 -250 0 0 {name=l46 sig_type=std_logic lab=clk_p}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l47 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l48 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -100 0 0 {name=Mmaster_keep_a_up L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -100 0 0 {name=Mmaster_keep_a_up L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8_hvt spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l49 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l50 sig_type=std_logic lab=master_a}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l51 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l52 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Mmaster_keep_a_down L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Mmaster_keep_a_down L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l53 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l54 sig_type=std_logic lab=master_a}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -100 0 0 {name=Mmaster_keep_b_up L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -100 0 0 {name=Mmaster_keep_b_up L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8_hvt spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l57 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l58 sig_type=std_logic lab=master_b}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l59 sig_type=std_logic lab=master_a}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l60 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mmaster_keep_b_down L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mmaster_keep_b_down L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l61 sig_type=std_logic lab=master_a}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l62 sig_type=std_logic lab=master_b}
@@ -159,25 +159,25 @@ C {devices/lab_pin.sym} 1220 -280 0 1 {name=l93 sig_type=std_logic lab=pass_b}
 C {devices/lab_pin.sym} 1180 -250 0 0 {name=l94 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 1220 -220 0 1 {name=l95 sig_type=std_logic lab=slave_b}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l96 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -100 0 0 {name=Mslave_keep_a_up L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -100 0 0 {name=Mslave_keep_a_up L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8_hvt spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l97 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l98 sig_type=std_logic lab=slave_a}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l99 sig_type=std_logic lab=slave_b}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l100 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mslave_keep_a_down L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mslave_keep_a_down L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l101 sig_type=std_logic lab=slave_b}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l102 sig_type=std_logic lab=slave_a}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -100 0 0 {name=Mslave_keep_b_up L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -100 0 0 {name=Mslave_keep_b_up L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=pfet_01v8_hvt spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l105 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l106 sig_type=std_logic lab=slave_b}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l107 sig_type=std_logic lab=slave_a}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l108 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mslave_keep_b_down L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mslave_keep_b_down L=0.6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l109 sig_type=std_logic lab=slave_a}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l110 sig_type=std_logic lab=slave_b}
@@ -374,7 +374,8 @@ T {every device repeats the LVS format with ad, as, pd and ps, because the kit} 
 T {symbol drops them there and ngspice would take zero junctions} 0 730 0 0 0.3 0.3 {}
 T {4.5 um of gate on clk} 0 -450 0 0 0.25 0.25 {}
 T {minimum, not on the clock path} 0 -150 0 0 0.25 0.25 {}
-T {keepers at L=0.5 so that the pass gates overwrite them at ss} 500 -450 0 0 0.25 0.25 {}
+T {keepers at L=0.6 so that the pass gates overwrite them at ss} 500 -450 0 0 0.25 0.25 {}
+T {not L=0.5: the kit bin of pfet_01v8_hvt for L 0.25 to 0.5 and W 0.42 to 0.55 leaks 18 nA to 6 uA off at ss} 500 -430 0 0 0.25 0.25 {}
 T {2/4 um drive the slave pass gates} 500 60 0 0 0.25 0.25 {}
 T {3/4 um pass gates set the slave rise} 1000 -450 0 0 0.25 0.25 {}
 T {minimum, off is not timed} 0 250 0 0 0.25 0.25 {}

@@ -126,6 +126,16 @@ T {R2 about 1.5 Mohm, C2 about 2 pF} -540 360 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} -400 300 0 0 {name=x8 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -440 300 0 0 {name=l56 sig_type=std_logic lab=settle}
 C {lab_pin.sym} -360 300 0 1 {name=l57 sig_type=std_logic lab=settle_n}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -400 180 0 0 {name=M9 L=0.8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X mult=1
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
+C {lab_pin.sym} -380 150 0 1 {name=l89 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} -380 180 0 1 {name=l90 sig_type=std_logic lab=vddd}
+C {lab_pin.sym} -420 180 0 0 {name=l91 sig_type=std_logic lab=settle_n}
+C {lab_pin.sym} -380 210 0 1 {name=l92 sig_type=std_logic lab=settle}
+T {weak, M7 overrides it at reset} -360 130 0 0 0.25 0.25 {}
+T {M9 lifts settle to vddd once x8 has tripped. Without it settle creeps up through R2
+for microseconds, and x8 draws a few hundred nA in power-down while its input is
+within a threshold of vddd. The feedback also gives the trip its hysteresis.} -540 400 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} -250 300 0 0 {name=x9 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -290 300 0 0 {name=l58 sig_type=std_logic lab=settle_n}
 C {lab_pin.sym} -210 300 0 1 {name=l59 sig_type=std_logic lab=ready}
