@@ -5,11 +5,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 TYPICAL := tt_027C_1v80
 SLOW := ss_n40C_1v62
 FAST := ff_085C_1v98
+JOBS := 3
 
 XSCHEM_CELLS := vinca_bias vinca_pd vinca_driver
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist array typ corners wake wake-supply converge test pytest signoff clean
+.PHONY: all netlist array typ corners wake wake-supply converge retention branches test pytest signoff clean
 
 all: netlist
 
@@ -48,11 +49,23 @@ wake: netlist
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(TYPICAL)
 
 wake-supply: netlist
-	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(TYPICAL),$(SLOW),$(FAST)
+	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS)
 
+# The plan's settings against the looser truncation allowances of CI, at the slow corner, and at the fast
+# corner for the power-down current.
 converge: netlist
-	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW) -D tolerance=1e-5 --out build/signoff/converge_settle
-	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW) -D tolerance=1e-5 --out build/signoff/converge_ramp
+	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW) -D tolerance=1e-5 -D trtol=7 --out build/signoff/converge_settle
+	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW) -D ramp_trtol=7 --out build/signoff/converge_ramp
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(SLOW),$(FAST) -D trtol=7 -j $(JOBS) --out build/signoff/converge_wake
+	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(SLOW) -D trtol=7 --out build/signoff/converge_wake_sequence
+
+# Held lines at the fast corner: the droop over 1 ms, then a hold long enough to discharge them.
+retention: netlist
+	$(SIGNOFF) sim $(CONFIG) retention --corner $(FAST) --at hold=1m,100m -j $(JOBS) --out build/signoff/retention
+
+# Every device current of the macro in power-down, largest first, in the run log.
+branches: netlist
+	$(SIGNOFF) sim $(CONFIG) vddd_branches --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/branches
 
 # TESTS
 test: pytest signoff

@@ -35,8 +35,11 @@ xload outp outn vdda_load 0 vinca_load
 
 .tran 20p 2610n 0 1n
 .control
+* The truncation allowance comes from ramp_trtol of the configuration. Newton keeps the plan's reltol.
+option trtol = $ramp_trtol
 save v(outp) v(outn) i(vload)
 run
+rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(outp) v(outn) i(vload)

@@ -37,10 +37,14 @@ xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test
 + iref_pin outp outn vdda vddd 0 vinca_dac
 xload outp outn vdda_load 0 vinca_load
 
-.tran 10p 255n 0 50p
+* The 200 ps step limit holds through every settling window.
+.tran 10p 255n 0 200p
 .control
+* The truncation allowance comes from trtol of the configuration. Newton keeps the plan's reltol.
+option trtol = $transient_trtol
 save v(clk_pin) v(outp) v(outn) v(xdut.xarray.common_t4) i(vdda) i(vload) i(vddd) i(viref)
 run
+rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(clk_pin) v(outp) v(outn) v(xdut.xarray.common_t4) i(vdda) i(vload) i(vddd) i(viref)

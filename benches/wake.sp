@@ -10,8 +10,13 @@ vbench vbench 0 {vdd}
 
 * STIMULUS
 * Code 255 until 92 ns and code 0 after it give the LSB. pd is high from 200 ns to 10.2075 us, so that it
-* falls while clk is low, and code 128 is applied 105 ns before the release. The clock runs throughout.
-vclk clk 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+* falls while clk is low, and code 128 is applied 105 ns before the release.
+* The clock runs through the entry, through the 0.5 us in which ipd is read from 2.2 us, and from 10.1 us
+* to the end. It rests low in between, where the macro is static and the run can take long steps.
+* The three pulse trains are in series, and each is at 0 V outside its own pulses.
+vclk_entry clk clk_read pulse(0 {vdd} 0 100p 100p 4.9n 10n 40)
+vclk_read clk_read clk_wake pulse(0 {vdd} 2.1u 100p 100p 4.9n 10n 60)
+vclk_wake clk_wake 0 pulse(0 {vdd} 10.1u 100p 100p 4.9n 10n)
 vlow d_low 0 pwl(0 {vdd} 92n {vdd} 92.1n 0)
 vd7 d7 0 pwl(0 {vdd} 92n {vdd} 92.1n 0 10.1025u 0 10.1026u {vdd})
 vpd pd 0 pwl(0 0 200n 0 200.1n {vdd} 10.2075u {vdd} 10.2076u 0)
@@ -26,10 +31,13 @@ xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test
 + iref_pin outp outn vdda vddd 0 vinca_dac
 xload outp outn vdda_load 0 vinca_load
 
-.tran 50p 11.7075u 0 1n
+.tran 1n 11.7075u 0 100n
 .control
+* The truncation allowance comes from trtol of the configuration. Newton keeps the plan's reltol.
+option trtol = $transient_trtol
 save v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
 run
+rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
@@ -40,6 +48,6 @@ echo "release_s 1.02075e-05" >> wake_timing.txt
 echo "window_s 1.5e-06" >> wake_timing.txt
 echo "final_s 2e-07" >> wake_timing.txt
 echo "powerdown_from_s 2.2e-06" >> wake_timing.txt
-echo "powerdown_to_s 1e-05" >> wake_timing.txt
+echo "powerdown_to_s 2.7e-06" >> wake_timing.txt
 .endc
 .end
