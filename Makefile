@@ -59,9 +59,10 @@ converge: netlist
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(SLOW),$(FAST) -D trtol=7 -j $(JOBS) --out build/signoff/converge_wake
 	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(SLOW) -D trtol=7 --out build/signoff/converge_wake_sequence
 
-# Held lines at the fast corner: the droop over 1 ms, then a hold long enough to discharge them.
+# Held lines at the fast corner: the droop rate, the wake after holds around the 200 ns limit, and the wake
+# once they have drifted to the end state.
 retention: netlist
-	$(SIGNOFF) sim $(CONFIG) retention --corner $(FAST) --at hold=1m,100m -j $(JOBS) --out build/signoff/retention
+	$(SIGNOFF) sim $(CONFIG) retention --corner $(FAST) --at hold=1m,3m,5m,10m,30m,10,100 -j $(JOBS) --out build/signoff/retention
 
 # Every device current of the macro in power-down, largest first, in the run log.
 branches: netlist

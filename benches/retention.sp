@@ -35,9 +35,11 @@ xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test
 + iref_pin outp outn vdda vddd 0 vinca_dac
 xload outp outn vdda_load 0 vinca_load
 
-* The step limit is a fiftieth of the hold, so that the static stretch takes few long steps. The run goes on
-* 10 ns past the 1.5 us window, because the measurement starts the window at the pd pin, behind its buffer.
-.tran 1n {release + 1.51u} 0 {hold / 50}
+* The step limit is a fiftieth of the hold, so that the static stretch takes few long steps, but at most
+* 20 ms, because ngspice's smallest step is 1e-11 of the limit and the clock edges need steps of a few ps.
+* The run goes on 10 ns past the 1.5 us window, because the measurement starts the window at the pd pin,
+* behind its buffer.
+.tran 1n {release + 1.51u} 0 {min(hold / 50, 20m)}
 .control
 * The truncation allowance comes from trtol of the configuration. Newton keeps the plan's reltol.
 option trtol = $transient_trtol
