@@ -46,6 +46,8 @@ option trtol = $transient_trtol
 save v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
 run
 rusage traniter tranpoints
+* Fifteen digits keep the time column finer than 1 ps after holds of seconds.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
