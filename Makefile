@@ -6,11 +6,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TYPICAL := tt_027C_1v80
 SLOW := ss_n40C_1v62
 FAST := ff_085C_1v98
+JOBS := 3
 
 XSCHEM_CELLS := vinca_bias vinca_pd vinca_driver
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist array layout plot typ corners wake wake-supply converge test pytest signoff clean
+.PHONY: all netlist array layout plot typ corners wake wake-supply converge retention branches test pytest signoff clean
 
 all: netlist
 
@@ -48,25 +49,38 @@ plot: layout
 	klayout -zz -r scripts/plot_layout.py
 
 # SIMULATIONS
-typ: netlist
+typ: netlist layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(TYPICAL)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(TYPICAL)
 
-corners: netlist
+corners: netlist layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(FAST)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(FAST)
 
-wake: netlist
+wake: netlist layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(TYPICAL)
 
-wake-supply: netlist
-	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(TYPICAL),$(SLOW),$(FAST)
+wake-supply: netlist layout
+	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS)
 
-converge: netlist
-	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW) -D tolerance=1e-5 --out build/signoff/converge_settle
-	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW) -D tolerance=1e-5 --out build/signoff/converge_ramp
+# The plan's settings against the looser truncation allowances of CI, at the slow corner, and at the fast
+# corner for the power-down current.
+converge: netlist layout
+	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW) -D tolerance=1e-5 -D trtol=7 --out build/signoff/converge_settle
+	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW) -D ramp_trtol=7 --out build/signoff/converge_ramp
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(SLOW),$(FAST) -D trtol=7 -j $(JOBS) --out build/signoff/converge_wake
+	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(SLOW) -D trtol=7 --out build/signoff/converge_wake_sequence
+
+# Held lines at the fast corner: the droop rate, the wake after holds around the 200 ns limit, and the wake
+# once they have drifted to the end state.
+retention: netlist layout
+	$(SIGNOFF) sim $(CONFIG) retention --corner $(FAST) --at hold=1m,3m,5m,10m,30m,10,100 -j $(JOBS) --out build/signoff/retention
+
+# Every device current of the macro in power-down, largest first, in the run log.
+branches: netlist layout
+	$(SIGNOFF) sim $(CONFIG) vddd_branches --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/branches
 
 # TESTS
 test: pytest signoff
