@@ -5,11 +5,15 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 TYPICAL := tt_027C_1v80
 SLOW := ss_n40C_1v62
 FAST := ff_085C_1v98
+SEED := 7
+MISMATCH := signoff/records/vinca_mismatch.toml
+CROSSINGS := signoff/records/vinca_crossings.toml
+CROSSING_CORNERS := ss_n40C_1v98,ff_085C_1v62,ss_n40C_1v62_rclow,ff_085C_1v98_rchigh
 
 XSCHEM_CELLS := vinca_bias vinca_pd vinca_driver
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist array typ corners wake wake-supply converge test pytest signoff clean
+.PHONY: all netlist array typ corners mismatch crossings wake wake-supply converge test pytest signoff clean
 
 all: netlist
 
@@ -43,6 +47,24 @@ corners: netlist
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(FAST)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(FAST)
+
+# Two samples of draw SEED at each corner, the fewest that signoff draws. About 25 CPU-minutes a ramp.
+mismatch: netlist
+	$(SIGNOFF) sim $(MISMATCH) ramp_mismatch --corner $(SLOW),$(FAST) --seed $(SEED) -j 2 \
+		--out build/signoff/mismatch_seed$(SEED)
+
+# Each group runs to the end even when a row is missed, and the target fails afterwards.
+crossings: netlist
+	status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) bias_unit array_headroom array_load \
+		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j 2 --out build/signoff/crossings_static || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) decoder_truth driver_setup driver_msb \
+		--corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings_driver || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) pd_sequence pd_first_wake \
+		--corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings_pd || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) bias_pd \
+		--corner ss_n40C_1v62_rclow,ff_085C_1v98_rchigh -j 2 --out build/signoff/crossings_bias_pd || status=1; \
+	exit $$status
 
 wake: netlist
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(TYPICAL)
