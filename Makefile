@@ -56,12 +56,12 @@ mismatch: netlist
 # Each group runs to the end even when a row is missed, and the target fails afterwards.
 crossings: netlist
 	status=0; \
-	$(SIGNOFF) sim $(CROSSINGS) bias_unit array_headroom array_load \
+	$(SIGNOFF) sim $(CROSSINGS) bias_unit array_headroom array_load linearity \
 		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j 2 --out build/signoff/crossings_static || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) decoder_truth driver_setup driver_msb \
 		--corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings_driver || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) pd_sequence pd_first_wake \
-		--corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings_pd || status=1; \
+		--corner $(CROSSING_CORNERS),ss_n40C_1v98_rclow -j 2 --out build/signoff/crossings_pd || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) bias_pd \
 		--corner ss_n40C_1v62_rclow,ff_085C_1v98_rchigh -j 2 --out build/signoff/crossings_bias_pd || status=1; \
 	exit $$status
