@@ -48,7 +48,7 @@ corners: netlist
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(FAST)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(FAST)
 
-# Two samples of draw SEED at each corner, the fewest that signoff draws. About 25 CPU-minutes a ramp.
+# Two samples of draw SEED at each corner, the fewest that signoff draws. About 30 CPU-minutes a ramp.
 mismatch: netlist
 	$(SIGNOFF) sim $(MISMATCH) ramp_mismatch --corner $(SLOW),$(FAST) --seed $(SEED) -j 2 \
 		--out build/signoff/mismatch_seed$(SEED)
