@@ -69,10 +69,13 @@ mismatch: netlist layout
 		--out build/signoff/mismatch_seed$(SEED)
 
 # Each group runs to the end even when a row is missed, and the target fails afterwards.
+# array_headroom reads device operating points, which the extracted array renumbers, so it takes the schematic.
 crossings: netlist layout
 	status=0; \
-	$(SIGNOFF) sim $(CROSSINGS) bias_unit array_headroom array_load linearity \
+	$(SIGNOFF) sim $(CROSSINGS) bias_unit array_load linearity \
 		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j 2 --out build/signoff/crossings_static || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) array_headroom --schematic \
+		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j 2 --out build/signoff/crossings_headroom || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) decoder_truth driver_setup driver_msb \
 		--corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings_driver || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) pd_sequence pd_first_wake \

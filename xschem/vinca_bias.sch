@@ -10,10 +10,10 @@ T {CASCODE GATE OFFSET} -400 -200 0 0 0.4 0.4 {}
 T {Eight unit pairs, each its own instance, so the ratio to one array unit is 8 by construction} 0 360 0 0 0.3 0.3 {}
 T {Unit source W=1.4 L=4.8, the array's size (6.7 um2 for 1% sigma)} 0 390 0 0 0.3 0.3 {}
 T {Unit cascode W=1.4 L=0.5, the array's size} 0 -240 0 0 0.3 0.3 {}
-T {31.25 uA through about 10 kohm lifts vbc_m 0.37 V above the diode node, which puts
+T {31.25 uA through about 10.5 kohm lifts vbc_m about 0.39 V above the diode node, which puts
 every unit source near 0.45 V, 0.15 to 0.19 V above its Vdsat. The resistor carries the
 reference current itself, so it needs no second branch and has no second operating point.} -400 -160 0 0 0.3 0.3 {}
-T {res_high_po W=0.35 L=11} -400 -60 0 0 0.3 0.3 {}
+T {res_high_po W=0.35 L=11.6, for 0.1 V of source margin at ff_085C_1v62} -400 -60 0 0 0.3 0.3 {}
 T {CASCODE GATE FILTER} -100 -260 0 0 0.4 0.4 {}
 T {About 2 kohm carries no DC current and, with the 1.5 pF of the vbc line,
 keeps pin-side steps off the cascode gates (about 3 ns)} -100 -230 0 0 0.3 0.3 {}
@@ -22,7 +22,7 @@ C {iopin.sym} -600 -360 0 0 {name=p2 lab=vbn_m}
 C {iopin.sym} -600 -320 0 0 {name=p3 lab=vbc_m}
 C {iopin.sym} -600 -280 0 0 {name=p4 lab=vdda}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 0 0 0 {name=R1 W=0.35 L=11 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 0 0 0 {name=R1 W=0.35 L=11.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -30 0 1 {name=l1 sig_type=std_logic lab=iin}
 C {lab_pin.sym} -300 30 0 1 {name=l2 sig_type=std_logic lab=vbn_m}
 C {lab_pin.sym} -320 0 0 0 {name=l3 sig_type=std_logic lab=vss}
