@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (R1 to R3 below). Each row gives the failing case, its severity, what the design does about it and the run or test that covers it. Where that run needs a part that is not built yet, the row names the part and its key in signoff/pending.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (R1 to R3 below), and a review of the first whole-macro circuit added four more (R4 to R7). Each row gives the failing case, its severity, what the design does about it and the run or test that covers it. Where that run needs a part that is not built yet, the row names the part and its key in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - DR 5
      - Capacitance-only extraction cannot show the vss drop, and 1 mV between unary and binary sources gives 0.21 LSB of DNL
      - serious
-     - The vss grid is to be sized from sheet resistance, with the worst drop printed by the layout script
-     - needs the drawn array. Pending as design_review_dr5
+     - The vss grid of the drawn array (a metal1 rail on every row, 1.6 um metal4 straps in the 17 column gaps, two metal4 bars as the pins) is sized from the sheet and via resistances of the kit's Magic technology file. The layout script solves its own resistor network at full scale
+     - ``make layout`` prints the worst difference between unit sources: 0.025 mV at typical and 0.032 mV at the high-resistance corner, against 0.15 mV. Linearity without mismatch is the same on the schematic and the extracted array at all three corners (doc/runs.rst, Drawn array). Extraction stays capacitance only, so the extracted linearity itself does not include the drop
    * - DR 6
      - The default reltol of 1e-3 is coarser than the 0.87 mV settling band
      - serious
@@ -86,4 +86,24 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - After a long power-down a short wake lets half-charged lines be isolated again
      - serious
      - Bias-ready is cleared at every release and set again only once the reconnected lines have settled
-     - wake_sequence row at ss_n40C_1v62 (a 200 ns wake, then pd again before bias-ready, then 10 us), and benches/blocks/pd_sequence.sp, which shows off and the iref switch held low until bias-ready returns. A power-down of 100 ms that really discharges the lines is too long to simulate, so no run shows the discharged case itself
+     - wake_sequence row at ss_n40C_1v62 (a 200 ns wake, then pd again before bias-ready, then 10 us), and benches/blocks/pd_sequence.sp, which shows off and the iref switch held low until bias-ready returns. The retention bench (R7) holds pd for up to 100 s with the clock stopped, until the lines reach their end state, and the wake after it is recorded
+   * - R4
+     - A clean-clone CI run took 321 CPU-minutes and 76 minutes on eight cores, so it would not finish on a 2-core machine within CI's 120 minutes
+     - serious
+     - No bench lost a corner, sample, stimulus or measurement. The clock rests low through the static middle of each power-down and runs while ipd is read, the power-down benches take a 100 ns step limit and settle 200 ps, and the truncation allowance (ngspice's trtol) of the whole-macro transients is set in the configuration (20, and 1000 for the ramp, which reads only settled levels) while Newton keeps reltol 1e-4
+     - CPU time of every bench before and after, the convergence runs of each loosened bench and the timed whole ``.ci/run`` in doc/runs.rst
+   * - R5
+     - 0.43 uA into vddd in power-down at ss_n40C_1v62, 0.60 uA after the supply ramp, from an unknown node
+     - serious
+     - Read from every device current in power-down (``make branches``): the 24 driver keepers, pfet_01v8_hvt W=0.42 L=0.5, each leak 18 nA at Vgs = 0 at the ss corner alone, from one model bin. They are now L=0.6. The rest, after the supply ramp, was the bias-ready timer node creeping up through R2 with its inverter half on. A weak feedback pfet (M9) now lifts that node to vddd once the inverter trips
+     - wake and wake_sequence print ipd_vddd_ua at every corner (doc/runs.rst, Power-down current)
+   * - R6
+     - The RC timers drive kit inverters from slow edges, so they could chatter and draw crowbar current
+     - minor
+     - The wake_sequence measurement counts the edges of ready and iso in each event and prints the ready and reconnection delays. Each changes exactly once per event at all three corners. M9 gives the ready timer hysteresis. The hold timer needed none
+     - ``make wake-supply`` (doc/runs.rst, Supplies rising under pd)
+   * - R7
+     - Nothing stated how long a power-down may last and still wake within 200 ns
+     - minor
+     - Measured at ff_085C_1v98 with the clock stopped. Both held lines rise (vbn 0.32 mV/ms, vbc 1.14 mV/ms) towards an end state of 1.46 V and 1.54 V. The wake stays within 200 ns after up to 3 ms of power-down, and is at most about 1.01 us after any longer one
+     - ``make retention`` (doc/runs.rst, Retention of the held bias)
