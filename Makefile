@@ -65,7 +65,7 @@ corners: netlist layout
 
 # Two samples of draw SEED at each corner, the fewest that signoff draws. About 30 CPU-minutes a ramp.
 mismatch: netlist layout
-	$(SIGNOFF) sim $(MISMATCH) ramp_mismatch --corner $(SLOW),$(FAST) --seed $(SEED) -j 2 \
+	$(SIGNOFF) sim $(MISMATCH) ramp_mismatch --corner $(SLOW),$(FAST) --seed $(SEED) -j $(JOBS) \
 		--out build/signoff/mismatch_seed$(SEED)
 
 # Each group runs to the end even when a row is missed, and the target fails afterwards.
@@ -73,15 +73,15 @@ mismatch: netlist layout
 crossings: netlist layout
 	status=0; \
 	$(SIGNOFF) sim $(CROSSINGS) bias_unit array_load linearity \
-		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j 2 --out build/signoff/crossings_static || status=1; \
+		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j $(JOBS) --out build/signoff/crossings_static || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) array_headroom --schematic \
-		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j 2 --out build/signoff/crossings_headroom || status=1; \
+		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j $(JOBS) --out build/signoff/crossings_headroom || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) decoder_truth driver_setup driver_msb \
-		--corner $(CROSSING_CORNERS) -j 2 --out build/signoff/crossings_driver || status=1; \
+		--corner $(CROSSING_CORNERS) -j $(JOBS) --out build/signoff/crossings_driver || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) pd_sequence pd_first_wake \
-		--corner $(CROSSING_CORNERS),ss_n40C_1v98_rclow -j 2 --out build/signoff/crossings_pd || status=1; \
+		--corner $(CROSSING_CORNERS),ss_n40C_1v98_rclow -j $(JOBS) --out build/signoff/crossings_pd || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) bias_pd \
-		--corner ss_n40C_1v62_rclow,ff_085C_1v98_rchigh -j 2 --out build/signoff/crossings_bias_pd || status=1; \
+		--corner ss_n40C_1v62_rclow,ff_085C_1v98_rchigh -j $(JOBS) --out build/signoff/crossings_bias_pd || status=1; \
 	exit $$status
 
 wake: netlist layout

@@ -10,22 +10,22 @@ vddd vddd 0 pwl(0 0 1u {vdd})
 vbench vbench 0 pwl(0 0 1u {vdd})
 
 * STIMULUS
-* pd follows the bench supply up, falls at 4.0075 us for 200 ns, so that bias-ready is cleared and pd
-* comes back before it is set again, then stays high for 10 us and falls at 14.2075 us, each time while
+* pd follows the bench supply up, falls at 6.0075 us for 200 ns, so that bias-ready is cleared and pd
+* comes back before it is set again, then stays high for 10 us and falls at 16.2075 us, each time while
 * clk is low. Code 128 is applied before the last release and held through the 1.5 us window, then code
 * 255 and code 0 give the LSB.
 * The clock runs through the supply ramp, through the short wake, through the 0.5 us in which ipd is read
-* from 9.0 us, and from 14.1 us to the end. It rests low in between, while the macro only waits on the
+* from 11.0 us, and from 16.1 us to the end. It rests low in between, while the macro only waits on the
 * first charge of the lines and on its timers, so that the run can take long steps there. Both entries
 * therefore happen with the clock at rest, while the wake bench enters with it running. The pulse trains
 * are in series, and each is at 0 V outside its own pulses.
 vclk_supply clk clk_short pulse(0 {vdd} 0 100p 100p 4.9n 10n 110)
-vclk_short clk_short clk_read pulse(0 {vdd} 3.95u 100p 100p 4.9n 10n 30)
-vclk_read clk_read clk_wake pulse(0 {vdd} 8.9u 100p 100p 4.9n 10n 60)
-vclk_wake clk_wake 0 pulse(0 {vdd} 14.1u 100p 100p 4.9n 10n)
-vlow d_low 0 pwl(0 0 15.7125u 0 15.7126u {vdd} 15.7625u {vdd} 15.7626u 0)
-vd7 d7 0 pwl(0 0 14.1025u 0 14.1026u {vdd} 15.7625u {vdd} 15.7626u 0)
-vpd pd 0 pwl(0 0 1u {vdd} 4.0075u {vdd} 4.0076u 0 4.2075u 0 4.2076u {vdd} 14.2075u {vdd} 14.2076u 0)
+vclk_short clk_short clk_read pulse(0 {vdd} 5.95u 100p 100p 4.9n 10n 30)
+vclk_read clk_read clk_wake pulse(0 {vdd} 10.9u 100p 100p 4.9n 10n 60)
+vclk_wake clk_wake 0 pulse(0 {vdd} 16.1u 100p 100p 4.9n 10n)
+vlow d_low 0 pwl(0 0 17.7125u 0 17.7126u {vdd} 17.7625u {vdd} 17.7626u 0)
+vd7 d7 0 pwl(0 0 16.1025u 0 16.1026u {vdd} 17.7625u {vdd} 17.7626u 0)
+vpd pd 0 pwl(0 0 1u {vdd} 6.0075u {vdd} 6.0076u 0 6.2075u 0 6.2076u {vdd} 16.2075u {vdd} 16.2076u 0)
 vtest test_en 0 0
 
 * MACRO
@@ -37,7 +37,7 @@ xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test
 + iref_pin outp outn vdda vddd 0 vinca_dac
 xload outp outn vdda_load 0 vinca_load
 
-.tran 1n 15.82u 0 100n
+.tran 1n 17.82u 0 100n
 .control
 * The truncation allowance comes from trtol of the configuration. Newton keeps the plan's reltol.
 option trtol = $transient_trtol
@@ -47,14 +47,14 @@ rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) v(xdut.ready) v(xdut.xpd.iso) i(vdda) i(vload) i(vddd) i(viref)
-echo "full_scale_sample_s 1.576e-05" > wake_timing.txt
-echo "zero_sample_s 1.5815e-05" >> wake_timing.txt
-echo "entry_s 8e-06" >> wake_timing.txt
-echo "short_release_s 4.0075e-06" >> wake_timing.txt
-echo "release_s 1.42075e-05" >> wake_timing.txt
+echo "full_scale_sample_s 1.776e-05" > wake_timing.txt
+echo "zero_sample_s 1.7815e-05" >> wake_timing.txt
+echo "entry_s 1.1e-05" >> wake_timing.txt
+echo "short_release_s 6.0075e-06" >> wake_timing.txt
+echo "release_s 1.62075e-05" >> wake_timing.txt
 echo "window_s 1.5e-06" >> wake_timing.txt
 echo "final_s 2e-07" >> wake_timing.txt
-echo "powerdown_from_s 9e-06" >> wake_timing.txt
-echo "powerdown_to_s 9.5e-06" >> wake_timing.txt
+echo "powerdown_from_s 1.1e-05" >> wake_timing.txt
+echo "powerdown_to_s 1.15e-05" >> wake_timing.txt
 .endc
 .end

@@ -79,13 +79,13 @@ C {lab_pin.sym} -240 -440 0 1 {name=l25 sig_type=std_logic lab=iso_n}
 C {sky130_stdcells/inv_2.sym} -100 -440 0 0 {name=x6 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -140 -440 0 0 {name=l26 sig_type=std_logic lab=iso_n}
 C {lab_pin.sym} -60 -440 0 1 {name=l27 sig_type=std_logic lab=iso}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M3 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 20 -330 0 1 {name=l28 sig_type=std_logic lab=vbn_m}
 C {lab_pin.sym} -20 -300 0 0 {name=l29 sig_type=std_logic lab=iso}
 C {lab_pin.sym} 20 -270 0 1 {name=l30 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 -300 0 1 {name=l31 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M4 L=0.35 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M4 L=0.35 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {lab_pin.sym} 220 -330 0 1 {name=l32 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 180 -300 0 0 {name=l33 sig_type=std_logic lab=iso_n}
@@ -109,7 +109,7 @@ C {lab_pin.sym} -680 170 0 1 {name=l43 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} -680 200 0 1 {name=l44 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} -720 200 0 0 {name=l45 sig_type=std_logic lab=charge_n}
 C {lab_pin.sym} -680 230 0 1 {name=l46 sig_type=std_logic lab=settle_charge}
-C {sky130_fd_pr/res_high_po.sym} -680 300 0 0 {name=R2 W=0.35 L=1650 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -680 300 0 0 {name=R2 W=0.35 L=2500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -680 270 0 1 {name=l47 sig_type=std_logic lab=settle_charge}
 C {lab_pin.sym} -680 330 0 1 {name=l48 sig_type=std_logic lab=settle}
 C {lab_pin.sym} -700 300 0 0 {name=l49 sig_type=std_logic lab=vss}
@@ -122,7 +122,7 @@ C {lab_pin.sym} -680 420 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -560 300 0 0 {name=C2 W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -560 270 0 1 {name=l54 sig_type=std_logic lab=settle}
 C {lab_pin.sym} -560 330 0 1 {name=l55 sig_type=std_logic lab=vss}
-T {R2 about 1.5 Mohm, C2 about 2 pF} -540 360 0 0 0.3 0.3 {}
+T {R2 about 2.3 Mohm, C2 about 2 pF} -540 360 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} -400 300 0 0 {name=x8 VGND=vss VNB=vss VPB=vddd VPWR=vddd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -440 300 0 0 {name=l56 sig_type=std_logic lab=settle}
 C {lab_pin.sym} -360 300 0 1 {name=l57 sig_type=std_logic lab=settle_n}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 920 270 0 1 {name=l87 sig_type=std_logic lab=iin}
 C {lab_pin.sym} 920 240 0 1 {name=l88 sig_type=std_logic lab=vdda}
 T {charges C1 in a few ns} -860 -320 0 0 0.25 0.25 {}
 T {minimum, R1 sets the decay} -860 -90 0 0 0.25 0.25 {}
-T {about 11 kohm at ss_n40C_1v62} 40 -290 0 0 0.25 0.25 {}
+T {about 5.5 kohm at ss_n40C_1v62} 40 -290 0 0 0.25 0.25 {}
 T {minimum, R2 sets the rise} -660 190 0 0 0.25 0.25 {}
 T {discharges C2 in a few ns} -660 430 0 0 0.25 0.25 {}
 T {inv_2 drives three switch gates and the force-off gate} -140 -400 0 0 0.25 0.25 {}

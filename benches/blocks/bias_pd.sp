@@ -73,7 +73,8 @@ xseq_load clk_seq 0 0 load_supply load_supply nc_seq sky130_fd_sc_hd__clkbuf_1
 .save i(vmeasure) i(vdda_dut) i(vddd_dut) i(vsense)
 
 .control
-tran 0.5n 17.6u
+* The run goes on until bias-ready returns, about 4 us after the release with the slowest timer.
+tran 0.5n 20.5u
 
 * SUPPLY-UP
 meas tran ready_time_us when v(ready)=0.9 rise=1

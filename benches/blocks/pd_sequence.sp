@@ -15,9 +15,10 @@ cpin iref_source 0 200f $ estimated pin and wire
 vsense iref_source iref 0
 
 * PIN DRIVERS
-* pd is high from supply-up, released at 6 us for 200 ns, then released at 10 us and raised
-* again after 50 ns, while the lines are still isolated, and finally released at 13 us.
-vpd_in pd_in 0 pwl(0 0 50n 0 250n {vdd} 6u {vdd} 6.0001u 0 6.2u 0 6.2001u {vdd} 10u {vdd} 10.0001u 0 10.05u 0 10.0501u {vdd} 13u {vdd} 13.0001u 0)
+* pd is high from supply-up, released at 6 us for 200 ns, then released at 12 us and raised
+* again after 50 ns, while the lines are still isolated, and finally released at 18 us. Each step
+* leaves room for the longest bias-ready delay, about 4.1 us at ff_085C_1v98_rchigh.
+vpd_in pd_in 0 pwl(0 0 50n 0 250n {vdd} 6u {vdd} 6.0001u 0 6.2u 0 6.2001u {vdd} 12u {vdd} 12.0001u 0 12.05u 0 12.0501u {vdd} 18u {vdd} 18.0001u 0)
 xpd_buffer pd_in 0 0 bench bench pd sky130_fd_sc_hd__buf_2
 vclk_in clk_in 0 pulse(0 {vdd} 2n 0.1n 0.1n 4.9n 10n)
 xclk_buffer clk_in 0 0 bench bench clk sky130_fd_sc_hd__buf_4
@@ -71,8 +72,8 @@ xseq_load clk_seq 0 0 load_supply load_supply nc_seq sky130_fd_sc_hd__clkbuf_1
 .save v(vbn) v(vbn_m) v(ready) v(off) v(pd) v(xpower.iso) v(xpower.open)
 
 .control
-tran 0.5n 15u
-meas tran vbn_settled find v(vbn) at=14.9u
+tran 0.5n 21u
+meas tran vbn_settled find v(vbn) at=20.9u
 
 * SUPPLY-UP UNDER PD
 meas tran ready1 when v(ready)=0.9 rise=1
@@ -109,11 +110,11 @@ echo "short_hold_error_mv = $&short_hold_error_mv"
 meas tran reconnect2 when v(xpower.iso)=0.9 fall=2
 meas tran ready3 when v(ready)=0.9 rise=3
 meas tran iso3 when v(xpower.iso)=0.9 rise=3
-meas tran off_reconnect max v(off) from=10.01u to={ready3-5n}
-meas tran open_reconnect max v(xpower.open) from=10.01u to={ready3-5n}
+meas tran off_reconnect max v(off) from=12.01u to={ready3-5n}
+meas tran open_reconnect max v(xpower.open) from=12.01u to={ready3-5n}
 meas tran vbn_iso3 find v(vbn) at={iso3-1n}
-let late_reconnect_ns = (reconnect2 - 10u)*1e9
-let late_ready_us = (ready3 - 10u)*1e6
+let late_reconnect_ns = (reconnect2 - 12u)*1e9
+let late_ready_us = (ready3 - 12u)*1e6
 let late_hold_error_mv = (vbn_iso3 - vbn_settled)*1e3
 echo "late_reconnect_ns = $&late_reconnect_ns"
 echo "late_ready_us = $&late_ready_us"
