@@ -63,9 +63,10 @@ corners: netlist layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(FAST)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(FAST)
 
-# Two samples of draw SEED at each corner, the fewest that signoff draws. About 30 CPU-minutes a ramp.
+# The ramp and the major carry, two samples of draw SEED at each corner, the fewest that signoff draws.
+# About 30 CPU-minutes a ramp and 3 a major carry.
 mismatch: netlist layout
-	$(SIGNOFF) sim $(MISMATCH) ramp_mismatch --corner $(SLOW),$(FAST) --seed $(SEED) -j $(JOBS) \
+	$(SIGNOFF) sim $(MISMATCH) ramp_mismatch settle_mismatch --corner $(SLOW),$(FAST) --seed $(SEED) -j $(JOBS) \
 		--out build/signoff/mismatch_seed$(SEED)
 
 # Each group runs to the end even when a row is missed, and the target fails afterwards.

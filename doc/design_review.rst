@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With pd high from supply-up the held lines were never charged, and the wake took 0.6 to 0.8 us
      - serious
      - Bias-ready starts low at supply-up (its timer capacitor starts discharged). While it is low the mirror runs with the lines connected and the cells conducting, whatever pd says
-     - wake_sequence row of the project's own at ss_n40C_1v62 (supplies ramped under pd), and make wake-supply at all three corners, results in doc/runs.rst
+     - wake_sequence row of the project's own at ss_n40C_1v62 (supplies ramped under pd), and make wake-supply at all three corners (Recorded runs, Supplies rising under pd)
    * - DR 4
      - A sequencer on the raw clock draws about 40 uA in power-down
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Capacitance-only extraction cannot show the vss drop, and 1 mV between unary and binary sources gives 0.21 LSB of DNL
      - serious
      - The vss grid of the drawn array (a metal1 rail on every row, 1.6 um metal4 straps in the 17 column gaps, two metal4 bars as the pins) is sized from the sheet and via resistances of the kit's Magic technology file. The layout script solves its own resistor network at full scale
-     - ``make layout`` prints the worst difference between unit sources: 0.025 mV at typical and 0.032 mV at the high-resistance corner, against 0.15 mV. Linearity without mismatch is the same on the schematic and the extracted array at all three corners (doc/runs.rst, Drawn array). Extraction stays capacitance only, so the extracted linearity itself does not include the drop
+     - ``make layout`` prints the worst difference between unit sources: 0.025 mV at typical and 0.032 mV at the high-resistance corner, against 0.15 mV. Linearity without mismatch is the same on the schematic and the extracted array at all three corners (Recorded runs, Drawn array). Extraction stays capacitance only, so the extracted linearity itself does not include the drop
    * - DR 6
      - The default reltol of 1e-3 is coarser than the 0.87 mV settling band
      - serious
      - ``[spice] options = "reltol=1e-4"`` in signoff/vinca.toml, and a step limit in the settle and ramp decks
-     - settle and ramp at ss_n40C_1v62 with reltol 1e-4 and 1e-5 (make converge), in doc/runs.rst: settle_ns within 0.003 ns, inl_lsb within 0.000001 LSB
+     - settle and ramp at ss_n40C_1v62 with reltol 1e-4 and 1e-5 (make converge of the first circuit, Recorded runs, History): settle_ns within 0.003 ns, inl_lsb within 0.000001 LSB
    * - DR 7
      - A crossing near mid-swing leaves both NMOS switches of the MSB cell off for about 120 ps at ss_n40C_1v62
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The wake run adds 1000 clocked power-down periods, 17 to 20 minutes a corner
      - minor
      - wake has ``minutes = 40`` and its CPU time is recorded
-     - CPU times in doc/runs.rst
+     - CPU times in Recorded runs (CPU time)
    * - R1
      - Lines charged while the cells are off hold the charge of devices with zero Vds. On release the sources saturate, vbn rises and the current goes towards twice nominal
      - serious
@@ -91,19 +91,19 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A clean-clone CI run took 321 CPU-minutes and 76 minutes on eight cores, so it would not finish on a 2-core machine within CI's 120 minutes
      - serious
      - No bench lost a corner, sample, stimulus or measurement. The clock rests low through the static middle of each power-down and runs while ipd is read, the power-down benches take a 100 ns step limit and settle 200 ps, and the truncation allowance (ngspice's trtol) of the whole-macro transients is set in the configuration (20, and 1000 for the ramp, which reads only settled levels) while Newton keeps reltol 1e-4
-     - CPU time of every bench before and after, the convergence runs of each loosened bench and the timed whole ``.ci/run`` in doc/runs.rst
+     - CPU time of every bench before and after, the convergence runs of each loosened bench and the timed whole ``.ci/run`` (Recorded runs: CPU time, Convergence of the truncation allowance, Sign-off run in CI)
    * - R5
      - 0.43 uA into vddd in power-down at ss_n40C_1v62, 0.60 uA after the supply ramp, from an unknown node
      - serious
      - Read from every device current in power-down (``make branches``): the 24 driver keepers, pfet_01v8_hvt W=0.42 L=0.5, each leak 18 nA at Vgs = 0 at the ss corner alone, from one model bin. They are now L=0.6. The rest, after the supply ramp, was the bias-ready timer node creeping up through R2 with its inverter half on. A weak feedback pfet (M9) now lifts that node to vddd once the inverter trips
-     - wake and wake_sequence print ipd_vddd_ua at every corner (doc/runs.rst, Power-down current)
+     - wake and wake_sequence print ipd_vddd_ua at every corner (Recorded runs, Power-down current)
    * - R6
      - The RC timers drive kit inverters from slow edges, so they could chatter and draw crowbar current
      - minor
      - The wake_sequence measurement counts the edges of ready and iso in each event and prints the ready and reconnection delays. Each changes exactly once per event at all three corners. M9 gives the ready timer hysteresis. The hold timer needed none
-     - ``make wake-supply`` (doc/runs.rst, Supplies rising under pd)
+     - ``make wake-supply`` (Recorded runs, Supplies rising under pd)
    * - R7
      - Nothing stated how long a power-down may last and still wake within 200 ns
      - minor
-     - Measured at ff_085C_1v98 with the clock stopped. Both held lines rise (vbn 0.32 mV/ms, vbc 1.14 mV/ms) towards an end state of 1.46 V and 1.54 V. The wake stays within 200 ns after up to 3 ms of power-down, and is at most about 1.01 us after any longer one
-     - ``make retention`` (doc/runs.rst, Retention of the held bias)
+     - Measured at ff_085C_1v98 with the clock stopped. Both held lines rise (vbn 0.34 mV/ms, vbc 1.20 mV/ms) towards an end state of 1.48 V and 1.54 V. The wake stays within 200 ns after up to 3 ms of power-down (183 ns), and is about 0.82 us after a power-down long enough to reach the end state
+     - ``make retention`` (Recorded runs, Retention of the held bias)

@@ -1,10 +1,367 @@
 Recorded runs
 =============
 
-Each figure below names the command that made it. Every run is on the schematic netlists (no layout is drawn yet), with the kit's sky130A models through signoff, at ``reltol=1e-4`` with KLU unless the row says otherwise.
+Each figure below names the command that made it and the commit it ran on. Unless a section says otherwise, runs use the kit's sky130A models through signoff at ``reltol=1e-4`` with KLU, the extracted vinca_array (capacitance only) and the schematics of the other cells. The runs of the first circuit, before the review repairs R4 to R7 and before the array was drawn, are kept at the end as history.
 
-Whole-macro transients
-----------------------
+@@CI@@
+
+Drawn array
+-----------
+
+``signoff run signoff/vinca_array.toml`` on commit 46a1f2b, and on 16340fb once its row held all three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check or figure
+     - Result
+   * - DRC, KLayout and Magic
+     - 0 errors
+   * - LVS, netgen
+     - match, 672 devices, 29 ports
+   * - vinca_array.area_um2
+     - 7717.1 um2
+   * - Extracted wiring capacitance, whole cell
+     - 1201.6 fF
+   * - outp, outn
+     - 42.2 fF, 43.8 fF
+   * - Largest common node (common_t4), of which coupling
+     - 118 fF, 64 fF
+   * - Smallest common node (common_b0)
+     - 21.5 fF
+   * - dnl row, 20 seeds, extracted (16340fb)
+     - tt 0.2035, ss 0.2407, ff 0.1834 LSB
+   * - Run time of the row, three corners (16340fb)
+     - 1 min 33 s wall, 2 min 15 s user and 29 s system
+
+``make layout`` prints the vss check (DR 5). It takes the sheet resistances of the kit's Magic technology file (metal1 0.125 and metal4 0.047 ohm/sq, via1 4.5 ohm, via2 and via3 3.41 ohm at typical; 0.145, 0.056, 15 and 8 at the high-resistance end), builds the grid of the drawn rails, straps and vias, and sinks each unit's share of 1 mA. The worst difference between two unit sources is 0.0247 mV at typical and 0.0317 mV at high resistance, against the plan's 0.15 mV, and the highest source sits 0.042 and 0.066 mV above the pins. A separate NumPy solve of the same network gave 0.03169 mV.
+
+Linearity without mismatch, from the linearity bench on the schematic and on the extracted array, run during the layout work (commits de7fb9c to 46a1f2b). The two agree to the digits shown, so the drawn wiring adds no linearity error that capacitance-only extraction can show:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - dnl_lsb, schematic and extracted
+     - 0.000278
+     - 0.000361
+     - 0.000367
+   * - inl_lsb, schematic and extracted
+     - 0.000256
+     - 0.000320
+     - 0.000337
+
+The first switch-pair geometry gave settle 3.499 ns at ss_n40C_1v62 on the extracted array. With strips of minimum contacted width (ea7daa5) it gave 3.021 ns, against 3.006 ns on the schematic.
+
+CPU time
+--------
+
+R4 asked that the whole ``.ci/run`` take at most 120 CPU-minutes and 30 minutes on eight cores, with no bench losing a corner, sample, stimulus or measurement. Each bench below ran alone as ``signoff sim -j 1`` on the schematic while other simulations shared the machine, before (7d01f0e) and after (9d8610a) the changes: the clock rests low through the static middle of each power-down, the power-down benches take a 100 ns step limit, settle takes 200 ps, and the truncation allowance comes from the configuration (trtol 20, and 1000 for the ramp, which reads only settled levels). Figures are user CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - settle
+     - 4.62 to 2.38
+     - 4.21 to 2.45
+     - 4.32 to 2.57
+   * - ramp
+     - 32.08 to 6.37
+     - 30.04 to 5.87
+     - 30.15 to 6.46
+   * - wake
+     - 37.06 to 9.13
+     - 32.48 to 10.42
+     - 34.60 to 9.32
+   * - wake_sequence
+     -
+     - 55.69 to 11.91
+     -
+
+The signoff benches of CI went from about 265 to 67 CPU-minutes. The figures moved as follows (before, after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - settle_ns
+     - 2.214, 2.233
+     - 3.006, 3.064
+     - 2.110, 2.116
+   * - idd_ma
+     - 1.938, 1.941
+     -
+     -
+   * - ramp inl_lsb
+     - 0.0202, 0.0241
+     - 0.0137, 0.0137
+     - 0.0327, 0.0409
+   * - wake_ns
+     - 6.23, 6.18
+     - 7.33, 7.30
+     - 5.65, 5.61
+   * - wake_sequence wake_ns
+     -
+     - 7.34, 7.26
+     -
+
+The ramp's INL moved with the longer driver keepers of R5, not with the tolerance: the same ramp at ff_085C_1v98 with the default trtol of 7 gives 0.040847 LSB. Two levers that we tried and dropped: ``bypass=1`` moved the ramp's INL by 0.44 to 0.50 LSB, and a looser ``chgtol`` moved wake_ns by about 1 ns.
+
+Convergence of the truncation allowance
+---------------------------------------
+
+``make converge`` on commit 9d8610a repeats each loosened bench with ngspice's default trtol of 7, and settle also at reltol 1e-5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - As in CI
+     - trtol 7
+     - Difference
+   * - settle_ns, ss_n40C_1v62
+     - 3.0635
+     - 3.0244 (and 3.0212 at reltol 1e-5)
+     - 0.04 ns
+   * - ramp inl_lsb, ss_n40C_1v62
+     - 0.013695
+     - 0.013755
+     - 0.00006 LSB
+   * - ramp inl_lsb, ff_085C_1v98
+     - 0.040866
+     - 0.040847
+     - 0.00002 LSB
+   * - wake_ns, ss_n40C_1v62
+     - 7.3034
+     - 7.3054
+     - 0.002 ns
+   * - wake_ns, ff_085C_1v98
+     - 5.6086
+     - 5.5848
+     - 0.024 ns
+   * - ipd_ua, ff_085C_1v98
+     - 0.0232
+     - 0.0240
+     - 0.0008 uA
+   * - wake_sequence wake_ns, ss_n40C_1v62
+     - 7.2566
+     - 7.3543
+     - 0.098 ns
+
+Every difference is small against the margin of its row (settle 5 ns, ramp 1 LSB, wake 200 ns, ipd 5 uA).
+
+Power-down current
+------------------
+
+R5: ipd_vddd_ua, the part of the power-down current that was state-dependent, before the keepers were lengthened and M9 was added, and after. ``make branches`` lists every device current of the macro in power-down, largest first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - wake, before (7d01f0e)
+     - 0.0028 uA
+     - 0.4334 uA
+     - 0.0208 uA
+   * - wake, after (9d8610a)
+     - 0.0046 uA
+     - 0.0043 uA
+     - 0.0212 uA
+   * - wake, present design (b1d338b)
+     -
+     - 0.0043 uA
+     - 0.0212 uA
+   * - wake_sequence, before (7d01f0e)
+     - 0.145 uA
+     - 0.602 uA
+     - 0.138 uA
+   * - wake_sequence, after (9d8610a)
+     - 0.0017 uA
+     - 0.0016 uA
+     - 0.0181 uA
+   * - wake_sequence, present design (b1d338b)
+     - 0.0017 uA
+     - 0.0057 uA
+     - 0.0181 uA
+   * - vddd_branches, sum of the listed currents (9d8610a)
+     - 0.0049 uA
+     - 0.0043 uA
+     - 0.0229 uA
+
+The whole ipd_ua of the wake bench, which the supply_powerdown row holds at ff_085C_1v98, is 0.0232 uA there (``signoff sim signoff/vinca.toml wake --corner ss_n40C_1v62,ff_085C_1v98`` on b1d338b), with 0.0020 uA into vdda and 0.00005 uA into iref.
+
+Supplies rising under pd
+------------------------
+
+R6: ``make wake-supply`` (wake_sequence at the three corners) on commit b1d338b. The bench ramps every supply over 1 us with pd high, releases pd at 6.0075 us for 200 ns, so that bias-ready is cleared and pd returns before it is set again, holds pd for 10 us and releases it into code 128. The measurement counts the edges of ready and iso in each event.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - ready and iso edges, supply-up
+     - 1 rise each
+     - 1 rise each
+     - 1 rise each
+   * - ready and iso edges, short wake
+     - 1 fall and 1 rise each
+     - 1 fall and 1 rise each
+     - 1 fall and 1 rise each
+   * - ready and iso edges, final wake
+     - 1 fall each
+     - 1 fall each
+     - 1 fall each
+   * - First bias-ready after the supplies start
+     - 3.637 us
+     - 4.150 us
+     - 3.043 us
+   * - Reconnection after a release
+     - 142.8 ns
+     - 195.9 ns
+     - 112.2 ns
+   * - Bias-ready after reconnection
+     - 3.091 us
+     - 3.462 us
+     - 2.451 us
+   * - wake_ns (worse of outp and outn)
+     - 6.32 ns
+     - 7.46 ns
+     - 5.71 ns
+   * - ipd_ua in the second power-down
+     - 0.0019 uA
+     - 0.0059 uA
+     - 0.0201 uA
+   * - vbn_held_mv, vbc_held_mv, 50 ns after the release
+     - 0.245 mV, 4.68 mV
+     - 0.196 mV, 3.65 mV
+     - 0.357 mV, 6.09 mV
+
+Each of ready and iso changes exactly once per event at every corner, so neither timer chatters. M9 gives the ready timer hysteresis; the hold timer needed none. Both entries of this bench happen with the clock at rest, since it runs only through the supply ramp, the short wake, the 0.5 us in which ipd is read and the final wake; the wake bench enters with the clock running.
+
+Before the ready timer was lengthened for the crossings (commit 4fc7970, short release at 4.0075 us), the first bias-ready came at 2.636, 2.963 and 2.136 us, the reconnection took 142.7, 195.7 and 112.2 ns, and bias-ready followed it after 1.992, 2.280 and 1.551 us. The wider vbn switch of the same change leaves vbn 0.2 to 0.36 mV from its final value 50 ns after the release, against 0.06 to 0.15 mV before; wake_ns, which counts, moved by less than 0.2 ns.
+
+Retention of the held bias
+--------------------------
+
+R7: ``make retention`` on commit b1d338b, the whole macro at ff_085C_1v98 held in power-down for each hold with the clock stopped, then released into code 128 (29.6 minutes wall at three runs at once, 68.3 CPU-minutes user for the seven). The droop rate is read between a tenth and nine tenths of the hold, the later value less the earlier, so a line that rises reads positive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold
+     - vbn rate
+     - vbc rate
+     - vbn, vbc before the release
+     - wake_ns
+     - wake_differential_ns
+   * - 1 ms
+     - +0.344 mV/ms
+     - +1.202 mV/ms
+     - 0.7362 V, 0.7100 V
+     - 113.2
+     - 5.32
+   * - 3 ms
+     - +0.343 mV/ms
+     - +1.200 mV/ms
+     - 0.7369 V, 0.7124 V
+     - 183.1
+     - 5.41
+   * - 5 ms
+     - +0.343 mV/ms
+     - +1.199 mV/ms
+     - 0.7376 V, 0.7148 V
+     - 238.3
+     - 5.41
+   * - 10 ms
+     - +0.343 mV/ms
+     - +1.194 mV/ms
+     - 0.7393 V, 0.7207 V
+     - 313.1
+     - 5.34
+   * - 30 ms
+     - +0.342 mV/ms
+     - +1.177 mV/ms
+     - 0.7461 V, 0.7441 V
+     - 433.1
+     - 5.40
+   * - 10 s
+     - end state
+     - end state
+     - 1.4841 V, 1.5371 V
+     - 823.1
+     - 244.9
+   * - 100 s
+     - end state
+     - end state
+     - 1.4841 V, 1.5371 V
+     - 823.1
+     - 244.9
+
+Both held lines rise, towards an end state near 1.48 V and 1.54 V that they reach within 10 s. The single-ended wake stays within the specification's 200 ns after up to 3 ms of power-down at this corner, and is 823 ns after any power-down long enough to reach the end state; the differential output is back within 5.4 ns up to 30 ms. The slow corner, where leakage is far lower, was not run.
+
+The first run of this bench (commit 3e45031, schematic array) gave +0.324 and +1.139 mV/ms, wake_ns 6.35, 187.1, 259.6, 358.3 and 513.1 ns for 1 to 30 ms, and 1010.2 ns at the end state. The 1 ms figure moved before the ready-timer change: the same bench at 1 ms on commit 7ae27ce, with the extracted array and the earlier vinca_pd, gave 103.1 ns (outp; outn 7.45 ns) and +0.325 mV/ms. We have not traced which change between 3e45031 and 7ae27ce moved it; the limit that the datasheet states, 3 ms, holds in every run.
+
+@@CROSSINGS@@
+
+Mismatch
+--------
+
+``make mismatch SEED=7`` on commit b1d338b: the whole-macro ramp and the major carry under the kit's mismatch models at ss_n40C_1v62 and ff_085C_1v98. signoff draws no fewer than two samples, so the seed gives two (70001 and 70002) at each corner where one was planned; signoff/pending keeps that as make_mismatch. The ramp ran as ``signoff sim sweeps/vinca_mismatch.toml ramp_mismatch`` (16.7 minutes wall at two runs at once, 30.0 CPU-minutes user for the four) and the major carry, added to the target afterwards, as ``signoff sim sweeps/vinca_mismatch.toml settle_mismatch`` with the same corners and seed (7.2 minutes wall, 10.8 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v62, 70001
+     - ss_n40C_1v62, 70002
+     - ff_085C_1v98, 70001
+     - ff_085C_1v98, 70002
+   * - ramp inl_lsb (limit 1)
+     - 0.189
+     - 0.120
+     - 0.136
+     - 0.148
+   * - ramp dnl_lsb (limit 0.5)
+     - 0.117
+     - 0.143
+     - 0.084
+     - 0.107
+   * - full_scale_ma
+     - 0.954
+     - 0.947
+     - 0.993
+     - 0.984
+   * - settle_ns (limit 5)
+     - 3.184
+     - 3.096
+     - 2.170
+     - 2.124
+
+Every figure is within its limit. Under mismatch the lowest common node of the MSB cell through the major carry is 0.695 V at ss_n40C_1v62 (0.701 V without mismatch), a little under the 0.70 V that the plan budgets; settle_ns, which that budget protects, is 3.18 ns there. The earlier run of commit 983011a, on the schematic array before the ready timer was lengthened, gave ramp INL 0.134 and 0.069 and DNL 0.086 and 0.076 LSB at ss_n40C_1v62, and 0.101 and 0.091, 0.065 and 0.058 at ff_085C_1v98.
+
+History
+-------
+
+The tables below are the runs of the first whole-macro circuit, before R4 to R7 and before the array was drawn. They are kept as they were recorded.
+
+Whole-macro transients, first circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Runs of ``signoff sim signoff/vinca.toml BENCH --corner CORNERS`` on 2026-12-25, with the netlists and benches of the commit that added KLU to the options. settle at ss_n40C_1v62 and ff_085C_1v98 ran once before that, with SPARSE, on the same netlists. linearity ran 20 seeds at each corner.
 
@@ -99,8 +456,8 @@ Runs of ``signoff sim signoff/vinca.toml BENCH --corner CORNERS`` on 2026-12-25,
 
 The wake figures of the held lines were read again from the same waveforms after the measurement was changed to sample them 50 ns after the release.
 
-Convergence of the simulator tolerance
---------------------------------------
+Convergence of reltol, first circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The settling band at ss_n40C_1v62 is 0.87 mV, so we repeated settle and ramp there at ``reltol=1e-5`` (``make converge``).
 
@@ -138,8 +495,8 @@ The settling band at ss_n40C_1v62 is 0.87 mV, so we repeated settle and ramp the
 
 The settle run at 1e-4 used SPARSE and the others KLU. Both figures moved far less than the 0.1 ns and 0.05 LSB that the design review asked for. The ramp at 1e-5 took 60 minutes.
 
-Supplies rising under pd
-------------------------
+Supplies rising under pd, first circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The wake_sequence bench ramps every supply from 0 V over 1 us with pd high, releases pd at 4.0075 us for 200 ns, so that bias-ready is cleared and pd returns before it is set again, then holds pd for 10 us and releases it into code 128. The project's row wake_sequence holds its wake_ns to the specification's 200 ns at ss_n40C_1v62. The runs are ``signoff sim signoff/vinca.toml wake_sequence --corner CORNER``, the row's own at ss_n40C_1v62 and ``make wake-supply``'s at tt_027C_1v80 and ff_085C_1v98:
 
@@ -169,8 +526,8 @@ The wake_sequence bench ramps every supply from 0 V over 1 us with pd high, rele
 
 The waveforms at ss_n40C_1v62 show each step of the sequence. The lines charge with the cells conducting until bias-ready rises near 2.7 us, and only then are they isolated and the cells forced off. After the 200 ns wake, the second pd leaves the cells conducting until bias-ready rises again near 6.3 us.
 
-CPU time
---------
+CPU time, first circuit
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Wall time of each run, read from the times of the files in its run folder (the deck written at the start, the post script's log at the end). Eight runs shared the eight cores, so each is close to one core's CPU time.
 

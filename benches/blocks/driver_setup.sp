@@ -50,13 +50,17 @@ repeat 36
   meas tran out_level find v(sp) at=17.9n
   if out_level > half_supply
     meas tran t_cross when diff=0 cross=last from=15n to=17.9n
-    let delay_now = t_cross - t_clock
-    if count = 0
-      let reference_delay = delay_now
-    end
-    if delay_now < 1.1 * reference_delay
-      let setup_ps = (t_clock - t_data) * 1e12
-      let delay_at_setup_ns = delay_now * 1e9
+    * A failed measure leaves t_cross at 0. Near the setup edge sp can pass half the supply while sn
+    * is still high, so a gate level alone does not show that the pair crossed in the window.
+    if t_cross > t_clock
+      let delay_now = t_cross - t_clock
+      if count = 0
+        let reference_delay = delay_now
+      end
+      if delay_now < 1.1 * reference_delay
+        let setup_ps = (t_clock - t_data) * 1e12
+        let delay_at_setup_ns = delay_now * 1e9
+      end
     end
   end
   let count = count + 1

@@ -76,12 +76,27 @@ The area is not reported yet, because no block is drawn.
 
 ## Running it
 
-The design needs ngspice, xschem, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a signoff run whose last line is SIGNOFF PASS is signed off. On a fresh machine two commands do all of the set-up and the work:
+The design needs ngspice, xschem, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the packages, builds the netlists and the layout, prints signoff/pending and runs `make test`.
 
-    make typ     # the whole macro at tt_027C_1v80: the code ramp, then 0/255 and the major carry
-    make test    # the pytest cases of the measurement code, then signoff run signoff/vinca.toml
+A transistor run prints nothing until it ends, so the table gives the time of each target, measured on this design with the cores named.
 
-`make corners` repeats `make typ` at ss_n40C_1v62 and ff_085C_1v98, `make wake` releases a 10 us power-down into mid-scale at tt_027C_1v80, and `make wake-supply` ramps the supplies under pd, gives a 200 ns wake and a second pd before bias-ready is set again, and then makes the same release, at all three corners. `.ci/run` installs the packages, builds the netlists, prints signoff/pending and runs `make test`.
+| Target | What it does | Time |
+|---|---|---|
+| `make netlist` | xschem netlists into build/spice, the typed-out array and driver schematic into build/generated | under 10 s |
+| `make layout` | Magic draws vinca_array into build/layout and prints the vss check | 2 s |
+| `make plot` | the layout PNG in doc/plots | 4 s after the layout |
+| `make typ` | the whole macro at tt_027C_1v80: the code ramp, then 0/255 and the major carry | about 9 min on one core |
+| `make corners` | the same at ss_n40C_1v62 and ff_085C_1v98 | about 17 min on one core |
+| `make wake` | a 10 us power-down released into mid-scale at tt_027C_1v80 | about 10 min |
+| `make wake-supply` | wake_sequence at the three corners: supplies rising under pd, a 200 ns wake, a second pd, the release | @@WAKESUPPLY@@ |
+| `make mismatch SEED=7` | the ramp and the major carry under mismatch at ss_n40C_1v62 and ff_085C_1v98 | @@MISMATCHTIME@@ |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/vinca_crossings.toml) | @@CROSSINGSTIME@@ |
+| `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | @@RETENTIONTIME@@ |
+| `make branches` | every device current of the macro in power-down, at the three corners | a few minutes |
+| `make converge` | the loosened benches again at ngspice's default truncation allowance | about two hours, estimated from the CPU times of its benches |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | @@TESTTIME@@ |
+
+`JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
 
 ## Layout of the repository
 
@@ -89,9 +104,11 @@ The design needs ngspice, xschem, the sky130A kit under PDK_ROOT, Python 3 with 
 |---|---|
 | xschem | Leaf schematics, netlisted into build/spice by `make netlist` |
 | spice | SPICE cells and the parent vinca_dac |
-| scripts | Generators of typed-out netlists |
+| layout | The Magic script of vinca_array |
+| scripts | Generators of typed-out netlists and schematics, and the layout plot |
 | benches | Plain ngspice decks of the signoff benches, and block benches in benches/blocks |
-| measure | Python measurements run after the decks (linearity, ramp, settling, wake) |
+| measure | Python measurements run after the decks (linearity, ramp, settling, wake, sequence, retention, branches) |
 | tests | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
-| signoff | The configuration, the locked limits and the pending list |
-| doc | Design review, design notes and recorded runs |
+| signoff | The configurations, the locked limits and the pending list |
+| sweeps | Configurations of the long runs outside CI: crossings and mismatch |
+| doc | Design review, design notes, recorded runs and plots |
