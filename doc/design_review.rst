@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A clean-clone CI run took 321 CPU-minutes and 76 minutes on eight cores, so it would not finish on a 2-core machine within CI's 120 minutes
      - serious
      - No bench lost a corner, sample, stimulus or measurement. The clock rests low through the static middle of each power-down and runs while ipd is read, the power-down benches take a 100 ns step limit and settle 200 ps, and the truncation allowance (ngspice's trtol) of the whole-macro transients is set in the configuration (20, and 1000 for the ramp, which reads only settled levels) while Newton keeps reltol 1e-4
-     - CPU time of every bench before and after, the convergence runs of each loosened bench and the timed whole ``.ci/run`` (Recorded runs: CPU time, Convergence of the truncation allowance, Sign-off run in CI)
+     - CPU time of every bench before and after, and the convergence runs of each loosened bench (Recorded runs, CPU time and Convergence of the truncation allowance). The clean-clone ``.ci/run`` with the extracted array took 80.6 CPU-minutes and 18 minutes on eight cores (Recorded runs, Sign-off run in CI)
    * - R5
      - 0.43 uA into vddd in power-down at ss_n40C_1v62, 0.60 uA after the supply ramp, from an unknown node
      - serious

@@ -3,7 +3,87 @@ Recorded runs
 
 Each figure below names the command that made it and the commit it ran on. Unless a section says otherwise, runs use the kit's sky130A models through signoff at ``reltol=1e-4`` with KLU, the extracted vinca_array (capacitance only) and the schematics of the other cells. The runs of the first circuit, before the review repairs R4 to R7 and before the array was drawn, are kept at the end as history.
 
-@@CI@@
+Sign-off run in CI
+------------------
+
+One whole ``.ci/run`` on a clean clone of commit b448ed9 with ../shared beside it, an empty HOME and ``env -i`` (PATH, PDK_ROOT, PDK, HOME, RUSTUP_HOME only), timed with ``time``, on 2026-12-25 from 18:59 UTC. The machine has eight cores; between one and five other simulations of the crossings and of a convergence check shared it throughout.
+
+- pytest: 64 passed.
+- ``signoff run signoff/vinca_array.toml``: SIGNOFF PASS (DRC, LVS, extraction, the dnl row at three corners with 20 seeds, the layout fault caught by LVS).
+- ``signoff run signoff/vinca.toml``: SIGNOFF OPEN, 9 of 16 rows met; the seven open rows are the model, spectrum, test-mode and flow rows, all on the pending list as not built. The transposed-drain fault was caught by the dnl row. Exit 0.
+- Time: 18 min 3 s wall, 78 min 59 s user and 1 min 37 s system, so 80.6 CPU-minutes against the 120 of the budget. The spec check took 1019 s, the vinca_array configuration under a minute and the fault reruns 28 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - dnl (linearity, worst of 20 seeds)
+     - 0.2037
+     - 0.2414
+     - 0.1835
+   * - inl (linearity, worst of 20 seeds)
+     - 0.1927
+     - 0.2299
+     - 0.1709
+   * - settling (settle_ns)
+     - 2.241
+     - 3.083
+     - 2.108
+   * - wake, wake_fast (wake_ns)
+     - 6.327
+     - 7.443
+     - 5.627
+   * - supply_active (idd_ma), row at tt only
+     - 1.928
+     - 1.801
+     - 2.262
+   * - supply_powerdown (ipd_ua), row at ff only
+     - 0.0048
+     - 0.0045
+     - 0.0232
+   * - function_typical, function (ramp inl_lsb)
+     - 0.1099
+     - 0.0501
+     - 0.1964
+   * - wake_sequence (wake_ns), row at ss only
+     -
+     - 7.455
+     -
+
+Each run is one ngspice thread, so its wall time, read from the times of the files in its run folder, is close to its CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - linearity, 20 seeds
+     - all 60 runs within 21 s
+     -
+     -
+   * - settle
+     - 163 s
+     - 168 s
+     - 173 s
+   * - ramp
+     - 478 s
+     - 443 s
+     - 473 s
+   * - wake
+     - 633 s
+     - 642 s
+     - 622 s
+   * - wake_sequence
+     -
+     - 829 s
+     -
+
+wake_sequence at ss_n40C_1v62 is the critical path. The ramp's INL is larger on the extracted array than it was on the schematic (0.024, 0.014 and 0.041 LSB at tt, ss and ff in the CPU-time runs below); the same ramp at ngspice's default trtol of 7 (``signoff sim signoff/vinca.toml ramp --corner tt_027C_1v80,ff_085C_1v98 -D ramp_trtol=7`` on b448ed9, 33.8 minutes wall and 65.6 CPU-minutes for the two) gives 0.109737 and 0.196348 LSB against 0.109894 and 0.196372, so the rise comes with the extracted array and not with the truncation allowance. ``signoff sim signoff/vinca.toml ramp --schematic --corner ff_085C_1v98`` on the same commit gives 0.0224 LSB. On both netlists the INL curve has one shape: it falls from code 0 to its lowest near code 33 and then returns along a straight line to code 255. The first 32 codes, the first 320 ns of the run, carry a settling error in outn (0.5 mV high at code 0 on the extracted array against the schematic, equal by code 32), and the endpoint line, which passes through code 0, carries that error across the whole ramp. A copy of the ff_085C_1v98 deck that also saved the bias lines, run by hand to 600 ns, shows the cause: the first clock edge after the operating point kicks vbn down by 0.48 mV, and it is still 0.37 mV low at the first sample (Design notes, Known behaviour).
 
 Drawn array
 -----------
@@ -206,7 +286,7 @@ The whole ipd_ua of the wake bench, which the supply_powerdown row holds at ff_0
 Supplies rising under pd
 ------------------------
 
-R6: ``make wake-supply`` (wake_sequence at the three corners) on commit b1d338b. The bench ramps every supply over 1 us with pd high, releases pd at 6.0075 us for 200 ns, so that bias-ready is cleared and pd returns before it is set again, holds pd for 10 us and releases it into code 128. The measurement counts the edges of ready and iso in each event.
+R6: ``signoff sim signoff/vinca.toml wake_sequence --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 -j 3``, the command of ``make wake-supply``, on the design and benches of commit b1d338b (16.1 minutes wall, 46.0 CPU-minutes user). The bench ramps every supply over 1 us with pd high, releases pd at 6.0075 us for 200 ns, so that bias-ready is cleared and pd returns before it is set again, holds pd for 10 us and releases it into code 128. The measurement counts the edges of ready and iso in each event.
 
 .. list-table::
    :header-rows: 1
@@ -317,12 +397,184 @@ Both held lines rise, towards an end state near 1.48 V and 1.54 V that they reac
 
 The first run of this bench (commit 3e45031, schematic array) gave +0.324 and +1.139 mV/ms, wake_ns 6.35, 187.1, 259.6, 358.3 and 513.1 ns for 1 to 30 ms, and 1010.2 ns at the end state. The 1 ms figure moved before the ready-timer change: the same bench at 1 ms on commit 7ae27ce, with the extracted array and the earlier vinca_pd, gave 103.1 ns (outp; outn 7.45 ns) and +0.325 mV/ms. We have not traced which change between 3e45031 and 7ae27ce moved it; the limit that the datasheet states, 3 ms, holds in every run.
 
-@@CROSSINGS@@
+Crossings
+---------
+
+``make crossings JOBS=4`` on commit b1d338b, once, outside CI: each block's shortest bench at the crossings of the ranges, with the project's own corners of sweeps/vinca_crossings.toml. signoff moves res and cap together, so the passive crossings are corners of their own. The target took 100.7 minutes wall at four runs at once, and 278.6 CPU-minutes user and 1.5 system. Its exit status was 1, because the driver_setup search at ss_n40C_1v62_rclow stopped on a failed measure (Design notes, Benches); after the deck was mended, the driver group of the target ran again on its own and passed, and the figures below are from that second run. array_headroom reads device operating points, so it runs on the schematic array; linearity and the whole-macro blocks use the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - res and cap
+   * - ss_n40C_1v98
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff_085C_1v62
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_n40C_1v62_rclow
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ss_n40C_1v98_rclow
+     - ss
+     - 1.98 V
+     - -40 C
+     - low
+   * - ff_085C_1v98_rchigh
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+   * - ff_085C_1v62_rchigh
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+
+Rows of the project's own, worst over the corners each names. Every row is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - dnl (linearity, 20 seeds a corner)
+     - 0.5 LSB
+     - 0.239
+     - ss_n40C_1v62_rclow, seed 3
+   * - inl (linearity, 20 seeds a corner)
+     - 1 LSB
+     - 0.227
+     - ss_n40C_1v98, seed 7
+   * - crossing_output_low (outp at code 255)
+     - at least 1.15 V
+     - 1.178 V
+     - ff_085C_1v62_rchigh
+   * - crossing_common_node
+     - at least 0.70 V
+     - 0.707 V
+     - ss_n40C_1v62_rclow
+   * - crossing_source_margin
+     - at least 0.1 V
+     - 0.109 V
+     - ff_085C_1v62
+   * - crossing_cascode_margin
+     - at least 0.1 V
+     - 0.174 V
+     - ff_085C_1v62_rchigh
+   * - crossing_switch_margin
+     - at least 0.1 V
+     - 0.260 V
+     - ff_085C_1v62_rchigh
+   * - crossing_bias_source
+     - at least 0.1 V
+     - 0.108 V
+     - ff_085C_1v62
+   * - crossing_driver_delay
+     - 1 ns
+     - 0.651 ns
+     - ss_n40C_1v62_rclow
+   * - crossing_driver_skew
+     - 30 ps
+     - 8.12 ps
+     - ss_n40C_1v62_rclow
+   * - crossing_common_dip
+     - 0.1 V
+     - 0.021 V
+     - ss_n40C_1v98
+   * - crossing_decoder
+     - 0 errors
+     - 0
+     - all four
+   * - crossing_first_wake
+     - 200 ns
+     - 2.19 ns
+     - ss_n40C_1v62_rclow
+   * - crossing_first_hold
+     - within 0.15 mV
+     - -0.0026 mV
+     - ss_n40C_1v98_rclow
+   * - crossing_short_hold, crossing_late_hold
+     - within 0.15 mV
+     - 0 mV
+     - all five
+   * - crossing_reconnect_step (bias_pd)
+     - within 0.15 mV
+     - -0.109 mV
+     - ff_085C_1v98_rchigh
+   * - crossing_vbn_droop, crossing_vbc_droop (10 us held)
+     - 0.15 mV, 10 mV
+     - -0.0034 mV, -0.011 mV
+     - ff_085C_1v98_rchigh
+   * - crossing_held_wake (bias_pd)
+     - 200 ns
+     - 2.19 ns
+     - ss_n40C_1v62_rclow
+
+The power-down sequences at each crossing (pd_first_wake and pd_sequence):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First bias-ready
+     - Reconnection
+     - Bias-ready after reconnection
+     - First wake
+   * - ss_n40C_1v98
+     - 3.67 us
+     - 182.0 ns
+     - 3.67 us
+     - 1.82 ns
+   * - ff_085C_1v62
+     - 2.86 us
+     - 107.0 ns
+     - 2.80 us
+     - 1.78 ns
+   * - ss_n40C_1v62_rclow
+     - 2.24 us
+     - 118.7 ns
+     - 2.17 us
+     - 2.19 ns
+   * - ss_n40C_1v98_rclow
+     - 2.24 us
+     - 107.7 ns
+     - 2.17 us
+     - 1.83 ns
+   * - ff_085C_1v98_rchigh
+     - 4.39 us
+     - 190.5 ns
+     - 4.43 us
+     - 1.87 ns
+
+The reconnection step at ff_085C_1v98_rchigh grew from -0.060 mV in the first run of the crossings to -0.109 mV with the wider vbn switch, still within 0.15 mV; at ss_n40C_1v62_rclow it is -0.031 mV. bias_pd read -0.005 uA into vddd at ss_n40C_1v62_rclow, a few nA flowing back into that source, and 0.022 uA at ff_085C_1v98_rchigh.
+
+In every sequence off stays below 0.06 mV until bias-ready, and the iref path stays closed through a pd that returns during reconnection. At 1.62 V the iso edge crosses 0.9 V up to 2.7 ns before the ready edge does (ff_085C_1v62), since both are read at a fixed 0.9 V; the held error there is 0 mV.
+
+Figures of the block benches at the crossings, not judged by a row:
+
+- driver_setup (run again at every corner after the search was mended, ``signoff sim sweeps/vinca_crossings.toml driver_setup``): setup 428 ps at ss_n40C_1v62 and ss_n40C_1v62_rclow, 261 ps at ss_n40C_1v98, 235 ps at tt_027C_1v80 and ff_085C_1v62, 179 ps at ff_085C_1v98 and ff_085C_1v98_rchigh, against the plan's 3 ns for mux, decoder and driver at the slow corner.
+- array_load: the load is 468.7 ohm and 1.127 pF at the rchigh corners, so R times (C + 0.25 pF) is 0.645 ns against the 0.61 ns of the plan's settling budget, and output_low_v is 1.151 V at ff_085C_1v62_rchigh. settle run at the passive crossings (``signoff sim sweeps/vinca_crossings.toml settle``, b448ed9, extracted array) stays well inside its 5 ns: settle_ns 2.696 at ff_085C_1v62_rchigh, 2.346 at ff_085C_1v98_rchigh and 2.872 at ss_n40C_1v62_rclow, with tau 0.585, 0.578 and 0.293 ns; idd_ma 1.952, 2.259 and 1.820.
+- bias_unit: with its cascode drain pinned at 0.70 V, the bench's unit cascode keeps only 0.020 V (ff_085C_1v98_rchigh) and 0.035 V (ff_085C_1v62_rchigh) above Vdsat, and the bench's own reference mirror 0.034 V at ff_085C_1v62_rchigh. At those corners the array's common node sits at 0.83 to 1.17 V, not 0.70 V, and array_headroom gives the real cascode margin, 0.174 V at worst.
+
+The first run of these crossings (commit 983011a, schematic array) failed crossing_first_wake and crossing_first_hold at the two slow corners with low res and cap: 359 ns and 684 ns, with -2.37 and -9.54 mV held. Design notes, Bias and power-down, has the cause and the fix; the run above is the same bench after it. That run took 79.5 minutes wall at two runs at once and 153 CPU-minutes.
 
 Mismatch
 --------
 
-``make mismatch SEED=7`` on commit b1d338b: the whole-macro ramp and the major carry under the kit's mismatch models at ss_n40C_1v62 and ff_085C_1v98. signoff draws no fewer than two samples, so the seed gives two (70001 and 70002) at each corner where one was planned; signoff/pending keeps that as make_mismatch. The ramp ran as ``signoff sim sweeps/vinca_mismatch.toml ramp_mismatch`` (16.7 minutes wall at two runs at once, 30.0 CPU-minutes user for the four) and the major carry, added to the target afterwards, as ``signoff sim sweeps/vinca_mismatch.toml settle_mismatch`` with the same corners and seed (7.2 minutes wall, 10.8 CPU-minutes).
+``make mismatch SEED=7`` on commit b1d338b: the whole-macro ramp and the major carry under the kit's mismatch models at ss_n40C_1v62 and ff_085C_1v98. signoff draws no fewer than two samples, so the seed gives two (70001 and 70002) at each corner where one was planned; signoff/pending keeps that as make_mismatch. The ramp ran as ``signoff sim sweeps/vinca_mismatch.toml ramp_mismatch`` (16.7 minutes wall at two runs at once, 30.0 CPU-minutes user for the four) and the major carry, added to the target afterwards, as ``signoff sim sweeps/vinca_mismatch.toml settle_mismatch`` with the same corners and seed on the configuration of commit b448ed9 (7.2 minutes wall, 10.8 CPU-minutes).
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 | Cell | View | Function |
 |---|---|---|
 | vinca_bias | xschem | Cascode mirror fed at iin by 8 x I_unit, reference of 8 unit sources and cascodes, makes vbn_m and vbc_m |
-| vinca_array | SPICE typed out by scripts/gen_array.py | 255 unit sources and cascodes, each its own instance, in a 16 x 16 common-centroid matrix with a ring of dummies, and 12 switch pairs |
+| vinca_array | SPICE typed out by scripts/gen_array.py; layout drawn from that netlist by layout/vinca_array.tcl in Magic | 255 unit sources and cascodes, each its own instance, in a 16 x 16 common-centroid matrix with a ring of dummies, and 12 switch pairs; 7717 um2 |
 | vinca_driver | xschem | Master-slave retiming on the rising clock edge, high-crossing output stage, asynchronous force-off |
 | vinca_decoder | SPICE of sky130_fd_sc_hd cells | Test mux, 3-to-7 thermometer decoder, delay-matched binary bits |
 | vinca_pd | xschem | iref series switch, isolation of vbn and vbc, force-off, clock gates, bias-ready timing |
@@ -42,59 +42,78 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), simulated by `signoff sim signoff/vinca.toml BENCH` at the corners named, with reltol 1e-4. doc/runs.rst has the runs in full. The signoff run in CI repeats each row at the corners of that row.
+Figures from the clean-clone `.ci/run` of commit b448ed9 (the CI run below) unless the Run column names another. Every whole-macro bench and the linearity bench simulate vinca_array as drawn and extracted by Magic (capacitance only); vinca_bias, vinca_pd, vinca_driver, vinca_decoder and the loads are schematic netlists. Where a row holds one corner, the other corners come from the same runs and are marked (not judged). Recorded runs (in doc) has every run in full.
 
-| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | From | Status |
-|---|---|---|---|---|---|---|
-| DNL, linearity bench, worst of 20 seeds | within 0.5 LSB | 0.18 | 0.21 | 0.16 | schematic | met |
-| INL, linearity bench, worst of 20 seeds | within 1 LSB | 0.16 | 0.19 | 0.15 | schematic | met |
-| Settling at the major carry, worse output (settle) | 5 ns | 2.21 | 3.01 | 2.11 | schematic | met, extracted array not drawn yet |
-| Wake-up into mid-scale (wake) | 200 ns | 6.2 | 7.3 | 5.6 | schematic | met |
-| Wake-up, stretch | 100 ns | 6.2 | 7.3 | 5.6 | schematic | met |
-| Wake-up after supplies rose under pd, project row (wake_sequence) | 200 ns | | 7.3 | | schematic | met |
-| Active supply current (settle) | 3 mA | 1.94 | | | schematic | met |
-| Power-down current (wake) | 5 uA | | | 0.023 | schematic | met |
-| Whole macro, ramp INL at 100 MS/s (ramp) | 1 LSB | 0.020 | 0.014 | 0.033 | schematic | met |
-| Model against transistors | 0.25 LSB | | | | | not built (pending) |
-| SFDR at 1 MHz through the model | 50 dBc | | | | | not built (pending) |
-| Test sequencer bench, reset test, flow | 0 failures, 0 slack | | | | | not built (pending) |
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Array | Run | Status |
+|---|---|---|---|---|---|---|---|
+| dnl, linearity bench, worst of 20 seeds | 0.5 LSB | 0.204 | 0.241 | 0.184 | extracted | CI | met |
+| inl, linearity bench, worst of 20 seeds | 1 LSB | 0.193 | 0.230 | 0.171 | extracted | CI | met |
+| dnl of signoff/vinca_array.toml, 20 seeds | 0.5 LSB | 0.204 | 0.241 | 0.184 | extracted | CI | met |
+| settling, worse output, major carry (settle) | 5 ns | 2.24 | 3.08 | 2.11 | extracted | CI | met |
+| wake into mid-scale after 10 us of pd (wake) | 200 ns | 6.33 | 7.44 | 5.63 | extracted | CI | met |
+| wake_fast, stretch | 100 ns | 6.33 | 7.44 | 5.63 | extracted | CI | met |
+| supply_active (settle) | 3 mA | 1.928 | 1.801 (not judged) | 2.262 (not judged) | extracted | CI | met |
+| supply_powerdown (wake) | 5 uA | 0.0048 (not judged) | 0.0045 (not judged) | 0.0232 | extracted | CI | met |
+| function_typical, ramp INL | 1 LSB | 0.110 | | | extracted | CI | met |
+| function, ramp INL | 1 LSB | 0.110 | 0.050 | 0.196 | extracted | CI | met |
+| wake_sequence, project row | 200 ns | 6.32 | 7.46 | 5.71 | extracted | ss: CI; tt, ff: `make wake-supply`, b1d338b | met |
+| function_mismatch, ramp INL, 2 samples of seed 7 | 1 LSB | | 0.189 | 0.148 | extracted | `make mismatch`, b1d338b | met |
+| ramp_dnl_mismatch, 2 samples of seed 7 | 0.5 LSB | | 0.143 | 0.107 | extracted | `make mismatch`, b1d338b | met |
+| settling_mismatch, 2 samples of seed 7 | 5 ns | | 3.18 | 2.17 | extracted | `make mismatch`, b1d338b | met |
+| model_agreement | 0.25 LSB | | | | | | not built (pending) |
+| sfdr, sfdr_high (stretch) | 50 dBc, 56 dBc | | | | | | not built (pending) |
+| testmode_bench, testmode_reset | 0, 0 | | | | | | not built (pending) |
+| flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | | | | not built (pending) |
 
-Other figures of the same runs, not judged by a row:
+The drawn array (signoff/vinca_array.toml, SIGNOFF PASS in the same CI run):
+
+![vinca_array as drawn by make layout](doc/plots/vinca_array_layout.png)
+
+| Figure | Value |
+|---|---|
+| vinca_array.area_um2 | 7717.1 um2 |
+| Extracted wiring, vinca_array.wiring_fF | 1201.6 fF |
+| DRC, KLayout and Magic | 0 errors |
+| LVS, netgen | match, 672 devices and 29 ports |
+| Worst vss difference between unit sources at full scale, printed by `make layout` | 0.025 mV typical, 0.032 mV high resistance (budget 0.15 mV) |
+| Planted layout fault (array_vbc_contact_height) | caught by LVS |
+
+Other figures of the CI run, not judged by a row:
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 |
 |---|---|---|---|
-| Differential settling, settle_differential_ns | 1.29 ns | 2.04 ns | 1.05 ns |
-| Output time constant, tau_ns | 0.44 ns | 0.55 ns | 0.33 ns |
-| MSB common node, lowest through 127 to 128 | 0.936 V | 0.701 V | 1.178 V |
-| MSB common node dip | 18 mV | 12 mV | 20 mV |
-| Power-down current into vdda, vddd and iref | 0.0001, 0.0028, 0.0000 uA | 0.0001, 0.433, 0.0000 uA | 0.0019, 0.0208, 0.0001 uA |
-| Held vbn, 50 ns after release, against its final value | 0.10 mV | 0.06 mV | 0.12 mV |
-| Held vbc, 50 ns after release, against its final value | 3.7 mV | 2.9 mV | 4.9 mV |
-| Full-scale output current (ramp) | 0.982 mA | 0.957 mA | 0.989 mA |
+| Differential settling, settle_differential_ns | 1.32 ns | 2.08 ns | 1.12 ns |
+| Output time constant, tau_ns | 0.43 ns | 0.54 ns | 0.31 ns |
+| MSB common node, lowest through the major carry | 0.937 V | 0.701 V | 1.179 V |
+| Ramp DNL, dnl_lsb | 0.014 | 0.010 | 0.024 |
+| Full-scale output current (ramp) | 0.981 mA | 0.951 mA | 0.988 mA |
+| Power-down current into vdda, vddd and iref | 0.0002, 0.0046, 0.0000 uA | 0.0002, 0.0043, 0.0000 uA | 0.0020, 0.0212, 0.0001 uA |
+| Held vbn, 50 ns after release, against its final value | 0.26 mV | 0.18 mV | 0.18 mV |
+| Held vbc, 50 ns after release, against its final value | 4.7 mV | 3.6 mV | 6.0 mV |
 
-The area is not reported yet, because no block is drawn.
+The crossings of the ranges, the retention of the held bias and the mismatch runs are in Recorded runs. At ff_085C_1v98 the macro wakes within 200 ns after up to 3 ms of power-down, and in about 0.82 us after a longer one.
 
 ## Running it
 
 The design needs ngspice, xschem, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the packages, builds the netlists and the layout, prints signoff/pending and runs `make test`.
 
-A transistor run prints nothing until it ends, so the table gives the time of each target, measured on this design with the cores named.
+A transistor run prints nothing until it ends, so the table gives the time of each target, from the runs in Recorded runs (wall time, and CPU time where several runs share the cores).
 
 | Target | What it does | Time |
 |---|---|---|
 | `make netlist` | xschem netlists into build/spice, the typed-out array and driver schematic into build/generated | under 10 s |
 | `make layout` | Magic draws vinca_array into build/layout and prints the vss check | 2 s |
 | `make plot` | the layout PNG in doc/plots | 4 s after the layout |
-| `make typ` | the whole macro at tt_027C_1v80: the code ramp, then 0/255 and the major carry | about 9 min on one core |
-| `make corners` | the same at ss_n40C_1v62 and ff_085C_1v98 | about 17 min on one core |
-| `make wake` | a 10 us power-down released into mid-scale at tt_027C_1v80 | about 10 min |
-| `make wake-supply` | wake_sequence at the three corners: supplies rising under pd, a 200 ns wake, a second pd, the release | @@WAKESUPPLY@@ |
-| `make mismatch SEED=7` | the ramp and the major carry under mismatch at ss_n40C_1v62 and ff_085C_1v98 | @@MISMATCHTIME@@ |
-| `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/vinca_crossings.toml) | @@CROSSINGSTIME@@ |
-| `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | @@RETENTIONTIME@@ |
+| `make typ` | the whole macro at tt_027C_1v80: the code ramp, then 0/255 and the major carry | about 11 min on one core (ramp 8 min, settle 3 min in the CI run) |
+| `make corners` | the same at ss_n40C_1v62 and ff_085C_1v98 | about 21 min on one core |
+| `make wake` | a 10 us power-down released into mid-scale at tt_027C_1v80 | about 11 min |
+| `make wake-supply` | wake_sequence at the three corners: supplies rising under pd, a 200 ns wake, a second pd, the release | 16 min at three runs at once, 46 CPU-min |
+| `make mismatch SEED=7` | the ramp and the major carry under mismatch at ss_n40C_1v62 and ff_085C_1v98 | 24 min at two runs at once, 41 CPU-min |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/vinca_crossings.toml) | about 100 min at four runs at once, 280 CPU-min |
+| `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | 30 min at three runs at once, 68 CPU-min |
 | `make branches` | every device current of the macro in power-down, at the three corners | a few minutes |
 | `make converge` | the loosened benches again at ngspice's default truncation allowance | about two hours, estimated from the CPU times of its benches |
-| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | @@TESTTIME@@ |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | 18 min on eight cores, 81 CPU-min for the whole `.ci/run` |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
 
