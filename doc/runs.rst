@@ -243,7 +243,7 @@ Every difference is small against the margin of its row (settle 5 ns, ramp 1 LSB
 Power-down current
 ------------------
 
-R5: ipd_vddd_ua, the part of the power-down current that was state-dependent, before the keepers were lengthened and M9 was added, and after. ``make branches`` lists every device current of the macro in power-down, largest first.
+R5: ipd_vddd_ua, the part of the power-down current that was state-dependent, before the keepers were lengthened and M9 was added, and after. ``make branches`` lists every device current of the macro in power-down, largest first; on the present design the largest single branch is 0.20, 0.18 and 0.38 nA at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +277,10 @@ R5: ipd_vddd_ua, the part of the power-down current that was state-dependent, be
      - 0.0057 uA
      - 0.0181 uA
    * - vddd_branches, sum of the listed currents (9d8610a)
+     - 0.0049 uA
+     - 0.0043 uA
+     - 0.0229 uA
+   * - vddd_branches, present design (``make branches``, b448ed9)
      - 0.0049 uA
      - 0.0043 uA
      - 0.0229 uA

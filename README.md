@@ -111,7 +111,7 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make mismatch SEED=7` | the ramp and the major carry under mismatch at ss_n40C_1v62 and ff_085C_1v98 | 24 min at two runs at once, 41 CPU-min |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/vinca_crossings.toml) | about 100 min at four runs at once, 280 CPU-min |
 | `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | 30 min at three runs at once, 68 CPU-min |
-| `make branches` | every device current of the macro in power-down, at the three corners | a few minutes |
+| `make branches` | every device current of the macro in power-down, at the three corners | 2 min at three runs at once, 6.5 CPU-min |
 | `make converge` | the loosened benches again at ngspice's default truncation allowance | about two hours, estimated from the CPU times of its benches |
 | `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | 18 min on eight cores, 81 CPU-min for the whole `.ci/run` |
 
