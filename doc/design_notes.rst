@@ -63,4 +63,4 @@ Known behaviour
 ---------------
 
 - **Held lines while the cells are off.** In power-down vbn falls from 0.894 V to 0.783 V and vbc from 1.26 V to 0.81 V at tt_027C_1v80, because the sources and cascodes out of saturation hold more channel charge. The charge is conserved, so both lines come back when the cells restart (vbn within 0.10 mV 50 ns after the release). This is the intended behaviour of isolating while the cells conduct, and the wake bench reads the held lines after the restart for that reason.
-- **Ramp INL from the first clock edge.** On the extracted array the ramp's INL is 0.11, 0.05 and 0.20 LSB at tt, ss and ff, against 0.02 to 0.04 LSB on the schematic. The error sits in the first 32 codes and reaches the rest only through the endpoint line. The operating point leaves the switches in a state other than code 0's, so the first clock edge steers the whole array at once, and that step kicks the bias lines through the array's gate-to-drain capacitance: in a copy of the ff_085C_1v98 ramp deck that saved the lines, vbn fell 0.48 mV and vbc 3.8 mV within 5 ns, and vbn came back within 0.05 mV only after about 300 ns. At the first sample (59.5 ns) vbn is still 0.37 mV low, about 0.19 LSB of the 255 units on outn. The extracted wiring of vbn over the drain nodes makes the kick larger than on the schematic. The ramp leads in with four clock edges of code 0 (40 ns) and samples from 59.5 ns, so its figure includes this start-up; a lead-in of about 300 ns would remove it, and we have not changed the bench. The row holds 1 LSB and is met.
+- **Ramp INL from the first clock edge.** On the extracted array the ramp's INL is 0.11, 0.05 and 0.20 LSB at tt, ss and ff, against 0.02 to 0.04 LSB on the schematic. The error sits in the first 32 codes and reaches the rest only through the endpoint line. The operating point leaves the switches in a state other than code 0's, so the first clock edge steers the whole array at once, and that step kicks the bias lines through the array's gate-to-drain capacitance: in a copy of the ff_085C_1v98 ramp deck that saved the lines, vbn fell 0.48 mV and vbc 3.8 mV within 5 ns, and vbn came back within 0.05 mV only after about 300 ns. At the first sample (59.5 ns) vbn is still 0.37 mV low, about 0.19 LSB of the 255 units on outn. On the schematic the same error is about a ninth as large, so the extracted wiring capacitance makes the kick larger; we have not found which coupling carries most of it. The ramp leads in with four clock edges of code 0 (40 ns) and samples from 59.5 ns, so its figure includes this start-up; a lead-in of about 300 ns would remove it, and we have not changed the bench. The row holds 1 LSB and is met.
