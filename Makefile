@@ -64,7 +64,7 @@ corners: netlist layout
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(FAST)
 
 # The ramp and the major carry, two samples of draw SEED at each corner, the fewest that signoff draws.
-# About 30 CPU-minutes a ramp and 3 a major carry.
+# About 8 CPU-minutes a ramp and 3 a major carry on the extracted array.
 mismatch: netlist layout
 	$(SIGNOFF) sim $(MISMATCH) ramp_mismatch settle_mismatch --corner $(SLOW),$(FAST) --seed $(SEED) -j $(JOBS) \
 		--out build/signoff/mismatch_seed$(SEED)

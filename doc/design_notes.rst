@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while the blocks were drawn and simulated, with its cause and its fix.
+Each design failure met while the blocks were drawn and simulated, with its cause and its fix. Notes that name no run give figures of block-bench runs on the schematic netlists, made while the block was drawn and not kept; the figures that Recorded runs holds name their runs there.
 
 Bias and power-down
 -------------------
@@ -12,10 +12,10 @@ Bias and power-down
 - **Leaking iref switch.** A standard-Vt pfet W=8 L=0.15 in the iref path leaked 0.134 uA into the pin at ff_085C_1v98, because in power-down its gate sits at the pin voltage. An hvt device W=12 leaks 0.06 nA.
 - **Undersized dummy switch.** A half-size dummy on vbn left +0.06 mV of held error and a -0.13 mV step at reconnection at ff_085C_1v98. At 0.7 of the switch width these are +0.007 mV and -0.084 mV.
 - **Force-off during reconnection.** With off = pd AND iso, a pd that arrives while the lines are still being reconnected (hold high, ready low) forced the cells off and opened the iref path. off is now (pd AND ready) AND iso.
-- **Power-down current that depends on the state.** The wake bench read 0.43 uA into vddd in power-down at ss_n40C_1v62 against 0.003 uA at tt_027C_1v80, and 0.60 uA after the supplies rose under pd. A bench that lists every device current of the macro in power-down (``make branches``) found the cause: the 24 keepers of the drivers, pfet_01v8_hvt W=0.42 L=0.5, each leak 18 nA at Vgs = 0 at the ss corner only, from the model bin that covers L=0.25 to 0.5. They are now L=0.6, in the next bin. The rest after the supply ramp was the node of the bias-ready timer creeping up through R2 while its inverter sat half on. M9, a weak pfet from vddd fed back from the inverter's output, now lifts that node to vddd once the inverter has tripped, which also gives the timer hysteresis. ipd_vddd_ua of the wake bench went from 0.0028, 0.4334 and 0.0208 uA to 0.0046, 0.0043 and 0.0212 uA at tt, ss and ff, and after the supply ramp from 0.145, 0.602 and 0.138 uA to 0.0017, 0.0016 and 0.0181 uA.
+- **Power-down current that depends on the state.** The wake bench read 0.43 uA into vddd in power-down at ss_n40C_1v62 against 0.003 uA at tt_027C_1v80, and 0.60 uA after the supplies rose under pd. A bench that lists every device current of the macro in power-down (``make branches``) found the cause: the 24 keepers of the drivers, pfet_01v8_hvt W=0.42 L=0.5, each leak 18 nA at Vgs = 0 at the ss corner only, from the model bin that covers L=0.25 to 0.5. They are now L=0.6, in the next bin. The rest after the supply ramp was the node of the bias-ready timer creeping up through R2 while its inverter sat half on. M9, a weak pfet from vddd fed back from the inverter's output, now lifts that node to vddd once the inverter has tripped, which also gives the timer hysteresis. ipd_vddd_ua of the wake bench went from 0.0028, 0.4334 and 0.0208 uA to 0.0046, 0.0043 and 0.0212 uA at tt, ss and ff, and after the supply ramp from 0.145, 0.602 and 0.138 uA to 0.0017, 0.0016 and 0.0181 uA (schematic array, commits 7d01f0e and 9d8610a; Recorded runs, Power-down current).
 - **Slave latches between the rails after the operating point.** With the longer keepers the operating point leaves the slave latches near 0.59 V at ss_n40C_1v62 until the first clock edge. Every bench that reads a current clocks the drivers before it reads.
-- **Lines isolated before they settle at the passive crossings.** With slow transistors and low res and cap (ss_n40C_1v62_rclow, ss_n40C_1v98_rclow), the first wake after a supply-up under pd took 359 ns and 684 ns, with vbn held 2.37 mV and 9.54 mV low. The ready timer (R2, L=1650, with C2) runs 37% shorter at low res and cap, while vbn charges through the isolation switch M3 (W=2) with slow transistors, so bias-ready rose before vbn had settled, and the lines were isolated there. R2 is now L=2500 (about 2.3 Mohm), M3 is W=4 and its dummy M4 W=2.8, keeping 0.7 of the switch width. The same run then gives a hold error of -0.0026 mV and a first wake of 1.83 ns at ss_n40C_1v98_rclow. The first bias-ready comes about half as late again (3.66 us at ss_n40C_1v62 and 4.39 us at ff_085C_1v98_rchigh in pd_first_wake), so the pd events of wake_sequence, pd_sequence and bias_pd were moved later to keep their order.
-- **Source margin at the fast corner with the low supply.** The crossing ff_085C_1v62 left the unit source of the MSB cell with less than 0.1 V above Vdsat, because the cascode gate sat too low. R1 of vinca_bias went from L=11 to L=11.6 (about 10.5 kohm), which lifts vbc_m by about 0.39 V, and the margin is now 0.109 V there.
+- **Lines isolated before they settle at the passive crossings.** With slow transistors and low res and cap (ss_n40C_1v62_rclow, ss_n40C_1v98_rclow), the first wake after a supply-up under pd took 359 ns and 684 ns, with vbn held 2.37 mV and 9.54 mV low (``make crossings`` on 983011a, schematic array). The ready timer (R2, L=1650, with C2) runs 37% shorter at low res and cap, while vbn charges through the isolation switch M3 (W=2) with slow transistors, so bias-ready rose before vbn had settled, and the lines were isolated there. R2 is now L=2500 (about 2.3 Mohm), M3 is W=4 and its dummy M4 W=2.8, keeping 0.7 of the switch width. The same bench on the design of b1d338b, with the extracted array, gives a hold error of -0.0026 mV and a first wake of 1.83 ns at ss_n40C_1v98_rclow. The first bias-ready comes about half as late again (3.66 us at ss_n40C_1v62 and 4.39 us at ff_085C_1v98_rchigh in pd_first_wake), so the pd events of wake_sequence, pd_sequence and bias_pd were moved later to keep their order.
+- **Source margin at the fast corner with the low supply.** The crossing ff_085C_1v62 left the unit source of the MSB cell with less than 0.1 V above Vdsat, because the cascode gate sat too low. R1 of vinca_bias went from L=11 to L=11.6 (about 10.5 kohm), which lifts vbc_m by about 0.39 V, and the margin is now 0.109 V there (array_headroom on the schematic array in ``make crossings`` on b1d338b).
 
 Array and linearity bench
 -------------------------
@@ -42,13 +42,13 @@ Drawn array
 - **Fourteen thousand DRC errors on the first pass.** Magic reported 14,228 errors, nearly all enclosures of local-interconnect contacts and LU.2, since the ring of taps alone leaves the middle columns more than 15 um from a tap. Contacts now keep the kit's enclosures, and every column gap holds a substrate tap.
 - **Layout saved under the wrong name.** ``save`` with a path renamed the cell to the path. The script changes to the build folder and saves the cell by its own name.
 - **A stale layout after the planted fault.** The patched netlist leaves a switch pair with no units, the script stopped on it, and the previous GDS was judged. A pair with no units now gets its spine only, a unit whose drain has no pair is drawn open, and ``make layout`` deletes the old GDS before it draws, and fails unless the log ends on the script's last line.
-- **Slow switch pairs.** The first switch geometry gave settle 3.499 ns at ss_n40C_1v62 on the extracted array. Strips of minimum contacted width bring it to 3.021 ns, against 3.006 ns on the schematic.
+- **Slow switch pairs.** The first switch geometry gave settle 3.499 ns at ss_n40C_1v62 on the extracted array (settle by ``signoff sim`` during the layout work, before ea7daa5). Strips of minimum contacted width bring it to 3.021 ns (ea7daa5), against 3.006 ns on the schematic.
 - **A row without a layout.** A cell listed with an empty layout key failed the analog row. vinca_bias, which the row needs but which is not drawn, enters through the configuration's SPICE include.
 
 Simulation time
 ---------------
 
-- **CI past its time limit on two cores.** A clean-clone CI run took 321 CPU-minutes. The wake benches spent most of their steps on a clock that ran through 10 us of static power-down, and the whole-macro transients were held to the default truncation allowance at reltol 1e-4. The clock now rests low where nothing is sampled, the power-down benches take a 100 ns step limit, and the truncation allowance comes from the configuration, backed by the convergence runs of ``make converge``. Two other levers moved the figures and were dropped: ``bypass=1`` moved the ramp's INL by 0.44 to 0.50 LSB, and a looser ``chgtol`` moved wake_ns by about 1 ns.
+- **CI past its time limit on two cores.** A clean-clone CI run of the first circuit, timed at its review, took 321 CPU-minutes. The wake benches spent most of their steps on a clock that ran through 10 us of static power-down, and the whole-macro transients were held to the default truncation allowance at reltol 1e-4. The clock now rests low where nothing is sampled, the power-down benches take a 100 ns step limit, and the truncation allowance comes from the configuration, backed by the convergence runs of ``make converge``. Two other levers moved the figures and were dropped: ``bypass=1`` moved the ramp's INL by 0.44 to 0.50 LSB, and a looser ``chgtol`` moved wake_ns by about 1 ns.
 - **A control variable that ngspice already owns.** ``set trtol`` in a deck is read by the simulator itself, so the configuration's value is now passed as ``transient_trtol``.
 - **Long holds in the retention bench.** The step limit is a fiftieth of the hold, and ngspice's smallest step is 1e-11 of that limit, so at holds of seconds it could not take the steps of a few ps that the clock edges need after the release. The limit is capped at 20 ms. The time column is written to fifteen digits for the same holds.
 
@@ -57,7 +57,7 @@ Benches
 
 - **Ramp timed out.** The first ramp ran past its 20 minutes at every corner. The whole macro has about 1700 BSIM4 devices and costs about 30 ms a time point, and a settle run that forced 20 ps steps needed 14,000 points for 255 ns. A short run of 80 ns at ss_n40C_1v62 took 79 s with SPARSE and a 50 ps step limit, 143 s with no step limit (which left ngspice at the 10 ps print step) and 44 to 52 s with KLU and a limit of 50 ps to 1 ns. The configuration now adds ``klu`` to the options, ramp limits its step to 1 ns and settle to 50 ps, and ramp and wake have 90 minutes.
 - **Compatibility mode in hand runs.** A deck copied out of a run folder and run by hand stopped with a fatal BSIM4 parameter check on the hvt keepers at ss_n40C_1v62. signoff runs ngspice with ``set ngbehavior=hsa``, and the kit needs it. Hand runs now use the same .spiceinit lines.
-- **A setup search that took a failed measure.** At ss_n40C_1v62_rclow the driver_setup bench printed a setup of 253.8 ps with a delay of -15.3 ns. Near the setup edge sp had passed half the supply at the end of the window while sn was still high, so the pair had not crossed, the crossing measure failed, and the deck took its zero as the crossing time. The deck now accepts a step only when the crossing falls after the clock edge.
+- **A setup search that took a failed measure.** At ss_n40C_1v62_rclow the driver_setup bench printed a setup of 253.8 ps with a delay of -15.3 ns (``make crossings`` on b1d338b). Near the setup edge sp had passed half the supply at the end of the window while sn was still high, so the pair had not crossed, the crossing measure failed, and the deck took its zero as the crossing time. The deck now accepts a step only when the crossing falls after the clock edge.
 
 Known behaviour
 ---------------

@@ -200,7 +200,7 @@ The ramp's INL moved with the longer driver keepers of R5, not with the toleranc
 Convergence of the truncation allowance
 ---------------------------------------
 
-``make converge`` on commit 9d8610a repeats each loosened bench with ngspice's default trtol of 7, and settle also at reltol 1e-5:
+``make converge`` on commit 9d8610a, on the schematic array (the drawn array was not yet merged there), repeats each loosened bench with ngspice's default trtol of 7, and settle also at reltol 1e-5:
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +243,7 @@ Every difference is small against the margin of its row (settle 5 ns, ramp 1 LSB
 Power-down current
 ------------------
 
-R5: ipd_vddd_ua, the part of the power-down current that was state-dependent, before the keepers were lengthened and M9 was added, and after. ``make branches`` lists every device current of the macro in power-down, largest first; on the present design the largest single branch is 0.20, 0.18 and 0.38 nA at tt, ss and ff.
+R5: ipd_vddd_ua, the part of the power-down current that was state-dependent, before the keepers were lengthened and M9 was added, and after. The runs on 7d01f0e and 9d8610a are on the schematic array; those on b1d338b and b448ed9 are on the extracted array. ``make branches`` lists every device current of the macro in power-down, largest first; on the present design the largest single branch is 0.20, 0.18 and 0.38 nA at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -338,7 +338,7 @@ R6: ``signoff sim signoff/vinca.toml wake_sequence --corner tt_027C_1v80,ss_n40C
 
 Each of ready and iso changes exactly once per event at every corner, so neither timer chatters. M9 gives the ready timer hysteresis; the hold timer needed none. Both entries of this bench happen with the clock at rest, since it runs only through the supply ramp, the short wake, the 0.5 us in which ipd is read and the final wake; the wake bench enters with the clock running.
 
-Before the ready timer was lengthened for the crossings (commit 4fc7970, short release at 4.0075 us), the first bias-ready came at 2.636, 2.963 and 2.136 us, the reconnection took 142.7, 195.7 and 112.2 ns, and bias-ready followed it after 1.992, 2.280 and 1.551 us. The wider vbn switch of the same change leaves vbn 0.2 to 0.36 mV from its final value 50 ns after the release, against 0.06 to 0.15 mV before; wake_ns, which counts, moved by less than 0.2 ns.
+Before the ready timer was lengthened for the crossings (``make wake-supply`` during the CPU-budget work, 9d8610a to 3e45031, on the schematic array, short release at 4.0075 us), the first bias-ready came at 2.636, 2.963 and 2.136 us, the reconnection took 142.7, 195.7 and 112.2 ns, and bias-ready followed it after 1.992, 2.280 and 1.551 us. The wider vbn switch of the same change leaves vbn 0.2 to 0.36 mV from its final value 50 ns after the release, against 0.06 to 0.15 mV before; wake_ns, which counts, moved by less than 0.2 ns.
 
 Retention of the held bias
 --------------------------
@@ -614,7 +614,7 @@ Every figure is within its limit. Under mismatch the lowest common node of the M
 History
 -------
 
-The tables below are the runs of the first whole-macro circuit, before R4 to R7 and before the array was drawn. They are kept as they were recorded.
+The tables below are the runs of the first whole-macro circuit, before R4 to R7 and before the array was drawn, all on the schematic netlists. They are kept as they were recorded.
 
 Whole-macro transients, first circuit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
