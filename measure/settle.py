@@ -2,6 +2,7 @@ import sys
 
 import numpy as np
 
+from measure.glitch import glitch_impulse, worst
 from measure.waveform import (MeasurementError, column, crossing, entry, mean_over, run,
                               settling_time, value_at)
 
@@ -72,6 +73,12 @@ def measure(table, timing):
         lows.append(float(np.min(common[inside])))
         dips.append(value_at(time, common, start) - lows[-1])
 
+    # GLITCH IMPULSE
+    # Odd codes of the carry run are 128, so they start at 127 to 128, and even ones at 128 to 127.
+    def glitch(output, first):
+        return worst([glitch_impulse(time, output, edges[n + 1], edges[n + 2] - edges[n + 1], edges[full_scale + 1])
+                      for n in range(first, carry_last + 1, 2)]) * 1e12
+
     idd = mean_over(time, supply_current(table), edges[supply_first + 1], edges[supply_last + 2])
     tau = time_constant(time, outp, edges[full_scale + 1], edges[full_scale + 2])
     return {
@@ -83,6 +90,10 @@ def measure(table, timing):
         "tau_ns": tau * 1e9,
         "common_min_v": min(lows),
         "common_dip_v": max(dips),
+        "glitch_pvs": glitch(differential, carry_first),
+        "glitch_back_pvs": glitch(differential, carry_first + 1),
+        "glitch_outp_pvs": glitch(outp, carry_first),
+        "glitch_outn_pvs": glitch(outn, carry_first),
     }
 
 

@@ -84,3 +84,24 @@ def test_missing_clock_edge_fails():
 def test_carry_codes_must_start_on_127():
     with pytest.raises(MeasurementError):
         settle.measure(bench(2.0, 2.0), {**TIMING, "carry_codes": [10.0, 19.0]})
+
+
+def test_glitch_impulse_of_the_carry():
+    # the extra error on each output decays with TAU, so its area is glitch x LSB x TAU, and the
+    # differential outn - outp takes the difference of the two
+    figures = settle.measure(bench(12.0, 5.0), TIMING)
+    assert figures["glitch_outp_pvs"] == pytest.approx(12 * LSB * TAU * 1e12, rel=0.01)
+    assert figures["glitch_outn_pvs"] == pytest.approx(5 * LSB * TAU * 1e12, rel=0.01)
+    assert figures["glitch_pvs"] == pytest.approx(-7 * LSB * TAU * 1e12, rel=0.01)
+    assert figures["glitch_back_pvs"] == pytest.approx(-7 * LSB * TAU * 1e12, rel=0.01)
+
+
+def test_glitch_sign_follows_the_outputs():
+    figures = settle.measure(bench(5.0, 12.0), TIMING)
+    assert figures["glitch_pvs"] == pytest.approx(7 * LSB * TAU * 1e12, rel=0.01)
+
+
+def test_common_mode_glitch_leaves_the_differential():
+    figures = settle.measure(bench(6.0, 6.0), TIMING)
+    assert figures["glitch_pvs"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["glitch_outp_pvs"] == pytest.approx(6 * LSB * TAU * 1e12, rel=0.01)
