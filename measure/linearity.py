@@ -11,6 +11,7 @@ BINARY = [f"b{j}" for j in range(5)]
 STATES = ["off"] + UNARY + BINARY
 CODES = 256
 FILENAME = "cell_currents.txt"
+TABLE = "linearity_codes.txt"
 
 
 def read_currents(path):
@@ -57,12 +58,25 @@ def linearity(codes):
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), lsb
 
 
+def code_table(codes):
+    """Current, INL and DNL of every code; the DNL of a code is the step into it, so code 0 has none."""
+    lsb, inl, dnl = endpoint_linearity(codes)
+    lines = ["code current_ua inl_lsb dnl_lsb"]
+    for code, current in enumerate(codes):
+        step = f"{dnl[code - 1]:.6f}" if code else "nan"
+        lines.append(f"{code} {current * 1e6:.9f} {inl[code]:.6f} {step}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     try:
-        dnl, inl, lsb = linearity(code_currents(read_currents(run_folder() / FILENAME)))
+        folder = run_folder()
+        codes = code_currents(read_currents(folder / FILENAME))
+        dnl, inl, lsb = linearity(codes)
     except MeasurementError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
+    (folder / TABLE).write_text(code_table(codes))
     print(f"lsb_ua = {lsb * 1e6:.6f}")
     print(f"dnl_lsb = {dnl:.6f}")
     print(f"inl_lsb = {inl:.6f}")

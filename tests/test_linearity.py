@@ -113,12 +113,31 @@ def test_command_prints_figures(tmp_path):
     assert f"inl_lsb = {223 * 0.5 / 255.5:.6f}" in result.stdout
 
 
+def test_command_writes_the_code_table(tmp_path):
+    # t1 half a unit high: the carry into code 32 steps 254 x 0.5 / 255.5 above its nominal, and the
+    # endpoint INL there is 223 x 0.5 / 255.5
+    (tmp_path / linearity.FILENAME).write_text(unit_errors(t1=0.5))
+    assert run(tmp_path).returncode == 0
+    lines = (tmp_path / linearity.TABLE).read_text().splitlines()
+    assert lines[0] == "code current_ua inl_lsb dnl_lsb"
+    rows = [line.split() for line in lines[1:]]
+    assert len(rows) == 256
+    assert rows[0][3] == "nan"
+    assert float(rows[0][2]) == pytest.approx(0, abs=1e-6)
+    assert float(rows[255][2]) == pytest.approx(0, abs=1e-6)
+    assert float(rows[32][3]) == pytest.approx(254 * 0.5 / 255.5, abs=2e-6)
+    assert float(rows[32][2]) == pytest.approx(223 * 0.5 / 255.5, abs=2e-6)
+    assert float(rows[31][3]) == pytest.approx(-0.5 / 255.5, abs=2e-6)
+    assert float(rows[255][1]) == pytest.approx((OFF + 255.5 * UNIT) * 1e6, rel=1e-9)
+
+
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "dnl_lsb" not in result.stdout
+    assert not (tmp_path / linearity.TABLE).exists()
 
 
 @pytest.mark.parametrize("name", ["off", "t7", "b0"])
