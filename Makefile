@@ -121,3 +121,21 @@ signoff: netlist layout
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# Output noise from .noise at the three corners, and the curves of the datasheet as PNGs in doc/plots. The
+# plots take signoff output folders, by default those of signoff run and of make noise.
+.PHONY: noise datasheet-plots
+DATASHEET_RUN := build/signoff/vinca
+LINEARITY_RUNS := $(DATASHEET_RUN)
+SETTLE_RUNS := $(DATASHEET_RUN)
+WAKE_RUNS := $(DATASHEET_RUN)
+POWERDOWN_RUNS := $(WAKE_RUNS)
+NOISE_RUNS := build/signoff/noise
+
+noise: netlist layout
+	$(SIGNOFF) sim $(CONFIG) noise --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/noise
+
+datasheet-plots:
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py --linearity $(LINEARITY_RUNS) --settle $(SETTLE_RUNS) \
+		--wake $(WAKE_RUNS) --powerdown $(POWERDOWN_RUNS) --noise $(NOISE_RUNS)

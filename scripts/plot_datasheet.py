@@ -1,0 +1,251 @@
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib.pyplot as plt
+import numpy as np
+
+from measure.noise import read_spectrum
+from measure.settle import FINAL_NS, clock_edges
+from measure.waveform import (MeasurementError, column, crossing, entry, mean_over, read_table, read_timing,
+                              value_at)
+
+CORNERS = ["tt_027C_1v80", "ss_n40C_1v62", "ff_085C_1v98"]
+COLOURS = {"tt_027C_1v80": "tab:blue", "ss_n40C_1v62": "tab:red", "ff_085C_1v98": "tab:green"}
+DPI = 100
+
+plt.switch_backend("Agg")
+plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.0})
+
+
+def runs(folders, bench):
+    """Every run folder of a bench under the given signoff output folders, by run name."""
+    found = {}
+    for folder in folders:
+        for path in sorted((Path(folder) / "spec" / bench).glob("*/")):
+            found[path.name] = path
+    if not found:
+        raise MeasurementError(f"no runs of {bench} under {', '.join(map(str, folders))}")
+    return found
+
+
+def printed(path):
+    """Figures a post script printed as name = number."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{path}: cannot read {line!r}") from None
+    return figures
+
+
+def save(figure, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"{path}: {path.stat().st_size // 1024} kB")
+
+
+# LINEARITY
+
+def read_codes(path):
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["code", "current_ua", "inl_lsb", "dnl_lsb"]:
+        raise MeasurementError(f"{path}: not a table of code, current, INL and DNL")
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise MeasurementError(f"{path}: not a number") from None
+    if table.shape != (256, 4):
+        raise MeasurementError(f"{path}: {table.shape[0]} rows where 256 codes were expected")
+    return table
+
+
+def plot_linearity(folders, output):
+    tables = {name: read_codes(path / "linearity_codes.txt") for name, path in runs(folders, "linearity").items()}
+    worst = max(tables, key=lambda name: np.nanmax(np.abs(tables[name][:, 3])))
+    table = tables[worst]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True)
+    top.plot(table[:, 0], table[:, 2], color="tab:blue")
+    top.set_ylabel("INL (LSB)")
+    bottom.plot(table[:, 0], table[:, 3], color="tab:red", marker=".", markersize=2, linestyle="none")
+    bottom.set_ylabel("DNL (LSB)")
+    bottom.set_xlabel("code")
+    bottom.set_xlim(0, 255)
+    top.set_title(f"Endpoint INL and DNL, {worst.replace('_', ' ')}", fontsize=8)
+    save(figure, output / "linearity.png")
+    return worst
+
+
+# SETTLING AT THE MAJOR CARRY
+
+def carry(path):
+    """Time from the clock edge and each output's departure from its final value at the first 127 to 128."""
+    table, timing = read_table(path / "settle.dat"), read_timing(path / "settle_timing.txt")
+    time = column(table, "time")
+    lead, period = entry(timing, "lead_s"), entry(timing, "period_s")
+    full_scale, zero = int(entry(timing, "full_scale_code")), int(entry(timing, "zero_code"))
+    first = int(entry(timing, "carry_codes")[0])
+    edges = clock_edges(time, column(table, "v(clk_pin)"), lead + period * np.arange(first + 3))
+    start, stop = edges[first + 1], edges[first + 2]
+    outp, outn = column(table, "v(outp)"), column(table, "v(outn)")
+    traces = {}
+    for name, output in (("outp", outp), ("outn", outn), ("differential", outn - outp)):
+        ends = value_at(time, output, [edges[full_scale + 2] - FINAL_NS * 1e-9, edges[zero + 2] - FINAL_NS * 1e-9])
+        lsb = abs(ends[0] - ends[1]) / 255.0
+        final = mean_over(time, output, stop - FINAL_NS * 1e-9, stop)
+        inside = (time >= start - 1e-9) & (time <= stop)
+        traces[name] = ((time[inside] - start) * 1e9, (output[inside] - final) * 1e3, 0.5 * lsb * 1e3)
+    return traces
+
+
+def plot_settle(folders, corners, output):
+    found = runs(folders, "settle")
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise MeasurementError(f"no settle run at {', '.join(missing)}")
+    figure, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
+    for corner in corners:
+        traces = carry(found[corner])
+        for axis, name in zip(axes, ("outp", "outn", "differential")):
+            time, error, band = traces[name]
+            axis.plot(time, error, color=COLOURS[corner], label=corner)
+            for level in (-band, band):
+                axis.axhline(level, color=COLOURS[corner], linestyle=":", linewidth=0.8)
+    for axis, name in zip(axes, ("outp", "outn", "outn - outp")):
+        axis.set_ylabel(f"{name} (mV)")
+    axes[0].legend(loc="upper right", fontsize=7)
+    axes[0].set_title("127 to 128 against the final value, 0.5 LSB band dotted", fontsize=8)
+    axes[-1].set_xlabel("time from the clock edge at the pin (ns)")
+    axes[-1].set_xlim(-1, 8)
+    save(figure, output / "settle.png")
+
+
+# WAKE
+
+def plot_wake(folders, corner, output):
+    found = runs(folders, "wake")
+    if corner not in found:
+        raise MeasurementError(f"no wake run at {corner}")
+    table, timing = read_table(found[corner] / "wake.dat"), read_timing(found[corner] / "wake_timing.txt")
+    time = column(table, "time")
+    pd, outp, outn = column(table, "v(pd_pin)"), column(table, "v(outp)"), column(table, "v(outn)")
+    release = entry(timing, "release_s")
+    level = 0.5 * (pd.max() + pd.min())
+    edge = crossing(time, pd, level, release - 5e-9, release + 5e-9, rising=False)
+    stop = release + entry(timing, "window_s")
+
+    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(6, 4.4))
+    whole.plot(time * 1e6, pd, color="grey", label="pd")
+    whole.plot(time * 1e6, outp, color="tab:blue", label="outp")
+    whole.plot(time * 1e6, outn, color="tab:red", label="outn")
+    whole.plot(time * 1e6, column(table, "v(xdut.vbn)"), color="tab:green", label="vbn")
+    whole.plot(time * 1e6, column(table, "v(xdut.vbc)"), color="tab:purple", label="vbc")
+    whole.set_xlabel("time (us)")
+    whole.set_ylabel("V")
+    whole.legend(loc="center", fontsize=7, ncol=5)
+    whole.set_title(f"10 us of power-down released into code 128, {corner}", fontsize=8)
+
+    samples = [entry(timing, "full_scale_sample_s"), entry(timing, "zero_sample_s")]
+    inside = (time >= edge - 5e-9) & (time <= edge + 40e-9)
+    for name, output_trace, colour in (("outp", outp, "tab:blue"), ("outn", outn, "tab:red")):
+        ends = value_at(time, output_trace, samples)
+        lsb = abs(ends[0] - ends[1]) / 255.0
+        final = mean_over(time, output_trace, stop - entry(timing, "final_s"), stop)
+        zoom.plot((time[inside] - edge) * 1e9, (output_trace[inside] - final) / lsb, color=colour, label=name)
+    for band in (-0.5, 0.5):
+        zoom.axhline(band, color="black", linestyle=":", linewidth=0.8)
+    zoom.set_ylim(-3, 3)
+    zoom.set_xlim(-5, 40)
+    zoom.set_xlabel("time from the falling edge of pd (ns)")
+    zoom.set_ylabel("error (LSB)")
+    zoom.legend(loc="upper right", fontsize=7)
+    save(figure, output / "wake.png")
+
+
+# POWER-DOWN CURRENT
+
+def plot_powerdown(folders, output):
+    found = runs(folders, "wake")
+    corners = [corner for corner in CORNERS if corner in found]
+    if len(corners) < len(CORNERS):
+        raise MeasurementError(f"the wake runs cover {', '.join(corners) or 'no corner'}, not all three")
+    parts = ("vdda", "vddd", "iref")
+    currents = {}
+    for corner in corners:
+        figures = printed(found[corner] / "post.log")
+        missing = [part for part in parts if f"ipd_{part}_ua" not in figures]
+        if missing:
+            raise MeasurementError(f"{corner}: no ipd part for {', '.join(missing)}")
+        currents[corner] = [figures[f"ipd_{part}_ua"] * 1e3 for part in parts]
+
+    figure, axis = plt.subplots(figsize=(6, 2.8))
+    width = 0.25
+    for index, corner in enumerate(corners):
+        positions = np.arange(len(parts)) + (index - 1) * width
+        axis.bar(positions, currents[corner], width, color=COLOURS[corner], label=corner)
+    axis.set_xticks(np.arange(len(parts)), [f"into {part}" for part in parts])
+    axis.set_yscale("symlog", linthresh=0.01)
+    axis.set_ylim(0, 3 * max(max(values) for values in currents.values()))
+    axis.set_ylabel("power-down current (nA)")
+    axis.legend(fontsize=7, loc="upper left")
+    axis.set_title("Mean current in power-down with the clock running; the row holds the sum to 5000 nA",
+                   fontsize=8)
+    save(figure, output / "powerdown.png")
+    return currents
+
+
+# OUTPUT NOISE
+
+def plot_noise(folders, output):
+    found = runs(folders, "noise")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for corner in [corner for corner in CORNERS if corner in found]:
+        for name, style, label in (("noise_spectrum.txt", "-", "code 128"),
+                                   ("noise_full_scale_spectrum.txt", "--", "code 255")):
+            frequency, density = read_spectrum(found[corner] / name)
+            axis.loglog(frequency, density * 1e9, color=COLOURS[corner], linestyle=style,
+                        label=f"{corner}, {label}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("outn - outp (nV/sqrt(Hz))")
+    axis.set_xlim(1e3, 5e7)
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title("Differential output noise density, estimated from .noise", fontsize=8)
+    save(figure, output / "noise.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Curves of the datasheet from signoff run folders")
+    parser.add_argument("--linearity", nargs="+", required=True, help="folders with linearity runs")
+    parser.add_argument("--settle", nargs="+", required=True, help="folders with settle runs")
+    parser.add_argument("--settle-corners", default="tt_027C_1v80,ss_n40C_1v62")
+    parser.add_argument("--wake", nargs="+", required=True, help="folders with the wake run to plot")
+    parser.add_argument("--wake-corner", default="tt_027C_1v80")
+    parser.add_argument("--powerdown", nargs="+", required=True, help="folders with wake runs at three corners")
+    parser.add_argument("--noise", nargs="+", required=True, help="folders with noise runs")
+    parser.add_argument("--out", default="doc/plots")
+    arguments = parser.parse_args()
+    output = Path(arguments.out)
+    try:
+        worst = plot_linearity(arguments.linearity, output)
+        print(f"linearity: worst DNL in {worst}")
+        plot_settle(arguments.settle, arguments.settle_corners.split(","), output)
+        plot_wake(arguments.wake, arguments.wake_corner, output)
+        plot_powerdown(arguments.powerdown, output)
+        plot_noise(arguments.noise, output)
+    except MeasurementError as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
