@@ -1,0 +1,117 @@
+import os
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+DRAWN_ARRAY_UM2 = 7717.1  # vinca_array.area_um2 of signoff/vinca_array.toml in the CI run of b448ed9
+PLACEMENT = 0.7  # kit cells placed at 70% density
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+# SEQUENCER
+# Until the flow reports its area: the sequencer's counters (code 8, dwell 4, carry 3, phase and state 3, done 1)
+# as resettable flip-flops, and two gates of the size of a nand2 for each of them.
+SEQUENCER = Counter({"dfrtp_1": 19, "nand2_1": 38})
+
+BLOCKS = [
+    ("vinca_bias", "build/spice/vinca_bias.spice", 1),
+    ("vinca_pd", "build/spice/vinca_pd.spice", 1),
+    ("vinca_driver", "build/spice/vinca_driver.spice", 12),
+    ("vinca_decoder", "spice/vinca_decoder.spice", 1),
+    ("vinca_dac tie cells", "spice/vinca_dac.spice", 1),
+]
+
+
+def parameters(fields):
+    values = {}
+    for field in fields:
+        name, equals, value = field.partition("=")
+        if equals:
+            values[name.lower()] = value
+    return values
+
+
+def number(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unm]?)", text)
+    if not match:
+        raise ValueError(f"cannot read {text!r} as a size in um")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def footprint(line):
+    """Kind and area in um2 of one device line, or the kit cell that it places."""
+    fields = line.split()
+    model = next((field for field in fields if field.startswith("sky130_")), None)
+    if model is None:
+        return None, None, 0.0
+    size = parameters(fields)
+    if model.startswith("sky130_fd_sc_hd__"):
+        return "cell", model[len("sky130_fd_sc_hd__"):], 0.0
+    width, length = number(size["w"]), number(size["l"])
+    if "fet" in model:
+        # each finger with a contacted diffusion, and one more at the end
+        fingers = int(size.get("nf", "1"))
+        return "transistor", None, (width / fingers + 0.5) * (fingers * (length + 0.5) + 0.5)
+    if "res_" in model:
+        return "passive", None, (length + 4.0) * (width + 1.0)  # contact heads and spacing to the next strip
+    if "cap_mim" in model:
+        return "passive", None, (length + 1.0) * (width + 1.0)
+    raise ValueError(f"no area rule for {model}")
+
+
+def tally(path):
+    """Transistor and passive footprints, and the kit cells, of one netlist."""
+    area, cells = Counter(), Counter()
+    for line in Path(path).read_text().splitlines():
+        if line[:1].lower() != "x":
+            continue
+        kind, cell, size = footprint(line)
+        if kind == "cell":
+            cells[cell] += 1
+        elif kind:
+            area[kind] += size
+    return area, cells
+
+
+def liberty_areas(path):
+    text = Path(path).read_text()
+    areas = {}
+    for match in re.finditer(r'cell \("sky130_fd_sc_hd__(\w+)"\)', text):
+        found = re.search(r"\barea\s*:\s*([0-9.]+)", text[match.end():match.end() + 5000])
+        if found:
+            areas[match.group(1)] = float(found.group(1))
+    return areas
+
+
+def cell_area(cells, areas):
+    missing = [cell for cell in cells if cell not in areas]
+    if missing:
+        raise ValueError(f"no Liberty area for {', '.join(missing)}")
+    return sum(areas[cell] * count for cell, count in cells.items()) / PLACEMENT
+
+
+def main():
+    areas = liberty_areas(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY)
+    array, _ = tally("spice/vinca_array.spice")
+    factor = DRAWN_ARRAY_UM2 / array["transistor"]
+    print(f"drawn vinca_array: {DRAWN_ARRAY_UM2:.1f} um2 for {array['transistor']:.1f} um2 of transistor "
+          f"footprints, so placed transistors take {factor:.2f} times their footprint")
+    total = 0.0
+    for name, path, copies in BLOCKS:
+        devices, cells = tally(path)
+        parts = (factor * devices["transistor"], devices["passive"], cell_area(cells, areas))
+        area = copies * sum(parts)
+        total += area
+        print(f"{name} x{copies}: {area:.0f} um2 (transistors {copies * parts[0]:.0f}, "
+              f"resistors and capacitors {copies * parts[1]:.0f}, {copies * sum(cells.values())} kit cells "
+              f"{copies * parts[2]:.0f})")
+    sequencer = cell_area(SEQUENCER, areas)
+    total += sequencer
+    print(f"vinca_testseq, estimated from the plan's counters: {sequencer:.0f} um2")
+    print(f"rest of the macro: {total:.0f} um2; with the drawn array: {total + DRAWN_ARRAY_UM2:.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
