@@ -1,0 +1,660 @@
+vinca-steer datasheet
+=====================
+
+vinca-steer is an 8-bit segmented current-steering DAC hard macro for SKY130. It converts a new code on every rising edge of a 100 MHz clock and steers 1 mA full scale between two outputs, each loaded by 400 ohm of res_high_po to vdda and 1 pF. The three MSBs drive seven unary cells of 32 units through a thermometer decoder, and the five LSBs drive binary cells of 16, 8, 4, 2 and 1 units. One latched driver a cell retimes the code, so all twelve switch pairs move on the same clock edge.
+
+In power-down the cells are forced off, the reference pin is opened and the bias mirror stops, while the gates of the whole array are held on isolation switches. On release the array restarts from its held bias, so the outputs are back within 0.5 LSB in under 10 ns at every corner. A test mode lets a production tester step every code and dwell on each major carry with its own clock.
+
+Every figure below names the run that made it. "Extracted" means that vinca_array is the layout drawn by Magic and extracted with capacitance only, while vinca_bias, vinca_pd, vinca_driver, vinca_decoder and the loads are schematic netlists with junction areas. signoff's own tables (spec/values.csv) label these runs schematic, although the netlist that they simulate holds the extracted array. "CI b448ed9" is the clean-clone ``.ci/run`` of commit b448ed9 in Recorded runs (Sign-off run in CI). "Sheet runs" are the ``signoff sim`` runs listed under Runs of this datasheet, on the design of commit 8d48de2.
+
+Normal operation
+----------------
+
+The code on d[7:0] is offset binary. It is captured on the rising edge of clk, and outp then sinks code x I_unit and outn (255 - code) x I_unit, with I_unit = 1 mA / 256 = 3.906 uA. The array always sinks 255 units (0.996 mA) in total, so the common mode of the outputs does not move with the code. Into the specified loads one LSB is 1.56 mV on each output at 400 ohm, and the differential output outn - outp swings from -398 mV to +398 mV about zero.
+
+The reference is 31.25 uA (8 units) into iref from a PMOS source. vinca_bias mirrors it through a cascode onto vbn and vbc, which bias every unit of the array. Nothing is trimmed.
+
+Power-down
+----------
+
+At entry vinca_pd forces both switches of every cell off, stops the drivers' clock with a static gate, isolates vbn and vbc, and opens the iref path. At release it closes the iref path and releases the drivers and the clock, so the cells restart from the held lines. The held lines are reconnected to the mirror only once its side has settled, 112 to 196 ns after the release, and bias-ready is set again 2.5 to 3.5 us after that. The lines are isolated only when bias-ready is high. A pd that comes earlier, after supply-up or soon after a release, keeps the mirror running with the lines connected and the cells off.
+
+The held lines leak slowly, so a power-down must not last longer than 3 ms at ff_085C_1v98 for a 200 ns wake (Retention of the held bias). A longer one still wakes, in about 0.82 us.
+
+Test mode
+---------
+
+With test_en high and rst_n released, each rising tester clock steps the sequencer code seq from 0 to 255. Then, for k = 1 to 7, it dwells for 16 clocks on 32k - 1 and 16 clocks on 32k, and finally holds 0 with done high. seq changes on the falling edge of clk, so it is stable at the rising edge that the drivers capture. An external converter two bits finer averages each dwell and reads the DNL of every major carry. The sequencer's clock is clk gated by test_en alone, so in functional mode and in power-down it draws only leakage. The sequencer, its bench and its flow are not run yet on this datasheet's commit.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - d[7:0]
+     - in
+     - Code, offset binary, d[7] is the MSB. Captured on the rising edge of clk
+   * - clk
+     - in
+     - 100 MHz update clock. In test mode the tester drives it at its own rate
+   * - pd
+     - in
+     - Power-down, high active, asynchronous
+   * - test_en
+     - in
+     - Selects the sequencer code in place of d[7:0]. Changed only while clk is low
+   * - rst_n
+     - in
+     - Asynchronous reset of the sequencer, low active
+   * - done
+     - out
+     - Sequencer finished. Held low by a tie cell until the sequencer is placed
+   * - iref
+     - in
+     - 31.25 uA into the pin from a PMOS source. Opened in power-down, where the source rests at its compliance
+   * - outp, outn
+     - out
+     - Complementary current outputs to the external loads, which return to vdda
+   * - vdda, vddd, vss
+     - supply
+     - Analog and digital supplies (1.62 to 1.98 V) and ground
+
+Timing
+------
+
+The benches drive every digital pin from a kit buf_2 on a supply of its own, with 20 fF of wiring, from sources with 100 ps edges. Times are from the 50% point of the edge at the pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Parameter
+     - Value
+     - Source
+   * - clk period, functional mode
+     - 10 ns, 50% duty
+     - every whole-macro bench
+   * - d[7:0] change after the rising edge of clk
+     - 2 ns in every run, so 2 ns of hold and 8 ns of setup are shown. The design allows 1 to 5 ns, which no bench has tried at its ends
+     - settle, ramp and wake benches
+   * - Driver setup, d of one driver to clk
+     - 0.43 ns at ss_n40C_1v62, 0.18 ns at ff_085C_1v98
+     - driver_setup block bench at the crossings (Recorded runs, Crossings)
+   * - clk to switch-gate crossing, MSB cell
+     - at most 0.65 ns, skew between cells at most 8.1 ps
+     - driver_msb block bench at the crossings
+   * - Output settled to 0.5 LSB after the capturing edge
+     - at most 3.08 ns (single-ended), 2.08 ns (differential)
+     - settle bench, CI b448ed9
+   * - pd
+     - asynchronous. The benches release it while clk is low
+     - wake and wake_sequence benches
+   * - Wake-up after 10 us of power-down
+     - at most 7.44 ns
+     - wake bench, CI b448ed9
+   * - Longest power-down that still wakes within 200 ns
+     - 3 ms at ff_085C_1v98
+     - ``make retention`` on b1d338b (Retention below)
+   * - First bias-ready after the supplies rise
+     - 3.0 to 4.2 us (2.2 to 4.4 us at the crossings)
+     - ``make wake-supply`` and ``make crossings`` on b1d338b
+   * - test_en
+     - changed only while clk is low
+     - by design of the clock gate in vinca_pd
+   * - rst_n
+     - asynchronous
+     - not run yet (the sequencer's reset test)
+   * - Tester clock in test mode, highest rate and duty
+     - not run yet (the sequencer's flow)
+     - ``make flow``, rows flow_setup and flow_hold
+
+Specification rows
+------------------
+
+Every row of the locked limits, with its worst figure at each corner. A cell is empty where the row holds fewer corners and no run gave the figure. Figures marked (not judged) come from the same runs at corners that the row does not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 11 11 11 12 14 8
+
+   * - Row
+     - Limit
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+     - Netlist
+     - Run
+     - Status
+   * - dnl, linearity bench, worst of 20 seeds
+     - 0.5 LSB
+     - 0.204
+     - 0.241
+     - 0.184
+     - extracted
+     - CI b448ed9
+     - met
+   * - inl, linearity bench, worst of 20 seeds
+     - 1 LSB
+     - 0.193
+     - 0.230
+     - 0.171
+     - extracted
+     - CI b448ed9
+     - met
+   * - settling, worse output, major carry (settle)
+     - 5 ns
+     - 2.24
+     - 3.08
+     - 2.11
+     - extracted
+     - CI b448ed9
+     - met
+   * - wake, after 10 us of power-down (wake)
+     - 200 ns
+     - 6.33
+     - 7.44
+     - 5.63
+     - extracted
+     - CI b448ed9
+     - met
+   * - supply_active (settle)
+     - 3 mA
+     - 1.928
+     - 1.801 (not judged)
+     - 2.262 (not judged)
+     - extracted
+     - CI b448ed9
+     - met
+   * - supply_powerdown (wake)
+     - 5 uA
+     - 0.0048 (not judged)
+     - 0.0045 (not judged)
+     - 0.0232
+     - extracted
+     - CI b448ed9
+     - met
+   * - function_typical, ramp INL
+     - 1 LSB
+     - 0.110
+     -
+     -
+     - extracted
+     - CI b448ed9
+     - met
+   * - function, ramp INL
+     - 1 LSB
+     - 0.110
+     - 0.050
+     - 0.196
+     - extracted
+     - CI b448ed9
+     - met
+   * - model_agreement, model against a transistor code sweep
+     - 0.25 LSB
+     - not run yet
+     -
+     -
+     - model
+     -
+     - open
+   * - sfdr, 1 MHz tone through the model, 2 samples
+     - 50 dBc
+     - not run yet
+     -
+     -
+     - model
+     -
+     - open
+   * - testmode_bench, failures of the sequencer's bench
+     - 0
+     - not run yet
+     -
+     -
+     - model
+     -
+     - open
+   * - testmode_reset, unknown outputs after reset
+     - 0
+     - not run yet
+     -
+     -
+     - RTL
+     -
+     - open
+   * - flow_routed, routing and DRC violations
+     - 0
+     - not run yet
+     -
+     -
+     - routed layout
+     -
+     - open
+   * - flow_setup, worst setup slack at slow and fast
+     - 0 ns
+     - not run yet
+     -
+     -
+     - routed layout
+     -
+     - open
+   * - flow_hold, worst hold slack at slow and fast
+     - 0 ns
+     - not run yet
+     -
+     -
+     - routed layout
+     -
+     - open
+
+Stretch rows, printed and gating nothing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 11 11 11 12 14 8
+
+   * - Row
+     - Goal
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+     - Netlist
+     - Run
+     - Status
+   * - wake_fast (wake)
+     - 100 ns
+     - 6.33
+     - 7.44
+     - 5.63
+     - extracted
+     - CI b448ed9
+     - met
+   * - sfdr_high, 1 MHz tone through the model
+     - 56 dBc
+     - not run yet
+     -
+     -
+     - model
+     -
+     - open
+
+The extracted linearity does not include the vss drop across the array, since extraction is capacitance only. The layout script solves the drawn vss grid at full scale instead, and the worst difference between two unit sources is 0.025 mV at typical and 0.032 mV at high resistance, against a budget of 0.15 mV (``make layout``).
+
+Project rows
+------------
+
+The rows that the project holds itself, beside the locked ones. wake_sequence is in signoff/vinca.toml and runs in CI. The mismatch and crossing rows are in sweeps/ and run by make targets outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 16 12 30
+
+   * - Row
+     - Limit
+     - Worst
+     - Netlist
+     - Where and run
+   * - wake_sequence, wake after the supplies rose under pd
+     - 200 ns
+     - 7.46 ns
+     - extracted
+     - ss_n40C_1v62, CI b448ed9 (6.32 ns at tt, 5.71 ns at ff, ``make wake-supply`` on b1d338b)
+   * - function_mismatch, ramp INL, 2 samples of seed 7
+     - 1 LSB
+     - 0.189
+     - extracted
+     - ss_n40C_1v62, ``make mismatch SEED=7`` on b1d338b
+   * - ramp_dnl_mismatch, 2 samples of seed 7
+     - 0.5 LSB
+     - 0.143
+     - extracted
+     - ss_n40C_1v62, ``make mismatch SEED=7`` on b1d338b
+   * - settling_mismatch, 2 samples of seed 7
+     - 5 ns
+     - 3.18 ns
+     - extracted
+     - ss_n40C_1v62, ``make mismatch`` with the configuration of b448ed9
+   * - dnl and inl at the crossings, 20 seeds a corner
+     - 0.5 LSB, 1 LSB
+     - 0.239, 0.227
+     - extracted
+     - ss_n40C_1v62_rclow seed 3 and ss_n40C_1v98 seed 7, ``make crossings`` on b1d338b
+   * - crossing_output_low, outp at code 255
+     - at least 1.15 V
+     - 1.178 V
+     - schematic
+     - ff_085C_1v62_rchigh, ``make crossings`` on b1d338b
+   * - crossing_common_node
+     - at least 0.70 V
+     - 0.707 V
+     - schematic
+     - ss_n40C_1v62_rclow, same run
+   * - crossing_source_margin, crossing_cascode_margin, crossing_switch_margin
+     - at least 0.1 V
+     - 0.109, 0.174, 0.260 V
+     - schematic
+     - ff_085C_1v62 and ff_085C_1v62_rchigh, same run
+   * - crossing_bias_source
+     - at least 0.1 V
+     - 0.108 V
+     - schematic
+     - ff_085C_1v62, same run
+   * - crossing_driver_delay, crossing_driver_skew
+     - 1 ns, 30 ps
+     - 0.651 ns, 8.12 ps
+     - schematic
+     - ss_n40C_1v62_rclow, same run
+   * - crossing_common_dip
+     - 0.1 V
+     - 0.021 V
+     - schematic
+     - ss_n40C_1v98, same run
+   * - crossing_decoder
+     - 0 errors
+     - 0
+     - schematic
+     - all four corners, same run
+   * - crossing_first_wake, crossing_held_wake
+     - 200 ns
+     - 2.19 ns
+     - extracted
+     - ss_n40C_1v62_rclow, same run
+   * - crossing_first_hold, crossing_short_hold, crossing_late_hold, crossing_reconnect_step
+     - within 0.15 mV
+     - -0.109 mV
+     - extracted
+     - ff_085C_1v98_rchigh (reconnect step), same run
+   * - crossing_vbn_droop, crossing_vbc_droop, 10 us held
+     - 0.15 mV, 10 mV
+     - -0.0034 mV, -0.011 mV
+     - extracted
+     - ff_085C_1v98_rchigh, same run
+
+Recorded runs (Crossings) gives the corners of the crossings. The block benches of the driver, decoder and array headroom have no array or take the schematic array, since array_headroom reads device operating points.
+
+Area
+----
+
+vinca_array as drawn is 7717.1 um2 (vinca_array.area_um2 of signoff/vinca_array.toml in CI b448ed9), with 0 DRC errors and an LVS match. The rest of the macro is not drawn, so its area is an estimate from its netlists by ``python3 scripts/area_estimate.py``:
+
+- each transistor finger takes (W + 0.5 um) x (L + 0.5 um) with one more contacted diffusion at the end, times 1.61, which is the drawn array's area over the same sum for its own transistors (taps, vss grid and wiring included);
+- a res_high_po takes (L + 4 um) x (W + 1 um) and a MIM capacitor (L + 1 um) x (W + 1 um);
+- kit cells take their Liberty area at 70% placement density.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Block
+     - Estimate
+     - Largest part
+   * - vinca_bias
+     - 208 um2
+     - 16 unit devices
+   * - vinca_pd
+     - 5370 um2
+     - the 2.3 Mohm res_high_po of the ready timer (3380 um2) and the two timer capacitors
+   * - vinca_driver, twelve
+     - 5366 um2
+     - the two 48 um output PMOS of each driver
+   * - vinca_decoder and the two tie cells
+     - 229 um2
+     - 20 kit cells
+   * - vinca_testseq
+     - 883 um2, from 19 flip-flops (code 8, dwell 4, carry 3, phase and state 3, done 1) and 38 small gates; the flow's area is not run yet
+     - flip-flops
+   * - Rest of the macro
+     - 12,055 um2 (estimate)
+     -
+   * - Macro with the drawn array
+     - about 19,800 um2 (estimate), before the wiring between blocks
+     -
+
+Curves
+------
+
+Static linearity
+~~~~~~~~~~~~~~~~
+
+.. image:: plots/linearity.png
+
+Endpoint INL and DNL of every code, from the DC unit currents of the extracted array, at the sample with the largest DNL of the 60 in the sheet runs (ss_n40C_1v62, sample 3, 0.241 LSB). Sample 3 gives the largest DNL at every corner and sample 7 the largest INL. The steps of the INL curve are the errors of the seven unary cells.
+
+Settling at the major carry
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/settle.png
+
+The first 127 to 128 transition of the settle bench at tt_027C_1v80 and ss_n40C_1v62, each output and the differential against its final value, with its 0.5 LSB band. Both outputs move together by several millivolts while the changing cells switch. That glitch is common mode and does not reach the differential output, which settles first.
+
+The glitch impulse is the net area between an output (or the differential output outn - outp) and its ideal transition, taken as the output's own full-scale step scaled to the size of the code step, from the clock edge to the next one (``measure/glitch.py``). The linear settling of the output network therefore does not count, and only what the switches add does. The figure is the largest magnitude of the six 127 to 128 transitions of the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (settle)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - Glitch impulse, differential, 127 to 128 (glitch_pvs)
+     - -0.147 pV s
+     - -0.324 pV s
+     - -0.143 pV s
+   * - Glitch impulse, differential, 128 to 127 (glitch_back_pvs)
+     - 0.110 pV s
+     - 0.323 pV s
+     - 0.137 pV s
+   * - Glitch impulse, outp and outn, 127 to 128 (glitch_outp_pvs, glitch_outn_pvs)
+     - 0.030, -0.117 pV s
+     - 0.112, -0.225 pV s
+     - 0.029, -0.127 pV s
+   * - Differential settling (settle_differential_ns)
+     - 1.32 ns
+     - 2.08 ns
+     - 1.12 ns
+   * - Output time constant (tau_ns)
+     - 0.43 ns
+     - 0.54 ns
+     - 0.31 ns
+   * - Lowest MSB common node through the carry (common_min_v)
+     - 0.937 V
+     - 0.701 V
+     - 1.179 V
+
+These figures are from the sheet runs, which repeat the settle_ns and idd_ma of CI b448ed9 to the digits shown.
+
+Wake-up
+~~~~~~~
+
+.. image:: plots/wake.png
+
+The wake bench at tt_027C_1v80: code 255, then code 0, 10 us of power-down with the clock running through the entry and while the current is read, and a release into code 128. While the cells are off, vbn and vbc sit lower because the sources and cascodes out of saturation hold more channel charge, and they return when the cells restart. The lower plot shows each output's error from its final value in LSB after the falling edge of pd.
+
+Power-down current
+~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/powerdown.png
+
+Mean current in power-down by supply, with the clock running at 100 MHz and the codes held, from the wake bench at each corner (sheet runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Into
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - vdda, loads included (ipd_vdda_ua)
+     - 0.20 nA
+     - 0.15 nA
+     - 2.01 nA
+   * - vddd (ipd_vddd_ua)
+     - 4.60 nA
+     - 4.33 nA
+     - 21.15 nA
+   * - iref (ipd_iref_ua)
+     - 0.00 nA
+     - 0.00 nA
+     - 0.05 nA
+   * - Total (ipd_ua)
+     - 4.81 nA
+     - 4.48 nA
+     - 23.21 nA
+
+Spectrum
+~~~~~~~~
+
+.. image:: plots/spectrum.png
+
+A 1 MHz full-scale tone through the real-number model with unit currents fitted from the extracted array (``make spectrum``). Not run yet, so the plot and the SFDR of the two samples are still to come.
+
+Retention of the held bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_085C_1v98, where leakage is highest, the held lines rise at +0.343 mV/ms (vbn) and +1.2 mV/ms (vbc) with the clock stopped (``make retention`` on b1d338b, Recorded runs, Retention of the held bias). The macro wakes within 200 ns after up to 3 ms of power-down (183.1 ns), misses it after 5 ms (238.3 ns), and wakes in 823 ns after any power-down long enough for the lines to reach their end state near 1.48 V and 1.54 V. The differential output is back within 5.4 ns after up to 30 ms. The slow corner, where leakage is far lower, was not run.
+
+Output noise
+~~~~~~~~~~~~
+
+.. image:: plots/noise.png
+
+ngspice has no periodic noise analysis, and its switched devices are silent in a transient, so the output noise is an estimate from a small-signal .noise run of the static macro (the noise block bench, ``make noise``). The bench sets the array's code with DC sources on the switch gates and includes the bench reference mirror, vinca_pd with its switches conducting, vinca_bias, the extracted array and the loads. The clocked drivers, decoder and kit cells are not in it. KLU has no noise analysis, so this bench alone runs on ngspice's Sparse solver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (noise bench, differential output outn - outp)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - Density at 1 MHz, code 128 (density_nv)
+     - 7.19 nV/rtHz
+     - 7.54 nV/rtHz
+     - 6.69 nV/rtHz
+   * - Noise from 1 kHz to 50 MHz, code 128 (total_uv)
+     - 46.6 uV rms
+     - 47.2 uV rms
+     - 44.4 uV rms
+   * - Density at 1 MHz, code 255 (full_scale_density_nv)
+     - 40.7 nV/rtHz
+     - 39.0 nV/rtHz
+     - 37.0 nV/rtHz
+   * - Noise from 1 kHz to 50 MHz, code 255 (full_scale_total_uv)
+     - 92.0 uV rms
+     - 90.6 uV rms
+     - 83.9 uV rms
+   * - Full-scale tone at the output (tone_rms_v)
+     - 0.278 V rms
+     - 0.298 V rms
+     - 0.247 V rms
+   * - SNR against the mid-scale noise (snr_db)
+     - 75.5 dB
+     - 76.0 dB
+     - 74.9 dB
+   * - SNR of a full-scale sine (sine_snr_db)
+     - 71.6 dB
+     - 72.3 dB
+     - 71.3 dB
+   * - Shares at code 128: array, loads
+     - 70%, 30%
+     - 75%, 25%
+     - 65%, 35%
+   * - Shares at code 255: reference mirror, vinca_bias and vinca_pd, array, loads
+     - 29%, 46%, 17%, 8%
+     - 18%, 55%, 19%, 7%
+     - 31%, 42%, 17%, 10%
+   * - Flicker share at code 128 and at code 255
+     - 4%, 25%
+     - 6%, 30%
+     - 3%, 21%
+
+The full-scale tone is the peak differential swing, the sum of the two outputs' drops at the operating point, over the square root of 2. The band starts at 1 kHz because flicker noise makes the total grow with the log of the lowest frequency.
+
+Every unit shares vbn and vbc, so at mid-scale (code 128) their noise reaches both outputs alike and leaves the differential output, where the thermal noise of the loads and of the array units remains. At code 255 it returns in full, and below about 2 MHz most of the noise then comes from the two devices of the bench reference mirror (the noise of the iref source reaches the outputs with a current gain of 255/8), the eight reference sources of vinca_bias and the vbn isolation switch of vinca_pd. The noise power of code c lies between the two in proportion to ((2c - 255) / 255)^2, so a full-scale sine, whose mean of that factor is 1/2, sees the mid-scale power plus half the difference, which gives the SNR of the sine. The kit's poly resistors have thermal noise only, and its MOS models add flicker noise. The estimate lies more than 20 dB below the quantization noise of 8 bits.
+
+Runs of this datasheet
+----------------------
+
+Each is ``signoff sim signoff/vinca.toml BENCH --corner CORNER --out build/signoff/FOLDER`` with one ngspice thread, on the netlists, layout and benches of commit 8d48de2. The measurement code is that of the commit in the table, and differs from 8d48de2 only by the glitch impulse, the per-code linearity table and the noise bench. CPU time is the user time of the whole command, extraction included, as ``time`` reports it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 10 10 24
+
+   * - Folder under build/signoff
+     - Bench
+     - Corner
+     - Commit
+     - CPU
+     - Main figures
+   * - sheet_linearity_tt_027C_1v80
+     - linearity, 20 samples
+     - tt_027C_1v80
+     - 1145912
+     - 38 s
+     - dnl 0.2037 (sample 3), inl 0.1927 (sample 7)
+   * - sheet_linearity_ss_n40C_1v62
+     - linearity, 20 samples
+     - ss_n40C_1v62
+     - 1145912
+     - 41 s
+     - dnl 0.2414 (sample 3), inl 0.2299 (sample 7)
+   * - sheet_linearity_ff_085C_1v98
+     - linearity, 20 samples
+     - ff_085C_1v98
+     - 1145912
+     - 40 s
+     - dnl 0.1835 (sample 3), inl 0.1709 (sample 7)
+   * - sheet_settle_tt_027C_1v80
+     - settle
+     - tt_027C_1v80
+     - 1145912
+     - 164 s
+     - settle_ns 2.241, idd_ma 1.928, glitch_pvs -0.147
+   * - sheet_settle_ss_n40C_1v62
+     - settle
+     - ss_n40C_1v62
+     - 1145912
+     - 148 s
+     - settle_ns 3.083, glitch_pvs -0.324
+   * - sheet_settle_ff_085C_1v98
+     - settle
+     - ff_085C_1v98
+     - 1145912
+     - 153 s
+     - settle_ns 2.108, glitch_pvs -0.143
+   * - sheet_wake_tt
+     - wake
+     - tt_027C_1v80
+     - 8d48de2
+     - 652 s
+     - wake_ns 6.327, ipd_ua 0.0048
+   * - sheet_wake_ss_n40C_1v62
+     - wake
+     - ss_n40C_1v62
+     - 1145912
+     - 681 s
+     - wake_ns 7.443, ipd_ua 0.0045
+   * - sheet_wake_ff_085C_1v98
+     - wake
+     - ff_085C_1v98
+     - 1145912
+     - 655 s
+     - wake_ns 5.627, ipd_ua 0.0232
+   * - noise (``make noise JOBS=2``)
+     - noise
+     - all three
+     - 1145912
+     - 15 s for the three
+     - as in Output noise
+
+Every figure that these runs share with CI b448ed9 is equal to it to the digits that Recorded runs gives.
+
+The plots are made by ``make datasheet-plots`` from these run folders, for example ``make datasheet-plots LINEARITY_RUNS="build/signoff/sheet_linearity_tt_027C_1v80 ..."``. By default the target reads the folder of the whole ``signoff run`` (build/signoff/vinca) and of ``make noise``.

@@ -130,4 +130,4 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | tests | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | The configurations, the locked limits and the pending list |
 | sweeps | Configurations of the long runs outside CI: crossings and mismatch |
-| doc | Design review, design notes, recorded runs and plots |
+| doc | [Datasheet](doc/datasheet.rst), design review, design notes, recorded runs and plots |
