@@ -16,6 +16,7 @@ XSCHEM_CELLS := vinca_bias vinca_pd vinca_driver
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
 .PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches test pytest signoff clean
+.PHONY: testmode flow
 
 all: netlist
 
@@ -107,6 +108,21 @@ retention: netlist layout
 # Every device current of the macro in power-down, largest first, in the run log.
 branches: netlist layout
 	$(SIGNOFF) sim $(CONFIG) vddd_branches --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/branches
+
+# TEST SEQUENCER
+# The flow runs in build/flow, and the routed netlist is typed out as kit-cell transistors beside the other
+# netlists, then compared with the Verilog cell by cell and net by net.
+ROUTED := build/flow/results/sky130hd/vinca_testseq/base/6_final.v
+SEQUENCER_PORTS := clk rst_n seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 done
+
+testmode:
+	$(SIGNOFF) sim $(CONFIG) testmode --corner $(TYPICAL) --out build/signoff/testmode
+
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
+	$(PYTHON) scripts/routed_to_spice.py $(ROUTED) build/spice/vinca_testseq.spice --ports "$(SEQUENCER_PORTS)"
+	$(PYTHON) scripts/check_routed_spice.py $(ROUTED) build/spice/vinca_testseq.spice
 
 # TESTS
 test: pytest signoff

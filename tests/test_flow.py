@@ -1,0 +1,113 @@
+import json
+
+import pytest
+
+from measure import flow
+from measure.waveform import MeasurementError
+
+TIMING = """setup_slack_slow 0.2137
+hold_slack_slow 0.5774
+seq_slack_slow 0.2137
+setup_slack_fast 1.2784
+hold_slack_fast 0.1561
+seq_slack_fast 1.2784
+antenna_violations 0
+end
+"""
+
+CHECKS = """max slew
+
+Pin                                    Limit    Slew   Slack
+------------------------------------------------------------
+_100_/B1                                0.45    0.47   -0.02 (VIOLATED)
+_101_/B_N                               0.45    0.47   -0.02 (VIOLATED)
+
+max fanout
+
+Pin                                   Limit Fanout  Slack
+---------------------------------------------------------
+place6/X                                  9     24    -15 (VIOLATED)
+
+                                     Required  Actual
+Pin                                    Width   Width   Slack
+------------------------------------------------------------
+seq[4]$_DFFE_NN0N_/CLK_N (high)         4.95    4.91   -0.04 (VIOLATED)
+"""
+
+
+def write(folder, timing=TIMING, checks="", drc=0):
+    (folder / "timing.txt").write_text(timing)
+    (folder / "checks.rpt").write_text(checks)
+    route = folder / "logs" / flow.DESIGN / "5_2_route.json"
+    route.parent.mkdir(parents=True)
+    route.write_text(json.dumps({"detailedroute__route__drc_errors": drc}))
+
+
+def figures(folder):
+    return flow.measure(flow.read_timing(folder / "timing.txt"),
+                        flow.read_routing(folder / "logs" / flow.DESIGN / "5_2_route.json"),
+                        flow.read_checks(folder / "checks.rpt"))
+
+
+def test_worst_corner_of_each_slack(tmp_path):
+    write(tmp_path)
+    result = figures(tmp_path)
+    assert result["setup_slack_ns"] == pytest.approx(0.2137)
+    assert result["hold_slack_ns"] == pytest.approx(0.1561)
+    assert result["violations"] == 0
+
+
+def test_worst_is_taken_in_both_orders(tmp_path):
+    swapped = TIMING.replace("setup_slack_slow 0.2137", "setup_slack_slow 1.5").replace(
+        "setup_slack_fast 1.2784", "setup_slack_fast -0.3")
+    write(tmp_path, timing=swapped)
+    assert figures(tmp_path)["setup_slack_ns"] == pytest.approx(-0.3)
+
+
+def test_tester_rate_from_the_seq_slack(tmp_path):
+    # 0.2137 ns of slack leaves a least low phase of 4.7863 ns: 104.47 MHz at half duty, 52.14% at 100 MHz
+    write(tmp_path)
+    result = figures(tmp_path)
+    assert result["seq_low_phase_ns"] == pytest.approx(4.7863)
+    assert result["tester_mhz_at_half_duty"] == pytest.approx(1e3 / (2 * 4.7863))
+    assert result["tester_duty_pct_at_100mhz"] == pytest.approx(52.137)
+
+
+def test_every_kind_of_violation_counts(tmp_path):
+    write(tmp_path, timing=TIMING.replace("antenna_violations 0", "antenna_violations 2"), checks=CHECKS, drc=5)
+    # 5 routing, 2 antenna, 2 slew, 1 fanout, 1 pulse width
+    assert figures(tmp_path)["violations"] == 11
+    assert flow.read_checks(tmp_path / "checks.rpt") == {"max slew": 2, "max fanout": 1, "min pulse width": 1}
+
+
+@pytest.mark.parametrize("timing", [
+    TIMING.replace("end\n", ""),                                        # stopped part way
+    TIMING.replace("hold_slack_fast 0.1561\n", ""),                     # a corner missing
+    TIMING.replace("seq_slack_slow 0.2137", "seq_slack_slow"),          # a path not found
+    TIMING.replace("setup_slack_slow 0.2137", "setup_slack_slow 1e+30"),  # nothing timed
+    TIMING.replace("antenna_violations 0", "antenna_violations 0.5"),
+    TIMING.replace("hold_slack_slow 0.5774", "hold_slack_slow 0.5774\nhold_slack_slow 0.5"),
+    "",
+])
+def test_garbled_timing_fails(tmp_path, timing):
+    write(tmp_path, timing=timing)
+    with pytest.raises(MeasurementError):
+        figures(tmp_path)
+
+
+def test_unread_check_line_fails(tmp_path):
+    write(tmp_path, checks="max slew\nsomething else\n")
+    with pytest.raises(MeasurementError):
+        figures(tmp_path)
+
+
+def test_missing_reports_fail(tmp_path):
+    write(tmp_path)
+    (tmp_path / "checks.rpt").unlink()
+    with pytest.raises(MeasurementError):
+        figures(tmp_path)
+    with pytest.raises(MeasurementError):
+        flow.read_routing(tmp_path / "nothing.json")
+    (tmp_path / "route.json").write_text(json.dumps({"detailedroute__route__drc_errors__count": 0}))
+    with pytest.raises(MeasurementError):
+        flow.read_routing(tmp_path / "route.json")
