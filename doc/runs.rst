@@ -611,6 +611,74 @@ Mismatch
 
 Every figure is within its limit. Under mismatch the lowest common node of the MSB cell through the major carry is 0.695 V at ss_n40C_1v62 (0.701 V without mismatch), a little under the 0.70 V that the plan budgets; settle_ns, which that budget protects, is 3.18 ns there. The earlier run of commit 983011a, on the schematic array before the ready timer was lengthened, gave ramp INL 0.134 and 0.069 and DNL 0.086 and 0.076 LSB at ss_n40C_1v62, and 0.101 and 0.091, 0.065 and 0.058 at ff_085C_1v98.
 
+Test sequencer
+--------------
+
+Runs on commit 21436c7, with rtl/vinca_dac_model.sv of the model's commit 71e35bf beside the sequencer.
+
+``make testmode`` gave testmode.failures 0 and testmode.unknown_outputs 0 in 1.3 s wall (1.9 CPU-seconds). The self-checking bench checks 560 tester clocks: the whole ramp, every dwell code and its 16 clocks, done and the held 0 after the sequence, a reset from the finished state with the clock running, and the first 40 codes after it. seq and done may move only on a falling edge. The model runs with its unary cells off nominal by +0.5, -0.4, +0.3, -0.6, +0.45, -0.3 and +0.35 units, and the bench's tester reads each carry with a converter two bits finer than the DAC, dithered by one converter step across the 16 samples of a dwell. Each read DNL must lie within 0.02 LSB of the DNL of the model's currents:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry
+     - DNL read (LSB)
+     - DNL of the model's currents (LSB)
+   * - 31 to 32
+     - 0.499
+     - 0.498
+   * - 63 to 64
+     - -0.407
+     - -0.401
+   * - 95 to 96
+     - 0.311
+     - 0.298
+   * - 127 to 128
+     - -0.610
+     - -0.600
+   * - 159 to 160
+     - 0.452
+     - 0.448
+   * - 191 to 192
+     - -0.298
+     - -0.301
+   * - 223 to 224
+     - 0.342
+     - 0.348
+
+The reset test makes 1141 checks of the nine output bits: with reset asserted while the clock is stopped low, stopped high and running (asserted in either phase), in the ramp and from the finished state.
+
+The planted fault tests/faults/testseq_carry_side.patch was applied with ``patch -p1`` to a copy of the commit made by ``git archive``, with the model beside it, where ``signoff sim signoff/vinca.toml testmode --corner tt_027C_1v80`` gave failures 119 (112 tester clocks on a wrong code and all seven carries of the read-out) and unknown_outputs 0, so the row testmode_bench is missed. ``signoff run --only faults`` was not run, because it runs the whole spec check on a clean copy first.
+
+``make flow`` took 52 s wall on two OpenROAD threads, 51.8 s user and 9.6 s system. The bench flow, which runs the same script in its own folder (``signoff sim signoff/vinca.toml flow``), gave the same figures in 49 s wall and 58 CPU-seconds. Timing is by OpenSTA on the final database with the flow's routed parasitics at both corners and the 5% derate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, ss_n40C_1v60
+     - fast, ff_n40C_1v95
+   * - setup slack, recovery included (ns)
+     - 0.214
+     - 1.278
+   * - hold slack, removal included (ns)
+     - 0.577
+     - 0.156
+   * - seq outputs, setup slack (ns)
+     - 0.214
+     - 1.278
+   * - register to register, setup slack (ns)
+     - 3.71
+     -
+
+flow.violations is 0: no routing DRC violation, no antenna violation, and no slew, capacitance, fanout or pulse-width violation at either corner. The worst path is seq, from the falling edge through 0.55 ns of clock tree (two clkbuf_2) and 1.04 ns of dfrtn_1 into its 10 fF load, against the next rising edge less the decoder's 3 ns and 0.2 ns of clock uncertainty.
+
+The routed netlist has 58 cells of the kit (18 of them dfrtn_1), which build/spice/vinca_testseq.spice types out as 859 transistors. The layout also holds 16 tap cells and 131 fill cells, which have no devices, and the flow's Verilog leaves them out. scripts/check_routed_spice.py finds the SPICE subcircuit equal to the Verilog, 58 cells and 66 nets.
+
+The highest tester rate follows from the seq slack at the slow corner. seq needs a low phase of at least 5 - 0.214 = 4.79 ns, so the tester clock may run up to 104 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 52%. The paths between registers need a period of at least 6.29 ns, and the registers a high phase of at least 0.94 ns.
+
+The block bench testseq_start runs the typed-out netlist from reset through 40 codes at 100 MHz, with each seq bit loading a kit mux2_1 and each code read 3 ns before the rising edge that captures it (``signoff sim signoff/vinca.toml testseq_start --corner tt_027C_1v80,ss_n40C_1v62 -j 2``, 78 s wall and 2.5 CPU-minutes for the two). testseq_errors is 0 at both corners, and the sequencer draws 34.1 uA from vddd at tt_027C_1v80 and 28.4 uA at ss_n40C_1v62 while it counts.
+
 History
 -------
 

@@ -24,6 +24,7 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 | vinca_decoder | SPICE of sky130_fd_sc_hd cells | Test mux, 3-to-7 thermometer decoder, delay-matched binary bits |
 | vinca_pd | xschem | iref series switch, isolation of vbn and vbc, force-off, clock gates, bias-ready timing |
 | vinca_load | SPICE | The specified output load, for benches |
+| vinca_testseq | SystemVerilog, hardened by the kit's stock OpenROAD flow and typed out by scripts/routed_to_spice.py as SPICE of sky130_fd_sc_hd cells | Test sequencer: the code ramp and the dwells on each major carry |
 | vinca_dac | SPICE, hand-written | The macro, parent of the cells above |
 
 ## Ports
@@ -62,8 +63,8 @@ Figures from the clean-clone `.ci/run` of commit b448ed9 (the CI run below) unle
 | settling_mismatch, 2 samples of seed 7 | 5 ns | | 3.18 | 2.17 | extracted | `make mismatch`, b1d338b | met |
 | model_agreement | 0.25 LSB | | | | | | not built (pending) |
 | sfdr, sfdr_high (stretch) | 50 dBc, 56 dBc | | | | | | not built (pending) |
-| testmode_bench, testmode_reset | 0, 0 | | | | | | not built (pending) |
-| flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | | | | not built (pending) |
+| testmode_bench, testmode_reset | 0, 0 | 0, 0 | | | RTL in Icarus | `make testmode`, 21436c7 | met |
+| flow_routed, flow_setup, flow_hold (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.214, 0.156 | | | routed | `make flow`, 21436c7 | met |
 
 The drawn array (signoff/vinca_array.toml, SIGNOFF PASS in the same CI run):
 
@@ -93,9 +94,24 @@ Other figures of the CI run, not judged by a row:
 
 The crossings of the ranges, the retention of the held bias and the mismatch runs are in Recorded runs. At ff_085C_1v98 the macro wakes within 200 ns after up to 3 ms of power-down, and in about 0.82 us after a longer one.
 
+## Test sequencer
+
+vinca_testseq steps the code for a production tester. Its clock is clk, which vinca_pd passes only while test_en is high and pd low. Every register moves on the falling edge, and seq holds each value until the next falling edge, so the rising edge between them captures it steady.
+
+| Falling edges since the release of rst_n | seq | done |
+|---|---|---|
+| n = 0 to 255 | n | 0 |
+| 256 + 32(k - 1) to 271 + 32(k - 1), for k = 1 to 7 | 32k - 1 | 0 |
+| 272 + 32(k - 1) to 287 + 32(k - 1) | 32k | 0 |
+| 480 and more | 0 | 1 |
+
+A converter two bits finer than the DAC averages each 16-clock dwell, and the difference of the two averages at a carry, against the LSB from codes 0 and 255, is the DNL of that carry. rst_n clears seq and done at once, with the clock running or stopped, and is released 1 to 3 ns after a rising edge of clk.
+
+seq leaves a falling-edge register and must reach the drivers 3 ns before the next rising edge, the share of the mux and decoder. In the routed block at ss_n40C_1v60 with the 5% derate and 0.2 ns of clock uncertainty it needs a low phase of at least 4.79 ns, so the tester clock may run up to 104 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 52%.
+
 ## Running it
 
-The design needs ngspice, xschem, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the packages, builds the netlists and the layout, prints signoff/pending and runs `make test`.
+The design needs ngspice, xschem, Magic, netgen, KLayout, OpenROAD with its flow scripts under FLOW_HOME (by default /opt/orfs/flow), Yosys, Icarus Verilog, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the packages, builds the netlists and the layout, prints signoff/pending and runs `make test`.
 
 A transistor run prints nothing until it ends, so the table gives the time of each target, from the runs in Recorded runs (wall time, and CPU time where several runs share the cores).
 
@@ -113,6 +129,8 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | 30 min at three runs at once, 68 CPU-min |
 | `make branches` | every device current of the macro in power-down, at the three corners | 2 min at three runs at once, 6.5 CPU-min |
 | `make converge` | the loosened benches again at ngspice's default truncation allowance | about two hours, estimated from the CPU times of its benches |
+| `make testmode` | the sequencer RTL with the DAC model and the reset test, in Icarus | 2 s |
+| `make flow` | vinca_testseq through the stock OpenROAD flow into build/flow, with its timing at the slow and fast corners, then build/spice/vinca_testseq.spice, compared with the routed Verilog | 1 min on two threads, 1.0 CPU-min |
 | `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | 18 min on eight cores, 81 CPU-min for the whole `.ci/run` |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
@@ -122,6 +140,8 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | Folder | Contents |
 |---|---|
 | xschem | Leaf schematics, netlisted into build/spice by `make netlist` |
+| rtl | The test sequencer in SystemVerilog |
+| flow | The OpenROAD flow script of vinca_testseq, its configuration, constraints and timing script |
 | spice | SPICE cells and the parent vinca_dac |
 | layout | The Magic script of vinca_array |
 | scripts | Generators of typed-out netlists and schematics, and the layout plot |
