@@ -21,16 +21,10 @@ module vinca_testseq (
     assign next_step = finished ? {step[8:5], step[4:0] + 5'd1} : step + 9'd1;
     assign finishing = next_step[8] & (&next_step[7:5]);
 
-    always_comb begin
-        if (!next_step[8])
-            next_seq = next_step[7:0];
-        else if (finishing)
-            next_seq = 8'd0;
-        else if (next_step[4])
-            next_seq = {next_step[7:5] + 3'd1, 5'd0};
-        else
-            next_seq = {next_step[7:5], 5'h1f};
-    end
+    assign next_seq = !next_step[8] ? next_step[7:0]
+                    : finishing     ? 8'd0
+                    : next_step[4]  ? {next_step[7:5] + 3'd1, 5'd0}
+                    :                 {next_step[7:5], 5'h1f};
 
     // REGISTERS
     // Every register moves on the falling edge, so seq is steady at the rising edge where the drivers capture
