@@ -614,9 +614,9 @@ Every figure is within its limit. Under mismatch the lowest common node of the M
 Test sequencer
 --------------
 
-Runs on commit 21436c7, with rtl/vinca_dac_model.sv of the model's commit 71e35bf beside the sequencer.
+Runs on commit f163c12, with rtl/vinca_dac_model.sv of the model's commit 71e35bf beside the sequencer. ``make flow`` and the block bench ran on 21436c7, whose routed Verilog and typed-out SPICE are byte for byte those of f163c12 (``make flow`` again on f163c12, 48 s wall and 56.5 CPU-seconds).
 
-``make testmode`` gave testmode.failures 0 and testmode.unknown_outputs 0 in 1.3 s wall (1.9 CPU-seconds). The self-checking bench checks 560 tester clocks: the whole ramp, every dwell code and its 16 clocks, done and the held 0 after the sequence, a reset from the finished state with the clock running, and the first 40 codes after it. seq and done may move only on a falling edge. The model runs with its unary cells off nominal by +0.5, -0.4, +0.3, -0.6, +0.45, -0.3 and +0.35 units, and the bench's tester reads each carry with a converter two bits finer than the DAC, dithered by one converter step across the 16 samples of a dwell. Each read DNL must lie within 0.02 LSB of the DNL of the model's currents:
+``make testmode`` gave testmode.failures 0 and testmode.unknown_outputs 0 in 1.2 s wall (1.7 CPU-seconds). The self-checking bench checks 560 tester clocks: the whole ramp, every dwell code and its 16 clocks, done and the held 0 after the sequence, a reset from the finished state with the clock running, and the first 40 codes after it. seq and done may move only on a falling edge. The model runs with its unary cells off nominal by +0.5, -0.4, +0.3, -0.6, +0.45, -0.3 and +0.35 units, and the bench's tester reads each carry with a converter two bits finer than the DAC, dithered by one converter step across the 16 samples of a dwell. Each read DNL must lie within 0.02 LSB of the DNL of the model's currents:
 
 .. list-table::
    :header-rows: 1

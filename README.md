@@ -63,8 +63,8 @@ Figures from the clean-clone `.ci/run` of commit b448ed9 (the CI run below) unle
 | settling_mismatch, 2 samples of seed 7 | 5 ns | | 3.18 | 2.17 | extracted | `make mismatch`, b1d338b | met |
 | model_agreement | 0.25 LSB | | | | | | not built (pending) |
 | sfdr, sfdr_high (stretch) | 50 dBc, 56 dBc | | | | | | not built (pending) |
-| testmode_bench, testmode_reset | 0, 0 | 0, 0 | | | RTL in Icarus | `make testmode`, 21436c7 | met |
-| flow_routed, flow_setup, flow_hold (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.214, 0.156 | | | routed | `make flow`, 21436c7 | met |
+| testmode_bench, testmode_reset | 0, 0 | 0, 0 | | | RTL in Icarus | `make testmode`, f163c12 | met |
+| flow_routed, flow_setup, flow_hold (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.214, 0.156 | | | routed | `make flow`, f163c12 | met |
 
 The drawn array (signoff/vinca_array.toml, SIGNOFF PASS in the same CI run):
 
