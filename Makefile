@@ -13,10 +13,12 @@ CROSSINGS := sweeps/vinca_crossings.toml
 CROSSING_CORNERS := ss_n40C_1v98,ff_085C_1v62,ss_n40C_1v62_rclow,ff_085C_1v98_rchigh
 
 XSCHEM_CELLS := vinca_bias vinca_pd vinca_driver
+SEQUENCER := build/spice/vinca_testseq.spice
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
 .PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches test pytest signoff clean
-.PHONY: testmode flow
+.PHONY: testmode flow testmode-ramp
+.DELETE_ON_ERROR:
 
 all: netlist
 
@@ -54,11 +56,11 @@ plot: layout
 	klayout -zz -r scripts/plot_layout.py
 
 # SIMULATIONS
-typ: netlist layout
+typ: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(TYPICAL)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(TYPICAL)
 
-corners: netlist layout
+corners: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(FAST)
@@ -66,13 +68,13 @@ corners: netlist layout
 
 # The ramp and the major carry, two samples of draw SEED at each corner, the fewest that signoff draws.
 # About 8 CPU-minutes a ramp and 3 a major carry on the extracted array.
-mismatch: netlist layout
+mismatch: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(MISMATCH) ramp_mismatch settle_mismatch --corner $(SLOW),$(FAST) --seed $(SEED) -j $(JOBS) \
 		--out build/signoff/mismatch_seed$(SEED)
 
 # Each group runs to the end even when a row is missed, and the target fails afterwards.
 # array_headroom reads device operating points, which the extracted array renumbers, so it takes the schematic.
-crossings: netlist layout
+crossings: netlist layout $(SEQUENCER)
 	status=0; \
 	$(SIGNOFF) sim $(CROSSINGS) bias_unit array_load linearity \
 		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j $(JOBS) --out build/signoff/crossings_static || status=1; \
@@ -86,15 +88,15 @@ crossings: netlist layout
 		--corner ss_n40C_1v62_rclow,ff_085C_1v98_rchigh -j $(JOBS) --out build/signoff/crossings_bias_pd || status=1; \
 	exit $$status
 
-wake: netlist layout
+wake: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(TYPICAL)
 
-wake-supply: netlist layout
+wake-supply: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS)
 
 # The plan's settings against the looser truncation allowances of CI, at the slow corner, and at the fast
 # corner for the power-down current.
-converge: netlist layout
+converge: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW) -D tolerance=1e-5 -D trtol=7 --out build/signoff/converge_settle
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW) -D ramp_trtol=7 --out build/signoff/converge_ramp
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(SLOW),$(FAST) -D trtol=7 -j $(JOBS) --out build/signoff/converge_wake
@@ -102,11 +104,11 @@ converge: netlist layout
 
 # Held lines at the fast corner: the droop rate, the wake after holds around the 200 ns limit, and the wake
 # once they have drifted to the end state.
-retention: netlist layout
+retention: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) retention --corner $(FAST) --at hold=1m,3m,5m,10m,30m,10,100 -j $(JOBS) --out build/signoff/retention
 
 # Every device current of the macro in power-down, largest first, in the run log.
-branches: netlist layout
+branches: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) vddd_branches --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/branches
 
 # TEST SEQUENCER
@@ -119,10 +121,20 @@ testmode:
 	$(SIGNOFF) sim $(CONFIG) testmode --corner $(TYPICAL) --out build/signoff/testmode
 
 flow:
+	rm -f $(SEQUENCER)
+	$(MAKE) $(SEQUENCER)
+
+$(SEQUENCER): rtl/vinca_testseq.sv flow/config.mk flow/vinca_testseq.sdc flow/run.sh flow/sta.tcl \
+		scripts/routed_to_spice.py scripts/check_routed_spice.py
 	rm -rf build/flow
 	flow/run.sh build/flow
-	$(PYTHON) scripts/routed_to_spice.py $(ROUTED) build/spice/vinca_testseq.spice --ports "$(SEQUENCER_PORTS)"
-	$(PYTHON) scripts/check_routed_spice.py $(ROUTED) build/spice/vinca_testseq.spice
+	$(PYTHON) scripts/routed_to_spice.py $(ROUTED) $@ --ports "$(SEQUENCER_PORTS)"
+	$(PYTHON) scripts/check_routed_spice.py $(ROUTED) $@
+
+# The ramp and the first dwell of the test mode through the routed sequencer, mux and decoder as
+# transistors, at the typical corner of the project's row and at the slow one for the seq path's setup.
+testmode-ramp: netlist $(SEQUENCER)
+	$(SIGNOFF) sim $(CONFIG) testmode_ramp --corner $(TYPICAL),$(SLOW) -j $(JOBS) --out build/signoff/testmode_ramp
 
 # TESTS
 test: pytest signoff
@@ -131,7 +143,7 @@ pytest:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout $(SEQUENCER)
 	$(SIGNOFF) run signoff/vinca_array.toml
 	$(SIGNOFF) run $(CONFIG)
 

@@ -1,16 +1,16 @@
 .subckt vinca_dac d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en rst_n done iref outp outn vdda vddd vss
 
-* SEQUENCER TIE-OFFS
-* seq and done are held low by kit tie cells until the sequencer's routed netlist exists
-xtie_seq vss vss vddd vddd tie_seq_high seq_low sky130_fd_sc_hd__conb_1
-xtie_done vss vss vddd vddd tie_done_high done sky130_fd_sc_hd__conb_1
+* TEST SEQUENCER
+* The routed netlist of kit cells. Its clock is clk gated by test_en in vinca_pd, so it only leaks
+* in functional mode and in power-down.
+xsequencer clk_seq rst_n seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 done vddd vss vinca_testseq
 
 * POWER-DOWN AND BIAS
 xpd pd iref iin vbn_m vbc_m vbn vbc off clk clk_cells test_en clk_seq ready vdda vddd vss vinca_pd
 xbias iin vbn_m vbc_m vdda vss vinca_bias
 
 * DECODER
-xdecoder d0 d1 d2 d3 d4 d5 d6 d7 seq_low seq_low seq_low seq_low seq_low seq_low seq_low seq_low test_en
+xdecoder d0 d1 d2 d3 d4 d5 d6 d7 seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 test_en
 + t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 vddd vss vinca_decoder
 
 * SWITCH DRIVERS

@@ -1,0 +1,77 @@
+import sys
+
+import numpy as np
+
+from measure.waveform import MeasurementError, column, crossing, entry, run, value_at
+
+SAMPLE_BEFORE_S = 0.5e-9  # decoder outputs are read 0.5 ns before a capture edge
+RAMP = 256
+DWELL = 16
+
+
+def expected_codes(captures):
+    """The sequencer's codes edge by edge: the full ramp, then 16 clocks on 32k - 1 and 16 on 32k for each k."""
+    codes = list(range(RAMP))
+    for k in range(1, 8):
+        codes += [32 * k - 1] * DWELL + [32 * k] * DWELL
+    if captures > len(codes):
+        raise MeasurementError(f"{captures} captures is more than the sequence's {len(codes)} codes")
+    return np.array(codes[:captures])
+
+
+def decoder_bits(code):
+    """t1..t7 as the thermometer of the three MSBs, then b0..b4."""
+    return [int((code >> 5) >= i) for i in range(1, 8)] + [(code >> j) & 1 for j in range(5)]
+
+
+DECODER = [f"v(t{i})" for i in range(1, 8)] + [f"v(b{j})" for j in range(5)]
+
+
+def measure(table, timing):
+    time = column(table, "time")
+    clock = column(table, "v(clk_cells)")
+    period = entry(timing, "period_s")
+    captures = int(entry(timing, "captures"))
+    codes = expected_codes(captures)
+    high = np.max(clock)
+    if not high > 0.5:
+        raise MeasurementError("the gated clock at the drivers never rises")
+    level = 0.5 * high
+
+    nominal = entry(timing, "first_edge_s") + period * np.arange(captures)
+    edges = np.array([crossing(time, clock, level, t - 0.2 * period, t + 0.4 * period, rising=True)
+                      for t in nominal])
+
+    decoder = np.array([value_at(time, column(table, name), edges - SAMPLE_BEFORE_S) > level
+                        for name in DECODER]).T
+    wanted = np.array([decoder_bits(code) for code in codes], dtype=bool)
+    errors = np.any(decoder != wanted, axis=1)
+
+    # last crossing of any decoder output between the previous capture edge and this one
+    margins = []
+    for k in range(1, captures):
+        window = (time > edges[k - 1]) & (time < edges[k])
+        last = None
+        for name in DECODER:
+            t, v = time[window], column(table, name)[window]
+            changes = np.nonzero((v[1:] > level) != (v[:-1] > level))[0]
+            if changes.size:
+                i = changes[-1]
+                moment = t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+                last = moment if last is None else max(last, moment)
+        if last is not None:
+            margins.append(edges[k] - last)
+    if not margins:
+        raise MeasurementError("no decoder output changes between capture edges")
+
+    # done must stay low until the sequence ends, which is after the first dwell
+    done = value_at(time, column(table, "v(done)"), edges) > level
+    errors |= done
+    return {
+        "errors": int(np.count_nonzero(errors)),
+        "setup_margin_ns": float(min(margins)) * 1e9,
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(run(measure, "testmode_ramp.dat", "testmode_ramp_timing.txt"))
