@@ -15,7 +15,7 @@ CROSSING_CORNERS := ss_n40C_1v98,ff_085C_1v62,ss_n40C_1v62_rclow,ff_085C_1v98_rc
 XSCHEM_CELLS := vinca_bias vinca_pd vinca_driver
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches test pytest signoff clean
+.PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches spectrum test pytest signoff clean
 
 all: netlist
 
@@ -107,6 +107,13 @@ retention: netlist layout
 # Every device current of the macro in power-down, largest first, in the run log.
 branches: netlist layout
 	$(SIGNOFF) sim $(CONFIG) vddd_branches --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/branches
+
+# MODEL
+# The sfdr row's two samples at the seeds that signoff run draws for it (1 and 2), then the plot, which
+# needs matplotlib.
+spectrum: netlist layout
+	$(SIGNOFF) sim $(CONFIG) spectrum --corner $(TYPICAL) --samples 2 --out build/signoff/spectrum
+	$(PYTHON) scripts/plot_spectrum.py
 
 # TESTS
 test: pytest signoff

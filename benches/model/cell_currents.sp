@@ -1,0 +1,81 @@
+vinca model: DC cell currents of vinca_bias and vinca_array, outputs held at the mid-scale level
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/fixture.spice
+
+* SUPPLIES
+vanalog vdda 0 {vdd}
+vbench vbench 0 {vdd}
+
+* REFERENCE AND BIAS
+xiref iin vbench bench_iref
+xbias iin vbn vbc vdda 0 vinca_bias
+
+* ARRAY
+xarray outp outn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7
++ bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4 vbn vbc 0 vinca_array
+
+* OUTPUTS HELD AT MID-SCALE
+* 0.2 V is half of the full-scale drop across 400 ohm.
+voutp outp 0 {vdd - 0.2}
+voutn outn 0 {vdd - 0.2}
+
+* LOAD AT THE MID-SCALE DROP
+* A copy of the load apart from the array sinks half the full-scale current on each side.
+xload probe_p probe_n vdda 0 vinca_load
+isink_p probe_p 0 500u
+isink_n probe_n 0 500u
+
+* SWITCH GATES
+vp_t1 tp1 0 0
+vn_t1 tn1 0 {vdd}
+vp_t2 tp2 0 0
+vn_t2 tn2 0 {vdd}
+vp_t3 tp3 0 0
+vn_t3 tn3 0 {vdd}
+vp_t4 tp4 0 0
+vn_t4 tn4 0 {vdd}
+vp_t5 tp5 0 0
+vn_t5 tn5 0 {vdd}
+vp_t6 tp6 0 0
+vn_t6 tn6 0 {vdd}
+vp_t7 tp7 0 0
+vn_t7 tn7 0 {vdd}
+vp_b0 bp0 0 0
+vn_b0 bn0 0 {vdd}
+vp_b1 bp1 0 0
+vn_b1 bn1 0 {vdd}
+vp_b2 bp2 0 0
+vn_b2 bn2 0 {vdd}
+vp_b3 bp3 0 0
+vn_b3 bn3 0 {vdd}
+vp_b4 bp4 0 0
+vn_b4 bn4 0 {vdd}
+
+.control
+set num_threads=1
+set numdgt=12
+save i(voutp) i(voutn) v(vbench) v(vdda) v(probe_p) v(probe_n)
+
+* ALL CELLS TO OUTN
+op
+let high = v(vbench)
+set high = $&high
+let off = -i(voutp)
+print off > cell_currents.txt
+let load_outp = (v(vdda) - v(probe_p)) / 500u
+let load_outn = (v(vdda) - v(probe_n)) / 500u
+print load_outp load_outn > load.txt
+
+* EACH CELL TO OUTP IN TURN
+foreach cell t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4
+  alter vp_$cell dc = $high
+  alter vn_$cell dc = 0
+  op
+  let $cell = -i(voutp)
+  print $cell >> cell_currents.txt
+  alter vp_$cell dc = 0
+  alter vn_$cell dc = $high
+end
+.endc
+.end
