@@ -59,6 +59,13 @@ Benches
 - **Compatibility mode in hand runs.** A deck copied out of a run folder and run by hand stopped with a fatal BSIM4 parameter check on the hvt keepers at ss_n40C_1v62. signoff runs ngspice with ``set ngbehavior=hsa``, and the kit needs it. Hand runs now use the same .spiceinit lines.
 - **A setup search that took a failed measure.** At ss_n40C_1v62_rclow the driver_setup bench printed a setup of 253.8 ps with a delay of -15.3 ns (``make crossings`` on b1d338b). Near the setup edge sp had passed half the supply at the end of the window while sn was still high, so the pair had not crossed, the crossing measure failed, and the deck took its zero as the crossing time. The deck now accepts a step only when the crossing falls after the clock edge.
 
+Model
+-----
+
+- **Stale levels after a failed operating point.** When an ``op`` of the code sweep fails, ngspice keeps the previous plot current, so ``print v(outp)`` would give the last code's level again and the comparison would pass on copied numbers. ngspice prints each vector with its plot, and the sweep reader checks that code n comes from plot op(n+1). The command also fails on a fallback to a transient operating point, which ngspice reports with an exit status of 0.
+- **Two time constants.** In the step through the drivers, the output that the cells turn onto falls with 0.434 ns and the one that they leave rises with 0.512 ns at tt_027C_1v80. The model has one time constant, so the fit takes their mean (0.473 ns). The settle bench's tau_ns (0.43 ns) is the falling outp alone.
+- **Load resistance.** The nominal 400 ohm is 0.04% below the kit's res_high_po at tt_027C_1v80, which alone would leave the model 0.09 LSB off at the end codes. The load is fitted from its own DC run at the mid-scale drop, after which the largest difference is 0.0023 LSB at code 255. That rest holds the output resistance of the cells and the voltage coefficient of the load together, so the model has no terms for them.
+
 Known behaviour
 ---------------
 

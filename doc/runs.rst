@@ -611,6 +611,81 @@ Mismatch
 
 Every figure is within its limit. Under mismatch the lowest common node of the MSB cell through the major carry is 0.695 V at ss_n40C_1v62 (0.701 V without mismatch), a little under the 0.70 V that the plan budgets; settle_ns, which that budget protects, is 3.18 ns there. The earlier run of commit 983011a, on the schematic array before the ready timer was lengthened, gave ramp INL 0.134 and 0.069 and DNL 0.086 and 0.076 LSB at ss_n40C_1v62, and 0.101 and 0.091, 0.065 and 0.058 at ff_085C_1v98.
 
+Model and spectrum
+------------------
+
+``signoff sim signoff/vinca.toml model --corner tt_027C_1v80`` on commit c9b6623 (1 min 22 s wall, 79.4 CPU-s printed by the bench as cpu_s, of which ngspice takes nearly all). The bench simulated vinca_bias and the extracted vinca_array at DC, a copy of vinca_load, a full-scale step through twelve vinca_driver cells, and the DC code sweep of the array and its loads; the other cells are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+   * - error_lsb (model_agreement, limit 0.25)
+     - 0.0023, at code 255 on outp
+   * - tau_ns, mean of tau_on_ns and tau_off_ns
+     - 0.473
+   * - tau_on_ns, output that the cells turn onto
+     - 0.434
+   * - tau_off_ns, output that the cells leave
+     - 0.512
+   * - full_scale_ma
+     - 0.982
+   * - load_ohm
+     - 400.15
+   * - lsb_mv, outp of the transistor sweep
+     - 1.541
+
+The same comparison with the nominal 400 ohm in place of the fitted load gives 0.092 LSB at code 255, computed from the files of that run.
+
+The row holds tt_027C_1v80 alone. The same bench at the other corners (``--corner ss_n40C_1v62`` and ``--corner ff_085C_1v98`` on c9b6623, one after the other, 69.6 and 43.6 CPU-s) gives, not judged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - error_lsb
+     - 0.0025, code 0 on outn
+     - 0.0033, code 0 on outn
+   * - tau_ns (on, off)
+     - 0.580 (0.542, 0.618)
+     - 0.375 (0.310, 0.440)
+   * - full_scale_ma
+     - 0.961
+     - 0.989
+   * - load_ohm
+     - 442.83
+     - 352.82
+
+``make spectrum`` on commit c9b6623 (6.4 s wall, 8.8 CPU-s user with the layout drawn again), the spectrum bench at tt_027C_1v80 with seeds 1 and 2, which are the seeds that ``signoff run`` draws for a row with two samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - seed 1
+     - seed 2
+   * - sfdr_dbc (sfdr, limit 50; sfdr_high, limit 56)
+     - 68.24
+     - 68.23
+   * - spur_bin
+     - 449
+     - 449
+   * - full_scale_ma
+     - 0.989
+     - 1.000
+   * - cpu_s
+     - 2.5
+     - 2.4
+
+An exact 8-bit staircase gives 68.22 dBc with its largest spur at bin 449 on this record, so both samples are limited by quantisation.
+
+The planted fault array_last_row_dropped (``signoff sim signoff/vinca.toml spectrum --corner tt_027C_1v80 --samples 2`` on a patched copy of c9b6623 after ``python3 scripts/gen_array.py && make layout``) leaves 239 units and gives sfdr_dbc 43.06 and 43.03 at seeds 1 and 2, with the largest spur at bin 166, the second harmonic, and a full scale of 0.927 and 0.937 mA.
+
+``signoff run signoff/vinca.toml --only faults -j 2`` on the same commit with the fault's entry added gave the same figures in signoff's own patched copy and build (sfdr missed at both samples, 43.061 and 43.035 dBc). The group gave no verdict, because for ``--only faults`` signoff reruns every row of the clean design in one run, and that run stopped at its 60-minute time-out after the linearity, settle, wake and ramp benches (57 CPU-minutes user in all). In a whole ``signoff run`` the faults take the clean figures of the spec check.
+
 History
 -------
 

@@ -60,8 +60,8 @@ Figures from the clean-clone `.ci/run` of commit b448ed9 (the CI run below) unle
 | function_mismatch, ramp INL, 2 samples of seed 7 | 1 LSB | | 0.189 | 0.148 | extracted | `make mismatch`, b1d338b | met |
 | ramp_dnl_mismatch, 2 samples of seed 7 | 0.5 LSB | | 0.143 | 0.107 | extracted | `make mismatch`, b1d338b | met |
 | settling_mismatch, 2 samples of seed 7 | 5 ns | | 3.18 | 2.17 | extracted | `make mismatch`, b1d338b | met |
-| model_agreement | 0.25 LSB | | | | | | not built (pending) |
-| sfdr, sfdr_high (stretch) | 50 dBc, 56 dBc | | | | | | not built (pending) |
+| model_agreement, model bench | 0.25 LSB | 0.0023 | | | extracted | `signoff sim` model, c9b6623 | met |
+| sfdr, sfdr_high (stretch), model, worse of seeds 1 and 2 | 50 dBc, 56 dBc | 68.23 | | | extracted | `make spectrum`, c9b6623 | met |
 | testmode_bench, testmode_reset | 0, 0 | | | | | | not built (pending) |
 | flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | | | | not built (pending) |
 
@@ -93,9 +93,32 @@ Other figures of the CI run, not judged by a row:
 
 The crossings of the ranges, the retention of the held bias and the mismatch runs are in Recorded runs. At ff_085C_1v98 the macro wakes within 200 ns after up to 3 ms of power-down, and in about 0.82 us after a longer one.
 
+## Model
+
+vinca_dac_model (rtl/vinca_dac_model.sv) is the real-number model of the macro, for Icarus. Each rising edge of clk takes the code, and each output then moves exponentially from its present level toward vdda less the load resistance times the current steered to it. Unary cell k is on when the three MSBs are at least k, as the thermometer decoder drives it.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | Update clock, code taken on the rising edge |
+| code[7:0] | in | Offset binary code. An unknown bit is reported and the outputs keep their course |
+| outp, outn | out, real | Output voltages in V |
+
+| Parameter | Default | Fitted at tt_027C_1v80 (model bench, c9b6623) |
+|---|---|---|
+| current_t1 to current_t7 | 125 uA | 123.245 uA each |
+| current_b0 to current_b4 | 3.906, 7.813, 15.625, 31.25, 62.5 uA | 3.851, 7.703, 15.405, 30.811, 61.623 uA |
+| time_constant | 0.43 ns | 0.473 ns |
+| load_resistance | 400 ohm | 400.15 ohm |
+| supply | 1.8 V | 1.8 V, the corner's |
+| time_step, settled | 0.01 ns, 1 nV | the defaults |
+
+The model bench fits the cell currents from DC runs of vinca_bias and the extracted vinca_array with both outputs held at the mid-scale level (vdda - 0.2 V), and the load from a copy of vinca_load that sinks 0.5 mA on each side. The time constant comes from a full-scale step and back through twelve vinca_driver cells into the loads, as the mean of the output that the cells turn onto (0.434 ns) and the one that they leave (0.512 ns). The bench then compares the model with a DC sweep of all 256 codes of the array and its loads, each output in LSB of its own transistor endpoints. The spectrum bench fits the currents and the load in the same way under the mismatch of each sample, plays 8192 updates of the tone round(127.5 + 127.5 sin(2 pi 83 n / 8192)) at 100 MS/s, and takes the differential output at the end of each update. Both samples are limited by quantisation, since an exact 8-bit staircase gives 68.2 dBc on this record.
+
+![Spectrum of make spectrum](doc/plots/spectrum.png)
+
 ## Running it
 
-The design needs ngspice, xschem, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the packages, builds the netlists and the layout, prints signoff/pending and runs `make test`.
+The design needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The plot of `make spectrum` needs matplotlib 3.11.2 from PyPI, which CI does not install. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the packages, builds the netlists and the layout, prints signoff/pending and runs `make test`.
 
 A transistor run prints nothing until it ends, so the table gives the time of each target, from the runs in Recorded runs (wall time, and CPU time where several runs share the cores).
 
@@ -112,6 +135,7 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/vinca_crossings.toml) | about 100 min at four runs at once, 280 CPU-min |
 | `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | 30 min at three runs at once, 68 CPU-min |
 | `make branches` | every device current of the macro in power-down, at the three corners | 2 min at three runs at once, 6.5 CPU-min |
+| `make spectrum` | the 1.013 MHz tone through the model at tt_027C_1v80, fitted at the sfdr row's seeds 1 and 2, and the plot doc/plots/spectrum.png | 7 s, 9 CPU-s |
 | `make converge` | the loosened benches again at ngspice's default truncation allowance | about two hours, estimated from the CPU times of its benches |
 | `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | 18 min on eight cores, 81 CPU-min for the whole `.ci/run` |
 
@@ -124,9 +148,10 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | xschem | Leaf schematics, netlisted into build/spice by `make netlist` |
 | spice | SPICE cells and the parent vinca_dac |
 | layout | The Magic script of vinca_array |
-| scripts | Generators of typed-out netlists and schematics, and the layout plot |
-| benches | Plain ngspice decks of the signoff benches, and block benches in benches/blocks |
-| measure | Python measurements run after the decks (linearity, ramp, settling, wake, sequence, retention, branches) |
+| rtl | vinca_dac_model, the real-number model |
+| scripts | Generators of typed-out netlists and schematics, the layout plot and the spectrum plot |
+| benches | Plain ngspice decks of the signoff benches, block benches in benches/blocks, and the decks and Icarus testbench of the model and spectrum commands in benches/model |
+| measure | Python measurements run after the decks (linearity, ramp, settling, wake, sequence, retention, branches), and the model and spectrum commands with their fit |
 | tests | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | The configurations, the locked limits and the pending list |
 | sweeps | Configurations of the long runs outside CI: crossings and mismatch |
