@@ -16,7 +16,7 @@ XSCHEM_CELLS := vinca_bias vinca_pd vinca_driver
 SEQUENCER := build/spice/vinca_testseq.spice
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches test pytest signoff clean
+.PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches spectrum test pytest signoff clean
 .PHONY: testmode flow testmode-ramp
 .DELETE_ON_ERROR:
 
@@ -110,6 +110,13 @@ retention: netlist layout $(SEQUENCER)
 # Every device current of the macro in power-down, largest first, in the run log.
 branches: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) vddd_branches --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/branches
+
+# MODEL
+# The sfdr row's two samples at the seeds that signoff run draws for it (1 and 2), then the plot, which
+# needs matplotlib.
+spectrum: netlist layout
+	$(SIGNOFF) sim $(CONFIG) spectrum --corner $(TYPICAL) --samples 2 --out build/signoff/spectrum
+	$(PYTHON) scripts/plot_spectrum.py
 
 # TEST SEQUENCER
 # The flow runs in build/flow, and the routed netlist is typed out as kit-cell transistors beside the other
