@@ -114,7 +114,7 @@ branches: netlist layout $(SEQUENCER)
 # MODEL
 # The sfdr row's two samples at the seeds that signoff run draws for it (1 and 2), then the plot, which
 # needs matplotlib.
-spectrum: netlist layout
+spectrum: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) spectrum --corner $(TYPICAL) --samples 2 --out build/signoff/spectrum
 	$(PYTHON) scripts/plot_spectrum.py
 
@@ -168,7 +168,7 @@ WAKE_RUNS := $(DATASHEET_RUN)
 POWERDOWN_RUNS := $(WAKE_RUNS)
 NOISE_RUNS := build/signoff/noise
 
-noise: netlist layout
+noise: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/noise
 
 datasheet-plots:

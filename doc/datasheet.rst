@@ -24,7 +24,7 @@ The held lines leak slowly, so a power-down must not last longer than 3 ms at ff
 Test mode
 ---------
 
-With test_en high and rst_n released, each rising tester clock steps the sequencer code seq from 0 to 255. Then, for k = 1 to 7, it dwells for 16 clocks on 32k - 1 and 16 clocks on 32k, and finally holds 0 with done high. seq changes on the falling edge of clk, so it is stable at the rising edge that the drivers capture. An external converter two bits finer averages each dwell and reads the DNL of every major carry. The sequencer's clock is clk gated by test_en alone, so in functional mode and in power-down it draws only leakage. The sequencer, its bench and its flow are not run yet on this datasheet's commit.
+With test_en high and rst_n released, each rising tester clock steps the sequencer code seq from 0 to 255. Then, for k = 1 to 7, it dwells for 16 clocks on 32k - 1 and 16 clocks on 32k, and finally holds 0 with done high. seq changes on the falling edge of clk, so it is stable at the rising edge that the drivers capture. An external converter two bits finer averages each dwell and reads the DNL of every major carry. The sequencer's clock is clk gated by test_en alone, so in functional mode and in power-down it draws only leakage (about 0.01 uA at ff_085C_1v98). It is 18 falling-edge flip-flops with asynchronous reset, a 9-bit step count, the eight seq bits and done, routed by the kit's stock OpenROAD flow as a 50 um x 50 um block of 58 cells, and it enters every transistor run of the macro as those cells' transistors (859 devices).
 
 Pins
 ----
@@ -53,7 +53,7 @@ Pins
      - Asynchronous reset of the sequencer, low active
    * - done
      - out
-     - Sequencer finished. Held low by a tie cell until the sequencer is placed
+     - Sequencer finished. High from the end of the last dwell until rst_n is asserted
    * - iref
      - in
      - 31.25 uA into the pin from a PMOS source. Opened in power-down, where the source rests at its compliance
@@ -107,11 +107,11 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
      - changed only while clk is low
      - by design of the clock gate in vinca_pd
    * - rst_n
-     - asynchronous
-     - not run yet (the sequencer's reset test)
+     - asynchronous, low active. Released 1 to 3 ns after a rising edge of clk
+     - reset test of the testmode bench (Icarus), flow constraints
    * - Tester clock in test mode, highest rate and duty
-     - not run yet (the sequencer's flow)
-     - ``make flow``, rows flow_setup and flow_hold
+     - up to 104 MHz at 50% duty, and a high time of at most 52% at 100 MHz, from a low phase of at least 4.79 ns for seq. The sequencer's own paths need a period of at least 6.29 ns and a high phase of at least 0.94 ns
+     - ``make flow``, setup slack at ss_n40C_1v60 with the 5% derate (flow_setup row)
 
 Specification rows
 ------------------
@@ -383,7 +383,7 @@ vinca_array as drawn is 7717.1 um2 (vinca_array.area_um2 of signoff/vinca_array.
 
 - each transistor finger takes (W + 0.5 um) x (L + 0.5 um) with one more contacted diffusion at the end, times 1.61, which is the drawn array's area over the same sum for its own transistors (taps, vss grid and wiring included);
 - a res_high_po takes (L + 4 um) x (W + 1 um) and a MIM capacitor (L + 1 um) x (W + 1 um);
-- kit cells take their Liberty area at 70% placement density.
+- kit cells take their Liberty area at 70% placement density, except vinca_testseq, which is the die of its routed block.
 
 .. list-table::
    :header-rows: 1
@@ -401,17 +401,17 @@ vinca_array as drawn is 7717.1 um2 (vinca_array.area_um2 of signoff/vinca_array.
    * - vinca_driver, twelve
      - 5366 um2
      - the two 48 um output PMOS of each driver
-   * - vinca_decoder and the two tie cells
-     - 229 um2
+   * - vinca_decoder
+     - 218 um2
      - 20 kit cells
    * - vinca_testseq
-     - 883 um2, from 19 flip-flops (code 8, dwell 4, carry 3, phase and state 3, done 1) and 38 small gates; the flow's area is not run yet
-     - flip-flops
+     - 2500 um2, the routed block of ``make flow`` (50 um x 50 um, 781 um2 of cells at 52% utilisation, taps, fill and power grid included)
+     - 18 flip-flops (450 um2)
    * - Rest of the macro
-     - 12,055 um2 (estimate)
+     - 13,661 um2 (estimate, with the routed sequencer)
      -
    * - Macro with the drawn array
-     - about 19,800 um2 (estimate), before the wiring between blocks
+     - about 21,400 um2 (estimate), before the wiring between blocks
      -
 
 Curves
@@ -512,7 +512,7 @@ Spectrum
 
 .. image:: plots/spectrum.png
 
-A 1 MHz full-scale tone through the real-number model with unit currents fitted from the extracted array (``make spectrum``). Not run yet, so the plot and the SFDR of the two samples are still to come.
+A 1 MHz full-scale tone (83 cycles in 8192 updates at 100 MS/s) through the real-number model, with the twelve cell currents and the load fitted from DC runs of the extracted array under the mismatch of each sample (``make spectrum``, seeds 1 and 2 of the sfdr row). Each update is sampled at its end, so the time constant does not enter. Both samples give 68.2 dBc with the largest spur at bin 449, which is the figure of an exact 8-bit staircase on this record, so the SFDR is limited by quantisation and not by the mismatch of the array.
 
 Retention of the held bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -52,6 +52,8 @@ Simulation time
 - **A control variable that ngspice already owns.** ``set trtol`` in a deck is read by the simulator itself, so the configuration's value is now passed as ``transient_trtol``.
 - **Long holds in the retention bench.** The step limit is a fiftieth of the hold, and ngspice's smallest step is 1e-11 of that limit, so at holds of seconds it could not take the steps of a few ps that the clock edges need after the release. The limit is capped at 20 ms. The time column is written to fifteen digits for the same holds.
 
+- **The sequencer in every whole-macro run.** The routed sequencer adds 859 transistors to vinca_dac. It is static in the functional benches, but ngspice evaluates every device at every iteration, so the settle bench took 238 s against 165 s at tt_027C_1v80 with a synthesised first cut of 1036 transistors, at the same 22,400 iterations, and the wake bench 864 s against 655 s at ff_085C_1v98 with the routed one. ``bypass=1`` brought that settle run to 191 s but moved settle_ns from 2.241 to 2.313 ns, so it stays off.
+
 Benches
 -------
 
@@ -65,6 +67,13 @@ Model
 - **Stale levels after a failed operating point.** When an ``op`` of the code sweep fails, ngspice keeps the previous plot current, so ``print v(outp)`` would give the last code's level again and the comparison would pass on copied numbers. ngspice prints each vector with its plot, and the sweep reader checks that code n comes from plot op(n+1). The command also fails on a fallback to a transient operating point, which ngspice reports with an exit status of 0.
 - **Two time constants.** In the step through the drivers, the output that the cells turn onto falls with 0.434 ns and the one that they leave rises with 0.512 ns at tt_027C_1v80. The model has one time constant, so the fit takes their mean (0.473 ns). The settle bench's tau_ns (0.43 ns) is the falling outp alone.
 - **Load resistance.** The nominal 400 ohm is 0.04% below the kit's res_high_po at tt_027C_1v80, which alone would leave the model 0.09 LSB off at the end codes. The load is fitted from its own DC run at the mid-scale drop, after which the largest difference is 0.0023 LSB at code 255. That rest holds the output resistance of the cells and the voltage coefficient of the load together, so the model has no terms for them.
+
+Test sequencer
+--------------
+
+- **Flip-flops that miscount at loose tolerances.** The first testmode_ramp runs read wrong codes although the logic is correct. At the ramp's truncation allowance (trtol 1000) a synthesised first cut of the sequencer went 0, 1, 2, 3, 1, 3 at tt_027C_1v80, where the same deck at trtol 7 counted 0 to 12. With the routed netlist, ngspice's default reltol of 1e-3 and the settle bench's trtol 20 skipped code 12 at ss_n40C_1v62 (seq0 failed to toggle) and missed 168 of the 288 codes. At reltol 1e-4, with trtol 20 or 7, and at reltol 1e-3 with trtol 7, the first 15 codes were right. The deck now keeps the configuration's reltol of 1e-4 and the settle bench's trtol 20, and gives 0 errors at tt_027C_1v80 and ss_n40C_1v62 (``make testmode-ramp`` on 6a789f1, Recorded runs, Test sequencer). The whole-macro benches use the same or tighter settings except the ramp, where test_en is low and the sequencer's clock is at rest.
+- **Drivers in the test-mode ramp.** A first deck with the twelve vinca_driver cells behind the decoder took 162 s for 150 ns at tt_027C_1v80, against 44 s with the drivers left out. The deck now loads each decoder output and clk_cells with the input capacitance of the drivers, and times the capture by the margin from the last decoder edge to clk_cells.
+- **OpenSTA's counting functions.** The violation counters of OpenSTA stopped with a segmentation fault on the routed database, so the flow's timing script writes ``report_check_types -violators`` and measure/flow.py reads that report section by section.
 
 Known behaviour
 ---------------

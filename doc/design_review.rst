@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (R1 to R3 below), and a review of the first whole-macro circuit added four more (R4 to R7). Each row gives the failing case, its severity, what the design does about it and the run or test that covers it. Where that run needs a part that is not built yet, the row names the part and its key in signoff/pending.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (R1 to R3 below), and a review of the first whole-macro circuit added four more (R4 to R7). Each row gives the failing case, its severity, what the design does about it and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A sequencer on the raw clock draws about 40 uA in power-down
      - serious
      - clk_seq in vinca_pd is clk gated by test_en alone, so the sequencer's clock is still in functional mode and in power-down
-     - needs the sequencer's routed netlist in the wake bench. Pending as design_review_dr4
+     - vinca_dac holds the routed sequencer as kit-cell transistors (``make flow``), so every whole-macro bench carries it and the wake bench at ff_085C_1v98 counts its leakage in supply_powerdown: ipd_ua 0.0332 uA, of which 0.0311 uA into vddd, against 0.0232 and 0.0212 uA with the tie cells (``signoff sim`` wake on 6a789f1's netlists, Recorded runs, Test sequencer)
    * - DR 5
      - Capacitance-only extraction cannot show the vss drop, and 1 mV between unary and binary sources gives 0.21 LSB of DNL
      - serious
@@ -65,8 +65,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - DR 11
      - In test mode the seq path had 0.7 ns of margin at 100 MHz and 50% duty
      - minor
-     - The flow constrains seq against the next rising edge with 3 ns for the decoder path
-     - needs the sequencer and its flow. Pending as vinca:spec:flow_setup
+     - The flow constrains seq against the next rising edge with 3 ns for the decoder path. seq has registers of its own that feed only the outputs
+     - flow_setup row: 0.214 ns at ss_n40C_1v60 with the 5% derate, so the tester clock may run to 104 MHz at 50% duty. testmode_ramp at ss_n40C_1v62 (``make testmode-ramp``): every code of the ramp and the first dwell right, the decoder outputs settled 3.98 ns before the clock at the drivers
    * - DR 12
      - The wake run adds 1000 clocked power-down periods, 17 to 20 minutes a corner
      - minor
@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - R2
      - No bench passes a test-mode code through the real mux, so a swapped seq bit meets every row
      - serious
-     - A ramp with test_en high and the routed sequencer supplying the codes through the mux, held to the ramp's INL limit
-     - needs the sequencer. Pending as testmode_ramp
+     - A transistor run with test_en high and the routed sequencer supplying the codes through the real mux and decoder, every decoder output checked code by code through the whole ramp and the first dwell. The ramp row covers the analog path
+     - testmode_ramp row of the project's own at tt_027C_1v80 (errors, limit 0), and ``make testmode-ramp`` at ss_n40C_1v62
    * - R3
      - After a long power-down a short wake lets half-charged lines be isolated again
      - serious

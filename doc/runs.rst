@@ -679,6 +679,33 @@ The highest tester rate follows from the seq slack at the slow corner. seq needs
 
 The block bench testseq_start runs the typed-out netlist from reset through 40 codes at 100 MHz, with each seq bit loading a kit mux2_1 and each code read 3 ns before the rising edge that captures it (``signoff sim signoff/vinca.toml testseq_start --corner tt_027C_1v80,ss_n40C_1v62 -j 2``, 78 s wall and 2.5 CPU-minutes for the two). testseq_errors is 0 at both corners, and the sequencer draws 34.1 uA from vddd at tt_027C_1v80 and 28.4 uA at ss_n40C_1v62 while it counts.
 
+The sequencer in the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From commit 6a789f1 vinca_dac holds the routed sequencer in place of the tie cells, with its clock on clk_seq of vinca_pd and its seq outputs on the test mux of vinca_decoder.
+
+``make testmode-ramp`` on 6a789f1 (``signoff sim signoff/vinca.toml testmode_ramp --corner tt_027C_1v80,ss_n40C_1v62 -j 2``, 8.0 minutes wall, 15.5 CPU-minutes user) runs the routed sequencer, the decoder with its test mux, vinca_pd for the clock gates and vinca_bias, all as transistors, with test_en high and the tester clock at 100 MHz and 50% duty. Every decoder output is read 0.5 ns before each of the 288 rising edges of clk_cells that capture the ramp and the first dwell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+   * - errors (testmode_ramp row at tt_027C_1v80, limit 0)
+     - 0
+     - 0
+   * - setup_margin_ns, last decoder edge to clk_cells
+     - 4.37
+     - 3.98
+   * - time points, iterations
+     - 31,207, 147,340
+     - 31,492, 165,554
+
+Three earlier runs of this deck failed on the simulator's tolerances, not on the design (Design notes, Test sequencer): at the ramp's trtol of 1000, and at ngspice's default reltol with trtol 20, where ss_n40C_1v62 gave 168 errors. The runs above keep reltol 1e-4 and trtol 20.
+
+DR 4: ``signoff sim signoff/vinca.toml wake --corner ff_085C_1v98`` on the netlists of 6a789f1 (14.4 minutes wall and CPU) gave wake_ns 5.627 ns and ipd_ua 0.0332 uA, of which 0.0020 uA into vdda, 0.0311 uA into vddd and 0.00005 uA into iref. With the tie cells the same bench gave 5.627 ns and 0.0232 uA (CI of b448ed9), so the routed sequencer leaks about 0.010 uA at this corner with its clock at rest.
+
 Model and spectrum
 ------------------
 

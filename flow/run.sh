@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh [WORK_FOLDER], by default $SIGNOFF_DIR
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"

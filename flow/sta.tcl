@@ -14,6 +14,11 @@ foreach corner $::env(CORNERS) {
 
 set report [open $::env(TIMING_REPORT) w]
 
+# TESTER CLOCK
+set clock [get_clocks clk]
+puts $report "clock_period [expr {[$clock period] * 1e9}]"
+puts $report "clock_fall [expr {[lindex [$clock waveform] 1] * 1e9}]"
+
 # SLACK
 # Setup includes recovery and hold includes removal, as OpenSTA groups them.
 foreach corner $::env(CORNERS) {

@@ -8,7 +8,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n}]
+# clk_seq leaves the clkbuf_2 of the test_en gate in vinca_pd, and rst_n a pin buffer.
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 -pin X [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports rst_n]
 set_load 0.01 [all_outputs]
 
 # SEQ AND DONE

@@ -12,8 +12,7 @@ CHECKS = ("max slew", "max capacitance", "max fanout")
 # the pulse-width section has no title, only its column header
 PULSE_WIDTH = ["Required", "Actual"]
 SLACKS = tuple(f"{kind}_slack_{corner}" for kind in ("setup", "hold", "seq") for corner in CORNERS)
-PERIOD_NS = 10.0
-LOW_PHASE_NS = 5.0
+CLOCK = ("clock_period", "clock_fall")  # ns, as the SDC gives them
 # beyond this a slack means that no path was timed
 NO_PATH_NS = 1e3
 
@@ -38,7 +37,7 @@ def read_timing(path):
             values[name] = float(text)
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a number: {text}") from None
-    for name in COUNTS + SLACKS:
+    for name in COUNTS + SLACKS + CLOCK:
         if name not in values:
             raise MeasurementError(f"{path}: no {name}")
     for name in COUNTS:
@@ -47,6 +46,9 @@ def read_timing(path):
     for name in SLACKS:
         if not math.isfinite(values[name]) or abs(values[name]) > NO_PATH_NS:
             raise MeasurementError(f"{path}: {name} of {values[name]:g} ns, so no path was timed")
+    if not 0 < values["clock_fall"] < values["clock_period"]:
+        raise MeasurementError(f"{path}: a falling edge at {values['clock_fall']:g} ns in a period of "
+                               f"{values['clock_period']:g} ns")
     return values
 
 
@@ -96,7 +98,8 @@ def measure(timing, drc_errors, checks):
 
     # seq launches on the falling edge and needs the low phase less its slack. The full-period paths
     # between registers bound the period on their own.
-    low_phase = LOW_PHASE_NS - seq
+    period = timing["clock_period"]
+    low_phase = period - timing["clock_fall"] - seq
     if not low_phase > 0:
         raise MeasurementError("the seq path needs no low phase, which cannot be")
     figures = {
@@ -110,7 +113,7 @@ def measure(timing, drc_errors, checks):
     figures["seq_slack_ns"] = seq
     figures["seq_low_phase_ns"] = low_phase
     figures["tester_mhz_at_half_duty"] = 1e3 / (2.0 * low_phase)
-    figures["tester_duty_pct_at_100mhz"] = 100.0 * (1.0 - low_phase / PERIOD_NS)
+    figures["tester_duty_pct_at_100mhz"] = 100.0 * (1.0 - low_phase / 10.0)
     return figures
 
 

@@ -118,6 +118,13 @@ def block(device):
     return parts[1]
 
 
+def share(shares, block):
+    """A block's share of the noise power; a block missing from the summary fails rather than reads zero."""
+    if block not in shares:
+        raise MeasurementError(f"no noise contribution of {block} in the summary")
+    return shares[block]
+
+
 def contributions(totals):
     power, flicker = devices(totals)
     whole = totals["onoise_total"] ** 2
@@ -144,10 +151,10 @@ def state(folder, name):
     return {
         "density": density_at(frequency, density, SPOT_HZ),
         "total": integrated(frequency, density, LOW_HZ, NYQUIST_HZ),
-        "array": shares.get("xarray", 0.0),
-        "load": shares.get("xload", 0.0),
-        "reference": shares.get("xiref", 0.0),
-        "bias": sum(shares.get(block, 0.0) for block in BIAS_BLOCKS),
+        "array": share(shares, "xarray"),
+        "load": share(shares, "xload"),
+        "reference": share(shares, "xiref"),
+        "bias": sum(share(shares, block) for block in BIAS_BLOCKS),
         "flicker": flicker,
         "leaders": leaders,
     }

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import sys
@@ -9,16 +10,14 @@ PLACEMENT = 0.7  # kit cells placed at 70% density
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 # SEQUENCER
-# Until the flow reports its area: the sequencer's counters (code 8, dwell 4, carry 3, phase and state 3, done 1)
-# as resettable flip-flops, and two gates of the size of a nand2 for each of them.
-SEQUENCER = Counter({"dfrtp_1": 19, "nand2_1": 38})
+# The routed block of make flow, taken whole: its die, with taps, fill and the power grid.
+FLOW_REPORT = "build/flow/logs/sky130hd/vinca_testseq/base/6_report.json"
 
 BLOCKS = [
     ("vinca_bias", "build/spice/vinca_bias.spice", 1),
     ("vinca_pd", "build/spice/vinca_pd.spice", 1),
     ("vinca_driver", "build/spice/vinca_driver.spice", 12),
     ("vinca_decoder", "spice/vinca_decoder.spice", 1),
-    ("vinca_dac tie cells", "spice/vinca_dac.spice", 1),
 ]
 
 
@@ -106,9 +105,14 @@ def main():
         print(f"{name} x{copies}: {area:.0f} um2 (transistors {copies * parts[0]:.0f}, "
               f"resistors and capacitors {copies * parts[1]:.0f}, {copies * sum(cells.values())} kit cells "
               f"{copies * parts[2]:.0f})")
-    sequencer = cell_area(SEQUENCER, areas)
+    try:
+        report = json.loads(Path(FLOW_REPORT).read_text())
+        sequencer = float(report["finish__design__die__area"])
+        cells = float(report["finish__design__instance__area__stdcell"])
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"area_estimate: no sequencer area in {FLOW_REPORT} ({error}); run make flow first")
     total += sequencer
-    print(f"vinca_testseq, estimated from the plan's counters: {sequencer:.0f} um2")
+    print(f"vinca_testseq as routed by make flow: {sequencer:.0f} um2 of die, {cells:.0f} um2 of cells")
     print(f"rest of the macro: {total:.0f} um2; with the drawn array: {total + DRAWN_ARRAY_UM2:.0f} um2")
     return 0
 

@@ -1,5 +1,3 @@
-"""Compares a typed-out SPICE subcircuit with the routed Verilog that it came from, cell by cell and net by net."""
-
 import argparse
 import json
 import os
@@ -141,7 +139,8 @@ def compare(module, spice_ports, spice_instances, pins, filled):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Compares a typed-out SPICE subcircuit with the routed Verilog that it came from, cell by cell and net by net.")
     parser.add_argument("verilog")
     parser.add_argument("spice")
     parser.add_argument("--top", default="vinca_testseq")

@@ -207,8 +207,11 @@ def plot_powerdown(folders, output):
 
 def plot_noise(folders, output):
     found = runs(folders, "noise")
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise SystemExit(f"plot_datasheet: no noise run at {', '.join(missing)}")
     figure, axis = plt.subplots(figsize=(6, 3))
-    for corner in [corner for corner in CORNERS if corner in found]:
+    for corner in CORNERS:
         for name, style, label in (("noise_spectrum.txt", "-", "code 128"),
                                    ("noise_full_scale_spectrum.txt", "--", "code 255")):
             frequency, density = read_spectrum(found[corner] / name)

@@ -1,5 +1,4 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -27,7 +26,6 @@ def main():
     if not folders:
         print(f"plot_spectrum: no runs under {RUNS}, run make spectrum first", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
 
     figure_, axes = plt.subplots(len(folders), 1, figsize=(7, 2.2 * len(folders) + 0.6), sharex=True, dpi=90)
     axes = np.atleast_1d(axes)
@@ -50,7 +48,7 @@ def main():
         axis.grid(linewidth=0.3)
     axes[-1].set_xlim(0, RATE_MHZ / 2)
     axes[-1].set_xlabel("MHz")
-    axes[0].set_title(f"1.013 MHz tone through vinca_dac_model, tt_027C_1v80, commit {commit}\n"
+    axes[0].set_title("1.013 MHz tone through vinca_dac_model, tt_027C_1v80\n"
                       "cell currents from the extracted array at each seed, differential output", fontsize=9)
     figure_.tight_layout()
     PNG.parent.mkdir(parents=True, exist_ok=True)

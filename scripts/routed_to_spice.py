@@ -1,5 +1,3 @@
-"""Types out a routed gate-level Verilog netlist as a SPICE subcircuit of the kit's standard cells."""
-
 import argparse
 import os
 import re
@@ -218,7 +216,8 @@ def type_out(netlist, kit, top, order=None):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Types out a routed gate-level Verilog netlist as a SPICE subcircuit of the kit's standard cells.")
     parser.add_argument("verilog")
     parser.add_argument("spice")
     parser.add_argument("--top", default="vinca_testseq")

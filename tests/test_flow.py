@@ -5,7 +5,9 @@ import pytest
 from measure import flow
 from measure.waveform import MeasurementError
 
-TIMING = """setup_slack_slow 0.2137
+TIMING = """clock_period 10.0
+clock_fall 5.0
+setup_slack_slow 0.2137
 hold_slack_slow 0.5774
 seq_slack_slow 0.2137
 setup_slack_fast 1.2784
@@ -73,6 +75,12 @@ def test_tester_rate_from_the_seq_slack(tmp_path):
     assert result["tester_duty_pct_at_100mhz"] == pytest.approx(52.137)
 
 
+def test_low_phase_follows_the_clock_waveform(tmp_path):
+    # a high time of 6 ns leaves 4 ns of low phase, of which seq needs 4 - 0.2137 ns
+    write(tmp_path, timing=TIMING.replace("clock_fall 5.0", "clock_fall 6.0"))
+    assert figures(tmp_path)["seq_low_phase_ns"] == pytest.approx(3.7863)
+
+
 def test_every_kind_of_violation_counts(tmp_path):
     write(tmp_path, timing=TIMING.replace("antenna_violations 0", "antenna_violations 2"), checks=CHECKS, drc=5)
     # 5 routing, 2 antenna, 2 slew, 1 fanout, 1 pulse width
@@ -86,6 +94,8 @@ def test_every_kind_of_violation_counts(tmp_path):
     TIMING.replace("seq_slack_slow 0.2137", "seq_slack_slow"),          # a path not found
     TIMING.replace("setup_slack_slow 0.2137", "setup_slack_slow 1e+30"),  # nothing timed
     TIMING.replace("antenna_violations 0", "antenna_violations 0.5"),
+    TIMING.replace("clock_fall 5.0\n", ""),                              # no clock waveform
+    TIMING.replace("clock_fall 5.0", "clock_fall 12.0"),                 # fall past the period
     TIMING.replace("hold_slack_slow 0.5774", "hold_slack_slow 0.5774\nhold_slack_slow 0.5"),
     "",
 ])

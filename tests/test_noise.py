@@ -16,6 +16,7 @@ MOS = "m.xarray.x0.msky130_fd_pr__nfet_01v8"
 LOAD = "r.xload.xresistor_p.rbody"
 MIRROR = "m.xiref.xoutput.msky130_fd_pr__pfet_01v8"
 SWITCH = "m.xpower.xm3.msky130_fd_pr__pfet_01v8_lvt"
+SOURCE = "m.xbias.xsource1.msky130_fd_pr__nfet_01v8"
 
 
 def spectrum_text(density):
@@ -53,10 +54,17 @@ def write_folder(folder, middle=5e-9, full=10e-9, outp=1.6, outn=1.6, iso=0.0):
     (folder / "noise_levels.txt").write_text(
         f"load_supply_v 1.8\noutp_v {outp}\noutn_v {outn}\niso_v {iso}\nopen_v 0\nvddd_v 1.8\n")
     (folder / "noise_spectrum.txt").write_text(spectrum_text(white(middle)))
-    (folder / "noise_totals.txt").write_text(totals_text(split(middle, {MOS: (0.6, 0.1), LOAD: (0.3, 0.0)})))
+    (folder / "noise_totals.txt").write_text(totals_text(split(middle, {MOS: (0.6, 0.1), LOAD: (0.3, 0.0), MIRROR: (0.0, 0.0),
+                                                                 SWITCH: (0.0, 0.0), SOURCE: (0.0, 0.0)})))
     (folder / "noise_full_scale_spectrum.txt").write_text(spectrum_text(white(full)))
     (folder / "noise_full_scale_totals.txt").write_text(
-        totals_text(split(full, {MOS: (0.2, 0.0), LOAD: (0.1, 0.0), MIRROR: (0.3, 0.2), SWITCH: (0.2, 0.0)})))
+        totals_text(split(full, {MOS: (0.2, 0.0), LOAD: (0.1, 0.0), MIRROR: (0.3, 0.2), SWITCH: (0.2, 0.0),
+                                     SOURCE: (0.0, 0.0)})))
+
+
+def test_block_missing_from_the_summary_fails():
+    with pytest.raises(MeasurementError):
+        noise.share({"xarray": 70.0, "xload": 30.0}, "xiref")
 
 
 # INTEGRATION

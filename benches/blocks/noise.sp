@@ -2,8 +2,7 @@ vinca output noise at mid-scale and full scale, estimated from .noise
 .include benches/fixture.spice
 
 * ngspice has no periodic noise analysis, and the switched devices are silent in a transient, so the
-* noise of the clocked macro is estimated here from a small-signal .noise run of its static state:
-* bench reference, power-down switches, bias mirror, array at codes 128 and 255, and loads.
+* noise of the clocked macro is an estimate from .noise of its static state.
 
 * SUPPLIES
 vdda vdda 0 dc {vdd} ac 1

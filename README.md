@@ -36,7 +36,7 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 | pd | in | Power-down, high active, asynchronous |
 | test_en | in | Selects the sequencer code in place of d, changed only while clk is low |
 | rst_n | in | Asynchronous reset of the sequencer |
-| done | out | Sequencer finished (held low until the sequencer exists) |
+| done | out | Sequencer finished, high from the end of the last dwell until rst_n is asserted |
 | iref | in | 31.25 uA into the pin from a PMOS source, opened in power-down |
 | outp, outn | out | outp carries code x I_unit and outn (255 - code) x I_unit, with I_unit = 3.906 uA |
 | vdda, vddd, vss | supply | Analog and digital 1.8 V supplies and ground. The loads return to vdda |
@@ -155,6 +155,9 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make converge` | the loosened benches again at ngspice's default truncation allowance | about two hours, estimated from the CPU times of its benches |
 | `make testmode` | the sequencer RTL with the DAC model and the reset test, in Icarus | 2 s |
 | `make flow` | vinca_testseq through the stock OpenROAD flow into build/flow, with its timing at the slow and fast corners, then build/spice/vinca_testseq.spice, compared with the routed Verilog | 1 min on two threads, 1.0 CPU-min |
+| `make testmode-ramp` | the ramp and the first dwell of the test mode through the routed sequencer, mux and decoder as transistors, at tt_027C_1v80 and ss_n40C_1v62 | 8 min at two runs at once, 15.5 CPU-min |
+| `make noise` | the output-noise estimate from .noise at the three corners | 15 s |
+| `make datasheet-plots` | the datasheet's curves in doc/plots from the run folders of a whole `signoff run` and of `make noise` | seconds |
 | `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | 18 min on eight cores, 81 CPU-min for the whole `.ci/run` |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
@@ -164,14 +167,13 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | Folder | Contents |
 |---|---|
 | xschem | Leaf schematics, netlisted into build/spice by `make netlist` |
-| rtl | The test sequencer in SystemVerilog |
+| rtl | The test sequencer vinca_testseq and vinca_dac_model, the real-number model, in SystemVerilog |
 | flow | The OpenROAD flow script of vinca_testseq, its configuration, constraints and timing script |
 | spice | SPICE cells and the parent vinca_dac |
 | layout | The Magic script of vinca_array |
-| rtl | vinca_dac_model, the real-number model |
-| scripts | Generators of typed-out netlists and schematics, the layout plot and the spectrum plot |
-| benches | Plain ngspice decks of the signoff benches, block benches in benches/blocks, and the decks and Icarus testbench of the model and spectrum commands in benches/model |
-| measure | Python measurements run after the decks (linearity, ramp, settling, wake, sequence, retention, branches), and the model and spectrum commands with their fit |
+| scripts | Generators of typed-out netlists and schematics (the routed sequencer's SPICE among them) with its check, the area estimate, and the layout, spectrum and datasheet plots |
+| benches | Plain ngspice decks of the signoff benches, block benches in benches/blocks, the decks and Icarus testbench of the model and spectrum commands in benches/model, and the sequencer's Icarus testbenches in benches/testmode |
+| measure | Python measurements run after the decks (linearity, ramp, settling with the glitch impulse, wake, sequence, retention, branches, noise, test-mode ramp), and the model, spectrum, testmode and flow commands |
 | tests | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | The configurations, the locked limits and the pending list |
 | sweeps | Configurations of the long runs outside CI: crossings and mismatch |
