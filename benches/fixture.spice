@@ -31,3 +31,13 @@ xpin_pd pd pd_pin vbench bench_pin
 xpin_test test_en test_pin vbench bench_pin
 xpin_reset vbench reset_pin vbench bench_pin
 .ends bench_pins
+
+* MACRO WITHOUT ITS SEQUENCER
+* Where test_en stays low, the sequencer's clock is gated and it does not act, so these benches hold seq
+* and done on kit tie cells in its place. The wake bench takes vinca_dac, which counts its leakage.
+.subckt macro_without_sequencer d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en rst_n done iref outp outn vdda vddd vss
+xtie_seq vss vss vddd vddd tie_seq_high seq_low sky130_fd_sc_hd__conb_1
+xtie_done vss vss vddd vddd tie_done_high done sky130_fd_sc_hd__conb_1
+xcore d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en seq_low seq_low seq_low seq_low seq_low seq_low seq_low seq_low
++ clk_seq iref outp outn vdda vddd vss vinca_core
+.ends macro_without_sequencer

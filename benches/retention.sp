@@ -43,14 +43,14 @@ xload outp outn vdda_load 0 vinca_load
 .control
 * The truncation allowance comes from trtol of the configuration. Newton keeps the plan's reltol.
 option trtol = $transient_trtol
-save v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
+save v(pd_pin) v(outp) v(outn) v(xdut.xcore.vbn) v(xdut.xcore.vbc) i(vdda) i(vload) i(vddd) i(viref)
 run
 rusage traniter tranpoints
 * Fifteen digits keep the time column finer than 1 ps after holds of seconds.
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
+wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.xcore.vbn) v(xdut.xcore.vbc) i(vdda) i(vload) i(vddd) i(viref)
 
 * DROOP RATE
 * Read between a tenth and nine tenths of the hold, away from the entry and the release. One V/s is one mV/ms.
@@ -58,12 +58,12 @@ wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vloa
 let early = entry_s + 0.1 * hold_s
 let late = entry_s + 0.9 * hold_s
 let held = entry_s + hold_s
-meas tran vbn_early find v(xdut.vbn) at=$&early
-meas tran vbn_late find v(xdut.vbn) at=$&late
-meas tran vbc_early find v(xdut.vbc) at=$&early
-meas tran vbc_late find v(xdut.vbc) at=$&late
-meas tran vbn_held_v find v(xdut.vbn) at=$&held
-meas tran vbc_held_v find v(xdut.vbc) at=$&held
+meas tran vbn_early find v(xdut.xcore.vbn) at=$&early
+meas tran vbn_late find v(xdut.xcore.vbn) at=$&late
+meas tran vbc_early find v(xdut.xcore.vbc) at=$&early
+meas tran vbc_late find v(xdut.xcore.vbc) at=$&late
+meas tran vbn_held_v find v(xdut.xcore.vbn) at=$&held
+meas tran vbc_held_v find v(xdut.xcore.vbc) at=$&held
 let vbn_droop_mv_per_ms = (vbn_late - vbn_early) / (late - early)
 let vbc_droop_mv_per_ms = (vbc_late - vbc_early) / (late - early)
 let hold_ms = hold_s * 1e3

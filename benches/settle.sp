@@ -34,7 +34,7 @@ xpins d_low d_low d_low d_low d_low d_low d_low d7 clk pd test_en
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0
 xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin done
-+ iref_pin outp outn vdda vddd 0 vinca_dac
++ iref_pin outp outn vdda vddd 0 macro_without_sequencer
 xload outp outn vdda_load 0 vinca_load
 
 * The 200 ps step limit holds through every settling window.
@@ -42,12 +42,12 @@ xload outp outn vdda_load 0 vinca_load
 .control
 * The truncation allowance comes from trtol of the configuration. Newton keeps the plan's reltol.
 option trtol = $transient_trtol
-save v(clk_pin) v(outp) v(outn) v(xdut.xarray.common_t4) i(vdda) i(vload) i(vddd) i(viref)
+save v(clk_pin) v(outp) v(outn) v(xdut.xcore.xarray.common_t4) i(vdda) i(vload) i(vddd) i(viref)
 run
 rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(clk_pin) v(outp) v(outn) v(xdut.xarray.common_t4) i(vdda) i(vload) i(vddd) i(viref)
+wrdata settle.dat v(clk_pin) v(outp) v(outn) v(xdut.xcore.xarray.common_t4) i(vdda) i(vload) i(vddd) i(viref)
 echo "lead_s 4e-08" > settle_timing.txt
 echo "period_s 1e-08" >> settle_timing.txt
 echo "full_scale_code 6" >> settle_timing.txt

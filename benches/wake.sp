@@ -35,12 +35,12 @@ xload outp outn vdda_load 0 vinca_load
 .control
 * The truncation allowance comes from trtol of the configuration. Newton keeps the plan's reltol.
 option trtol = $transient_trtol
-save v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
+save v(pd_pin) v(outp) v(outn) v(xdut.xcore.vbn) v(xdut.xcore.vbc) i(vdda) i(vload) i(vddd) i(viref)
 run
 rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) i(vdda) i(vload) i(vddd) i(viref)
+wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.xcore.vbn) v(xdut.xcore.vbc) i(vdda) i(vload) i(vddd) i(viref)
 echo "full_scale_sample_s 9.95e-08" > wake_timing.txt
 echo "zero_sample_s 1.95e-07" >> wake_timing.txt
 echo "entry_s 2e-07" >> wake_timing.txt

@@ -34,19 +34,19 @@ xpins d_low d_low d_low d_low d_low d_low d_low d7 clk pd test_en
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0
 xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin done
-+ iref_pin outp outn vdda vddd 0 vinca_dac
++ iref_pin outp outn vdda vddd 0 macro_without_sequencer
 xload outp outn vdda_load 0 vinca_load
 
 .tran 1n 17.82u 0 100n
 .control
 * The truncation allowance comes from trtol of the configuration. Newton keeps the plan's reltol.
 option trtol = $transient_trtol
-save v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) v(xdut.ready) v(xdut.xpd.iso) i(vdda) i(vload) i(vddd) i(viref)
+save v(pd_pin) v(outp) v(outn) v(xdut.xcore.vbn) v(xdut.xcore.vbc) v(xdut.xcore.ready) v(xdut.xcore.xpd.iso) i(vdda) i(vload) i(vddd) i(viref)
 run
 rusage traniter tranpoints
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.vbn) v(xdut.vbc) v(xdut.ready) v(xdut.xpd.iso) i(vdda) i(vload) i(vddd) i(viref)
+wrdata wake.dat v(pd_pin) v(outp) v(outn) v(xdut.xcore.vbn) v(xdut.xcore.vbc) v(xdut.xcore.ready) v(xdut.xcore.xpd.iso) i(vdda) i(vload) i(vddd) i(viref)
 echo "full_scale_sample_s 1.776e-05" > wake_timing.txt
 echo "zero_sample_s 1.7815e-05" >> wake_timing.txt
 echo "entry_s 1.1e-05" >> wake_timing.txt

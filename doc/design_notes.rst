@@ -52,7 +52,7 @@ Simulation time
 - **A control variable that ngspice already owns.** ``set trtol`` in a deck is read by the simulator itself, so the configuration's value is now passed as ``transient_trtol``.
 - **Long holds in the retention bench.** The step limit is a fiftieth of the hold, and ngspice's smallest step is 1e-11 of that limit, so at holds of seconds it could not take the steps of a few ps that the clock edges need after the release. The limit is capped at 20 ms. The time column is written to fifteen digits for the same holds.
 
-- **The sequencer in every whole-macro run.** The routed sequencer adds 859 transistors to vinca_dac. It is static in the functional benches, but ngspice evaluates every device at every iteration, so the settle bench took 238 s against 165 s at tt_027C_1v80 with a synthesised first cut of 1036 transistors, at the same 22,400 iterations, and the wake bench 864 s against 655 s at ff_085C_1v98 with the routed one. ``bypass=1`` brought that settle run to 191 s but moved settle_ns from 2.241 to 2.313 ns, so it stays off.
+- **The sequencer in every whole-macro run.** The routed sequencer adds 859 transistors to vinca_dac. It is static in the functional benches, but ngspice evaluates every device at every iteration, so the settle bench took 238 s against 165 s at tt_027C_1v80 with a synthesised first cut of 1036 transistors, at the same 22,400 iterations, and the wake bench 864 s against 655 s at ff_085C_1v98 with the routed one. ``bypass=1`` brought that settle run to 191 s but moved settle_ns from 2.241 to 2.313 ns, so it stays off. With the sequencer in every whole-macro bench, a clean-clone CI run of 78a4e06 took 138.6 CPU-minutes against the budget of 120 (Recorded runs, Sign-off run in CI). vinca_dac is now the sequencer beside vinca_core, the rest of the macro. The ramp, settle and wake_sequence benches, in which test_en stays low and the sequencer's gated clock never moves, take vinca_core with seq and done on kit tie cells (macro_without_sequencer in the bench fixture), as the specification asks only for the logic that acts during the run. The wake bench, which the power-down row reads, the retention bench and make branches take vinca_dac with the routed sequencer.
 
 Benches
 -------

@@ -24,8 +24,8 @@ def measure(table, timing):
         raise MeasurementError("the releases must fall inside the run in order")
 
     pd = column(table, "v(pd_pin)")
-    ready = column(table, "v(xdut.ready)")
-    iso = column(table, "v(xdut.xpd.iso)")
+    ready = column(table, "v(xdut.xcore.ready)")
+    iso = column(table, "v(xdut.xcore.xpd.iso)")
     level = 0.5 * np.max(pd)
 
     # EDGE COUNTS

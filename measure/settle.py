@@ -65,7 +65,7 @@ def measure(table, timing):
     for name, output in (("outp", outp), ("outn", outn), ("differential", differential)):
         settle[name] = carry_settling(time, output, edges, carry_first, carry_last, 0.5 * lsb(output))
 
-    common = column(table, "v(xdut.xarray.common_t4)")
+    common = column(table, "v(xdut.xcore.xarray.common_t4)")
     dips, lows = [], []
     for n in range(carry_first, carry_last + 1, 2):
         start, stop = edges[n + 1], edges[n + 2]

@@ -43,7 +43,7 @@ def measure(table, timing):
     for name, current in parts.items():
         figures[f"ipd_{name}_ua"] = mean_over(time, current, start, end) * 1e6
     for line in ("vbn", "vbc"):
-        held = column(table, f"v(xdut.{line})")
+        held = column(table, f"v(xdut.xcore.{line})")
         figures[f"{line}_droop_mv"] = (value_at(time, held, edge) - value_at(time, held, entered)) * 1e3
         figures[f"{line}_held_mv"] = (value_at(time, held, edge + RESTARTED_S) - value_at(time, held, stop)) * 1e3
     return figures

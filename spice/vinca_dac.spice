@@ -5,6 +5,17 @@
 * in functional mode and in power-down.
 xsequencer clk_seq rst_n seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 done vddd vss vinca_testseq
 
+* CONVERTER
+xcore d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 clk_seq
++ iref outp outn vdda vddd vss vinca_core
+
+.ends vinca_dac
+
+* The macro without its sequencer. Benches in which test_en stays low, where the sequencer's clock is
+* gated and it does not act, take this and tie seq.
+.subckt vinca_core d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 clk_seq
++ iref outp outn vdda vddd vss
+
 * POWER-DOWN AND BIAS
 xpd pd iref iin vbn_m vbc_m vbn vbc off clk clk_cells test_en clk_seq ready vdda vddd vss vinca_pd
 xbias iin vbn_m vbc_m vdda vss vinca_bias
@@ -31,4 +42,4 @@ xdriver_b4 b4 clk_cells off bp4 bn4 vddd vss vinca_driver
 xarray outp outn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7
 + bp0 bp1 bp2 bp3 bp4 bn0 bn1 bn2 bn3 bn4 vbn vbc vss vinca_array
 
-.ends vinca_dac
+.ends vinca_core

@@ -27,8 +27,8 @@ def sequence_bench(glitch=False):
     again = reconnect + READY_DELAY
     ready_rises = [0.05e-6, again] + ([again + 5e-9] if glitch else [])
     ready_falls = [SHORT_RELEASE + 2e-9, RELEASE + 2e-9] + ([again + 3e-9] if glitch else [])
-    table["v(xdut.ready)"] = level(time, ready_rises, ready_falls)
-    table["v(xdut.xpd.iso)"] = level(time, [0.06e-6, again + 10e-9], [reconnect, RELEASE + RECONNECT])
+    table["v(xdut.xcore.ready)"] = level(time, ready_rises, ready_falls)
+    table["v(xdut.xcore.xpd.iso)"] = level(time, [0.06e-6, again + 10e-9], [reconnect, RELEASE + RECONNECT])
     return table
 
 

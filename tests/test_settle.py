@@ -26,7 +26,7 @@ def bench(glitch_outp, glitch_outn, dip=0.0):
         common -= dip * np.exp(-((time - edge - 0.4e-9) / 0.1e-9) ** 2)
     size = time.size
     return {"time": time, "v(clk_pin)": clock(time, LEAD, PERIOD), "v(outp)": outp, "v(outn)": outn,
-            "v(xdut.xarray.common_t4)": common, "i(vdda)": np.full(size, -1.2e-3),
+            "v(xdut.xcore.xarray.common_t4)": common, "i(vdda)": np.full(size, -1.2e-3),
             "i(vload)": np.full(size, -1.0e-3), "i(vddd)": np.full(size, -0.3e-3),
             "i(viref)": np.full(size, 31.25e-6)}
 

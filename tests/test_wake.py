@@ -22,8 +22,8 @@ def bench(error_outp, error_outn, droop=0.1e-3):
     pd = np.where(asleep, VDD, 0.0)
     vbn = 0.7 - np.clip((time - 0.3e-6) / (RELEASE - 0.3e-6), 0, 1) * droop
     currents = np.where(asleep, 1.0, 1000.0)
-    return {"time": time, "v(pd_pin)": pd, "v(outp)": outp, "v(outn)": outn, "v(xdut.vbn)": vbn,
-            "v(xdut.vbc)": np.full_like(time, 1.0), "i(vdda)": -1.0e-6 * currents,
+    return {"time": time, "v(pd_pin)": pd, "v(outp)": outp, "v(outn)": outn, "v(xdut.xcore.vbn)": vbn,
+            "v(xdut.xcore.vbc)": np.full_like(time, 1.0), "i(vdda)": -1.0e-6 * currents,
             "i(vload)": -0.5e-6 * currents, "i(vddd)": -0.25e-6 * currents, "i(viref)": 0.01e-6 * currents}
 
 

@@ -25,7 +25,7 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 | vinca_pd | xschem | iref series switch, isolation of vbn and vbc, force-off, clock gates, bias-ready timing |
 | vinca_load | SPICE | The specified output load, for benches |
 | vinca_testseq | SystemVerilog, hardened by the kit's stock OpenROAD flow and typed out by scripts/routed_to_spice.py as SPICE of sky130_fd_sc_hd cells | Test sequencer: the code ramp and the dwells on each major carry |
-| vinca_dac | SPICE, hand-written | The macro, parent of the cells above |
+| vinca_dac | SPICE, hand-written | The macro: vinca_testseq beside vinca_core, the parent of the other cells. Benches in which test_en stays low, where the sequencer does not act, take vinca_core with seq tied low; the wake bench takes vinca_dac and counts the sequencer's leakage |
 
 ## Ports
 
