@@ -5,7 +5,7 @@ vinca-steer is an 8-bit segmented current-steering DAC hard macro for SKY130. It
 
 In power-down the cells are forced off, the reference pin is opened and the bias mirror stops, while the gates of the whole array are held on isolation switches. On release the array restarts from its held bias, so the outputs are back within 0.5 LSB in under 10 ns at every corner. A test mode lets a production tester step every code and dwell on each major carry with its own clock.
 
-Every figure below names the run that made it. "Extracted" means that vinca_array is the layout drawn by Magic and extracted with capacitance only, while vinca_bias, vinca_pd, vinca_driver, vinca_decoder and the loads are schematic netlists with junction areas. signoff's own tables (spec/values.csv) label these runs schematic, although the netlist that they simulate holds the extracted array. "CI b448ed9" is the clean-clone ``.ci/run`` of commit b448ed9 in Recorded runs (Sign-off run in CI). "Sheet runs" are the ``signoff sim`` runs listed under Runs of this datasheet, on the design of commit 8d48de2.
+Every figure below names the run that made it. "Extracted" means that vinca_array is the layout drawn by Magic and extracted with capacitance only, while vinca_bias, vinca_pd, vinca_driver, vinca_decoder and the loads are schematic netlists with junction areas, and vinca_testseq, where a bench holds it, is the routed netlist typed out as kit-cell transistors. signoff's own tables (spec/values.csv) label these runs schematic, although the netlist that they simulate holds the extracted array. "CI bcf8ea7" is the clean-clone ``.ci/run`` of commit bcf8ea7 in Recorded runs (Sign-off run in CI).
 
 Normal operation
 ----------------
@@ -17,14 +17,14 @@ The reference is 31.25 uA (8 units) into iref from a PMOS source. vinca_bias mir
 Power-down
 ----------
 
-At entry vinca_pd forces both switches of every cell off, stops the drivers' clock with a static gate, isolates vbn and vbc, and opens the iref path. At release it closes the iref path and releases the drivers and the clock, so the cells restart from the held lines. The held lines are reconnected to the mirror only once its side has settled, 112 to 196 ns after the release, and bias-ready is set again 2.5 to 3.5 us after that. The lines are isolated only when bias-ready is high. A pd that comes earlier, after supply-up or soon after a release, keeps the mirror running with the lines connected and the cells off.
+At entry vinca_pd forces both switches of every cell off, stops the drivers' clock with a static gate, isolates vbn and vbc, and opens the iref path. At release it closes the iref path and releases the drivers and the clock, so the cells restart from the held lines. The held lines are reconnected to the mirror only once its side has settled, 112 to 196 ns after the release, and bias-ready is set again 2.5 to 3.5 us after that (``make wake-supply`` on b1d338b, Recorded runs, Supplies rising under pd). The lines are isolated only when bias-ready is high. A pd that comes earlier, after supply-up or soon after a release, keeps the mirror running with the lines connected and the cells off.
 
-The held lines leak slowly, so a power-down must not last longer than 3 ms at ff_085C_1v98 for a 200 ns wake (Retention of the held bias). A longer one still wakes, in about 0.82 us.
+The held lines leak slowly, so a power-down must not last longer than 3 ms at ff_085C_1v98 for a wake within the specification's 200 ns (Retention of the held bias). A longer one still wakes, in about 0.82 us.
 
 Test mode
 ---------
 
-With test_en high and rst_n released, each rising tester clock steps the sequencer code seq from 0 to 255. Then, for k = 1 to 7, it dwells for 16 clocks on 32k - 1 and 16 clocks on 32k, and finally holds 0 with done high. seq changes on the falling edge of clk, so it is stable at the rising edge that the drivers capture. An external converter two bits finer averages each dwell and reads the DNL of every major carry. The sequencer's clock is clk gated by test_en alone, so in functional mode and in power-down it draws only leakage (about 0.01 uA at ff_085C_1v98). It is 18 falling-edge flip-flops with asynchronous reset, a 9-bit step count, the eight seq bits and done, routed by the kit's stock OpenROAD flow as a 50 um x 50 um block of 58 cells, and it enters every transistor run of the macro as those cells' transistors (859 devices).
+With test_en high and rst_n released, the sequencer code seq steps from 0 to 255, one code for each tester clock. Then, for k = 1 to 7, it dwells for 16 clocks on 32k - 1 and 16 clocks on 32k, and finally holds 0 with done high. seq changes on the falling edge of clk, so it is stable at the rising edge that the drivers capture. An external converter two bits finer averages each dwell and reads the DNL of every major carry. The sequencer's clock is clk gated by test_en alone, so in functional mode and in power-down it draws only leakage (about 0.01 uA at ff_085C_1v98, the wake bench with and without it). It is 18 falling-edge flip-flops with asynchronous reset, a 9-bit step count, the eight seq bits and done, routed by the kit's stock OpenROAD flow as a 50 um x 50 um block of 58 logic cells beside taps and fill (``make flow`` in CI bcf8ea7). Its routed netlist enters vinca_dac as 859 transistors of kit cells. The benches in which test_en stays low and the sequencer does not act (ramp, settle, wake_sequence) take the rest of the macro, vinca_core, with seq tied low, and the wake bench takes vinca_dac whole.
 
 Pins
 ----
@@ -90,13 +90,13 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
      - driver_msb block bench at the crossings
    * - Output settled to 0.5 LSB after the capturing edge
      - at most 3.08 ns (single-ended), 2.08 ns (differential)
-     - settle bench, CI b448ed9
+     - settle bench, CI bcf8ea7
    * - pd
      - asynchronous. The benches release it while clk is low
      - wake and wake_sequence benches
    * - Wake-up after 10 us of power-down
-     - at most 7.44 ns
-     - wake bench, CI b448ed9
+     - at most 7.42 ns
+     - wake bench, CI bcf8ea7
    * - Longest power-down that still wakes within 200 ns
      - 3 ms at ff_085C_1v98
      - ``make retention`` on b1d338b (Retention below)
@@ -108,15 +108,15 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
      - by design of the clock gate in vinca_pd
    * - rst_n
      - asynchronous, low active. Released 1 to 3 ns after a rising edge of clk
-     - reset test of the testmode bench (Icarus), flow constraints
+     - the flow's constraints (flow/vinca_testseq.sdc). The reset test in Icarus checks that every output is known with the clock running or stopped
    * - Tester clock in test mode, highest rate and duty
-     - up to 104 MHz at 50% duty, and a high time of at most 52% at 100 MHz, from a low phase of at least 4.79 ns for seq. The sequencer's own paths need a period of at least 6.29 ns and a high phase of at least 0.94 ns
-     - ``make flow``, setup slack at ss_n40C_1v60 with the 5% derate (flow_setup row)
+     - up to 104 MHz at 50% duty, and a high time of at most 51.9% at 100 MHz, from a low phase of at least 4.80 ns for seq. The sequencer's own paths need a period of at least 6.29 ns and a high phase of at least 0.94 ns
+     - seq from the flow bench in CI bcf8ea7 (setup slack 0.195 ns at ss_n40C_1v60 with the 5% derate and clk driven by a clkbuf_2). The register paths from ``make flow`` on f163c12 (Recorded runs, Test sequencer)
 
 Specification rows
 ------------------
 
-Every row of the locked limits, with its worst figure at each corner. A cell is empty where the row holds fewer corners and no run gave the figure. Figures marked (not judged) come from the same runs at corners that the row does not hold.
+Every row of the locked limits, with its worst figure at each corner. A cell is empty where the row holds fewer corners and no run gave the figure. Figures marked (not judged) come from the same runs at corners that the row does not hold. The flow rows take the worse of the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate, and the logic rows no corner at all.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.241
      - 0.184
      - extracted
-     - CI b448ed9
+     - CI bcf8ea7
      - met
    * - inl, linearity bench, worst of 20 seeds
      - 1 LSB
@@ -144,7 +144,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.230
      - 0.171
      - extracted
-     - CI b448ed9
+     - CI bcf8ea7
      - met
    * - settling, worse output, major carry (settle)
      - 5 ns
@@ -152,15 +152,15 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 3.08
      - 2.11
      - extracted
-     - CI b448ed9
+     - CI bcf8ea7
      - met
    * - wake, after 10 us of power-down (wake)
      - 200 ns
      - 6.33
-     - 7.44
+     - 7.42
      - 5.63
-     - extracted
-     - CI b448ed9
+     - extracted, with the routed sequencer
+     - CI bcf8ea7
      - met
    * - supply_active (settle)
      - 3 mA
@@ -168,15 +168,15 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 1.801 (not judged)
      - 2.262 (not judged)
      - extracted
-     - CI b448ed9
+     - CI bcf8ea7
      - met
    * - supply_powerdown (wake)
      - 5 uA
-     - 0.0048 (not judged)
-     - 0.0045 (not judged)
-     - 0.0232
-     - extracted
-     - CI b448ed9
+     - 0.0059 (not judged)
+     - 0.0052 (not judged)
+     - 0.0332
+     - extracted, with the routed sequencer
+     - CI bcf8ea7
      - met
    * - function_typical, ramp INL
      - 1 LSB
@@ -184,7 +184,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - extracted
-     - CI b448ed9
+     - CI bcf8ea7
      - met
    * - function, ramp INL
      - 1 LSB
@@ -192,64 +192,64 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.050
      - 0.196
      - extracted
-     - CI b448ed9
+     - CI bcf8ea7
      - met
-   * - model_agreement, model against a transistor code sweep
+   * - model_agreement, model against a transistor code sweep of all 256 codes
      - 0.25 LSB
-     - not run yet
-     -
-     -
-     - model
-     -
-     - open
-   * - sfdr, 1 MHz tone through the model, 2 samples
+     - 0.0023
+     - 0.0025 (not judged)
+     - 0.0033 (not judged)
+     - model, fitted from the extracted array
+     - CI bcf8ea7 (ss, ff: model bench on c9b6623)
+     - met
+   * - sfdr, 1 MHz tone through the model, worse of seeds 1 and 2
      - 50 dBc
-     - not run yet
+     - 68.23
      -
      -
-     - model
-     -
-     - open
+     - model, fitted from the extracted array
+     - CI bcf8ea7
+     - met
    * - testmode_bench, failures of the sequencer's bench
      - 0
-     - not run yet
+     - 0
      -
      -
-     - model
-     -
-     - open
+     - RTL with the model
+     - CI bcf8ea7
+     - met
    * - testmode_reset, unknown outputs after reset
      - 0
-     - not run yet
+     - 0
      -
      -
      - RTL
-     -
-     - open
-   * - flow_routed, routing and DRC violations
+     - CI bcf8ea7
+     - met
+   * - flow_routed, routing DRC, antenna, slew, capacitance, fanout and pulse-width violations
      - 0
-     - not run yet
+     - 0
      -
      -
      - routed layout
-     -
-     - open
+     - CI bcf8ea7
+     - met
    * - flow_setup, worst setup slack at slow and fast
      - 0 ns
-     - not run yet
+     - 0.195
      -
      -
      - routed layout
-     -
-     - open
+     - CI bcf8ea7
+     - met
    * - flow_hold, worst hold slack at slow and fast
      - 0 ns
-     - not run yet
+     - 0.156
      -
      -
      - routed layout
-     -
-     - open
+     - CI bcf8ea7
+     - met
 
 Stretch rows, printed and gating nothing:
 
@@ -268,26 +268,26 @@ Stretch rows, printed and gating nothing:
    * - wake_fast (wake)
      - 100 ns
      - 6.33
-     - 7.44
+     - 7.42
      - 5.63
-     - extracted
-     - CI b448ed9
+     - extracted, with the routed sequencer
+     - CI bcf8ea7
      - met
    * - sfdr_high, 1 MHz tone through the model
      - 56 dBc
-     - not run yet
+     - 68.23
      -
      -
-     - model
-     -
-     - open
+     - model, fitted from the extracted array
+     - CI bcf8ea7
+     - met
 
 The extracted linearity does not include the vss drop across the array, since extraction is capacitance only. The layout script solves the drawn vss grid at full scale instead, and the worst difference between two unit sources is 0.025 mV at typical and 0.032 mV at high resistance, against a budget of 0.15 mV (``make layout``).
 
 Project rows
 ------------
 
-The rows that the project holds itself, beside the locked ones. wake_sequence is in signoff/vinca.toml and runs in CI. The mismatch and crossing rows are in sweeps/ and run by make targets outside CI.
+The rows that the project holds itself, beside the locked ones. wake_sequence and testmode_ramp are in the sign-off configuration and run in CI. The mismatch and crossing rows are in sweeps/ and run by make targets outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +302,12 @@ The rows that the project holds itself, beside the locked ones. wake_sequence is
      - 200 ns
      - 7.46 ns
      - extracted
-     - ss_n40C_1v62, CI b448ed9 (6.32 ns at tt, 5.71 ns at ff, ``make wake-supply`` on b1d338b)
+     - ss_n40C_1v62, CI bcf8ea7 (6.32 ns at tt, 5.71 ns at ff, ``make wake-supply`` on b1d338b)
+   * - testmode_ramp, codes of the ramp and the first dwell that the decoder outputs miss, routed sequencer, mux and decoder as transistors
+     - 0
+     - 0 (decoder settled 4.37 ns before the drivers' clock)
+     - schematic, routed sequencer
+     - tt_027C_1v80, CI bcf8ea7; 0 and 3.98 ns at ss_n40C_1v62 (``make testmode-ramp`` on 6a789f1)
    * - function_mismatch, ramp INL, 2 samples of seed 7
      - 1 LSB
      - 0.189
@@ -379,7 +384,7 @@ Recorded runs (Crossings) gives the corners of the crossings. The block benches 
 Area
 ----
 
-vinca_array as drawn is 7717.1 um2 (vinca_array.area_um2 of signoff/vinca_array.toml in CI b448ed9), with 0 DRC errors and an LVS match. The rest of the macro is not drawn, so its area is an estimate from its netlists by ``python3 scripts/area_estimate.py``:
+vinca_array as drawn is 7717.1 um2 (vinca_array.area_um2 of signoff/vinca_array.toml in CI bcf8ea7), with 0 DRC errors and an LVS match. The rest of the macro is not drawn, so its area is an estimate from its netlists by ``python3 scripts/area_estimate.py``:
 
 - each transistor finger takes (W + 0.5 um) x (L + 0.5 um) with one more contacted diffusion at the end, times 1.61, which is the drawn array's area over the same sum for its own transistors (taps, vss grid and wiring included);
 - a res_high_po takes (L + 4 um) x (W + 1 um) and a MIM capacitor (L + 1 um) x (W + 1 um);
@@ -422,7 +427,7 @@ Static linearity
 
 .. image:: plots/linearity.png
 
-Endpoint INL and DNL of every code, from the DC unit currents of the extracted array, at the sample with the largest DNL of the 60 in the sheet runs (ss_n40C_1v62, sample 3, 0.241 LSB). Sample 3 gives the largest DNL at every corner and sample 7 the largest INL. The steps of the INL curve are the errors of the seven unary cells.
+Endpoint INL and DNL of every code, from the DC unit currents of the extracted array, at the sample with the largest DNL of the 60 in CI bcf8ea7 (ss_n40C_1v62, sample 3, 0.241 LSB). Sample 3 gives the largest DNL at every corner and sample 7 the largest INL. The steps of the INL curve are the errors of the seven unary cells.
 
 Settling at the major carry
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -466,21 +471,21 @@ The glitch impulse is the net area between an output (or the differential output
      - 0.701 V
      - 1.179 V
 
-These figures are from the sheet runs, which repeat the settle_ns and idd_ma of CI b448ed9 to the digits shown.
+These figures are from the settle bench in CI bcf8ea7, on vinca_core with seq tied low, which is also the run that the plot shows.
 
 Wake-up
 ~~~~~~~
 
 .. image:: plots/wake.png
 
-The wake bench at tt_027C_1v80: code 255, then code 0, 10 us of power-down with the clock running through the entry and while the current is read, and a release into code 128. While the cells are off, vbn and vbc sit lower because the sources and cascodes out of saturation hold more channel charge, and they return when the cells restart. The lower plot shows each output's error from its final value in LSB after the falling edge of pd.
+The wake bench at tt_027C_1v80 in CI bcf8ea7, with the routed sequencer: code 255, then code 0, 10 us of power-down with the clock running through the entry and while the current is read, and a release into code 128. While the cells are off, vbn and vbc sit lower because the sources and cascodes out of saturation hold more channel charge, and they return when the cells restart. The lower plot shows each output's error from its final value in LSB after the falling edge of pd.
 
 Power-down current
 ~~~~~~~~~~~~~~~~~~
 
 .. image:: plots/powerdown.png
 
-Mean current in power-down by supply, with the clock running at 100 MHz and the codes held, from the wake bench at each corner (sheet runs).
+Mean current in power-down by supply, with the clock running at 100 MHz and the codes held, from the wake bench at each corner in CI bcf8ea7. The routed sequencer, whose clock is gated, adds about 1 nA at tt_027C_1v80 and ss_n40C_1v62 and 10 nA at ff_085C_1v98 into vddd.
 
 .. list-table::
    :header-rows: 1
@@ -495,24 +500,24 @@ Mean current in power-down by supply, with the clock running at 100 MHz and the 
      - 0.15 nA
      - 2.01 nA
    * - vddd (ipd_vddd_ua)
-     - 4.60 nA
-     - 4.33 nA
-     - 21.15 nA
+     - 5.68 nA
+     - 5.08 nA
+     - 31.11 nA
    * - iref (ipd_iref_ua)
      - 0.00 nA
      - 0.00 nA
      - 0.05 nA
    * - Total (ipd_ua)
-     - 4.81 nA
-     - 4.48 nA
-     - 23.21 nA
+     - 5.89 nA
+     - 5.23 nA
+     - 33.17 nA
 
 Spectrum
 ~~~~~~~~
 
 .. image:: plots/spectrum.png
 
-A 1 MHz full-scale tone (83 cycles in 8192 updates at 100 MS/s) through the real-number model, with the twelve cell currents and the load fitted from DC runs of the extracted array under the mismatch of each sample (``make spectrum``, seeds 1 and 2 of the sfdr row). Each update is sampled at its end, so the time constant does not enter. Both samples give 68.2 dBc with the largest spur at bin 449, which is the figure of an exact 8-bit staircase on this record, so the SFDR is limited by quantisation and not by the mismatch of the array.
+A 1 MHz full-scale tone (83 cycles in 8192 updates at 100 MS/s) through the real-number model, with the twelve cell currents and the load fitted from DC runs of the extracted array under the mismatch of each sample (seeds 1 and 2 of the sfdr row: 68.24 and 68.23 dBc in CI bcf8ea7, and the plot from ``make spectrum`` on bcf8ea7). Each update is sampled at its end, so the time constant does not enter. Both samples give 68.2 dBc with the largest spur at bin 449, which is the figure of an exact 8-bit staircase on this record, so the SFDR is limited by quantisation and not by the mismatch of the array.
 
 Retention of the held bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -582,79 +587,9 @@ Every unit shares vbn and vbc, so at mid-scale (code 128) their noise reaches bo
 Runs of this datasheet
 ----------------------
 
-Each is ``signoff sim signoff/vinca.toml BENCH --corner CORNER --out build/signoff/FOLDER`` with one ngspice thread, on the netlists, layout and benches of commit 8d48de2. The measurement code is that of the commit in the table, and differs from 8d48de2 only by the glitch impulse, the per-code linearity table and the noise bench. CPU time is the user time of the whole command, extraction included, as ``time`` reports it.
+- CI bcf8ea7: every row, the glitch impulse, the power-down current by supply, and the linearity, settling, wake and power-down plots (``make datasheet-plots DATASHEET_RUN=`` the run folder of that CI run).
+- ``make noise`` and ``make spectrum`` on bcf8ea7: the noise figures and plot (15 s a corner) and the spectrum plot (7 s).
+- ``make testmode-ramp`` on 6a789f1, ``make flow`` on f163c12 and the model bench at ss and ff on c9b6623 (Recorded runs, Test sequencer and Model and spectrum).
+- ``make retention``, ``make wake-supply``, ``make crossings`` and ``make mismatch SEED=7`` on b1d338b (Recorded runs, their sections).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 12 14 10 10 24
-
-   * - Folder under build/signoff
-     - Bench
-     - Corner
-     - Commit
-     - CPU
-     - Main figures
-   * - sheet_linearity_tt_027C_1v80
-     - linearity, 20 samples
-     - tt_027C_1v80
-     - 1145912
-     - 38 s
-     - dnl 0.2037 (sample 3), inl 0.1927 (sample 7)
-   * - sheet_linearity_ss_n40C_1v62
-     - linearity, 20 samples
-     - ss_n40C_1v62
-     - 1145912
-     - 41 s
-     - dnl 0.2414 (sample 3), inl 0.2299 (sample 7)
-   * - sheet_linearity_ff_085C_1v98
-     - linearity, 20 samples
-     - ff_085C_1v98
-     - 1145912
-     - 40 s
-     - dnl 0.1835 (sample 3), inl 0.1709 (sample 7)
-   * - sheet_settle_tt_027C_1v80
-     - settle
-     - tt_027C_1v80
-     - 1145912
-     - 164 s
-     - settle_ns 2.241, idd_ma 1.928, glitch_pvs -0.147
-   * - sheet_settle_ss_n40C_1v62
-     - settle
-     - ss_n40C_1v62
-     - 1145912
-     - 148 s
-     - settle_ns 3.083, glitch_pvs -0.324
-   * - sheet_settle_ff_085C_1v98
-     - settle
-     - ff_085C_1v98
-     - 1145912
-     - 153 s
-     - settle_ns 2.108, glitch_pvs -0.143
-   * - sheet_wake_tt
-     - wake
-     - tt_027C_1v80
-     - 8d48de2
-     - 652 s
-     - wake_ns 6.327, ipd_ua 0.0048
-   * - sheet_wake_ss_n40C_1v62
-     - wake
-     - ss_n40C_1v62
-     - 1145912
-     - 681 s
-     - wake_ns 7.443, ipd_ua 0.0045
-   * - sheet_wake_ff_085C_1v98
-     - wake
-     - ff_085C_1v98
-     - 1145912
-     - 655 s
-     - wake_ns 5.627, ipd_ua 0.0232
-   * - noise (``make noise JOBS=2``)
-     - noise
-     - all three
-     - 1145912
-     - 15 s for the three
-     - as in Output noise
-
-Every figure that these runs share with CI b448ed9 is equal to it to the digits that Recorded runs gives.
-
-The plots are made by ``make datasheet-plots`` from these run folders, for example ``make datasheet-plots LINEARITY_RUNS="build/signoff/sheet_linearity_tt_027C_1v80 ..."``. By default the target reads the folder of the whole ``signoff run`` (build/signoff/vinca) and of ``make noise``.
+Recorded runs gives each run in full, with its time.

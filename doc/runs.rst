@@ -6,12 +6,13 @@ Each figure below names the command that made it and the commit it ran on. Unles
 Sign-off run in CI
 ------------------
 
-One whole ``.ci/run`` on a clean clone of commit b448ed9 with ../shared beside it, an empty HOME and ``env -i`` (PATH, PDK_ROOT, PDK, HOME, RUSTUP_HOME only), timed with ``time``, on 2026-12-25 from 18:59 UTC. The machine has eight cores; between one and five other simulations of the crossings and of a convergence check shared it throughout.
+One whole ``.ci/run`` on a clean clone of commit bcf8ea7 with ../shared beside it, an empty HOME and ``env -i`` (PATH, PDK_ROOT, PDK, HOME, RUSTUP_HOME only, so FLOW_HOME took its default), timed with ``time``, on 2026-12-25 from 23:05 UTC. No other simulation shared the machine.
 
-- pytest: 64 passed.
+- Build: xschem netlists, the array layout, and ``make flow`` (the sequencer routed and typed out as 58 kit cells and 859 transistors).
+- pytest: 214 passed.
 - ``signoff run signoff/vinca_array.toml``: SIGNOFF PASS (DRC, LVS, extraction, the dnl row at three corners with 20 seeds, the layout fault caught by LVS).
-- ``signoff run signoff/vinca.toml``: SIGNOFF OPEN, 9 of 16 rows met; the seven open rows are the model, spectrum, test-mode and flow rows, all on the pending list as not built. The transposed-drain fault was caught by the dnl row. Exit 0.
-- Time: 18 min 3 s wall, 78 min 59 s user and 1 min 37 s system, so 80.6 CPU-minutes against the 120 of the budget. The spec check took 1019 s, the vinca_array configuration under a minute and the fault reruns 28 s.
+- ``signoff run signoff/vinca.toml``: SIGNOFF PASS, 17 of 17 rows met, the three planted faults caught (transposed drain by dnl, last row dropped by sfdr at 43.0 dBc, carry side by testmode_bench). signoff/pending holds only the make_mismatch row, which no CI check reads. Exit 0.
+- Time: 21 min 4 s wall, 113 min 58 s user and 2 min 21 s system, so 116.3 CPU-minutes against the 120 of the budget. The spec check took 1092 s and the fault reruns 69 s.
 
 .. list-table::
    :header-rows: 1
@@ -32,18 +33,18 @@ One whole ``.ci/run`` on a clean clone of commit b448ed9 with ../shared beside i
      - 2.241
      - 3.083
      - 2.108
-   * - wake, wake_fast (wake_ns)
+   * - wake, wake_fast (wake_ns), with the routed sequencer
      - 6.327
-     - 7.443
+     - 7.415
      - 5.627
    * - supply_active (idd_ma), row at tt only
      - 1.928
      - 1.801
      - 2.262
-   * - supply_powerdown (ipd_ua), row at ff only
-     - 0.0048
-     - 0.0045
-     - 0.0232
+   * - supply_powerdown (ipd_ua), row at ff only, with the routed sequencer
+     - 0.0059
+     - 0.0052
+     - 0.0332
    * - function_typical, function (ramp inl_lsb)
      - 0.1099
      - 0.0501
@@ -52,8 +53,30 @@ One whole ``.ci/run`` on a clean clone of commit b448ed9 with ../shared beside i
      -
      - 7.455
      -
+   * - model_agreement (model error_lsb), row at tt only
+     - 0.0023
+     -
+     -
+   * - sfdr, sfdr_high (spectrum sfdr_dbc, worse of seeds 1 and 2)
+     - 68.23
+     -
+     -
+   * - testmode_bench, testmode_reset (failures, unknown_outputs)
+     - 0, 0
+     -
+     -
+   * - flow_routed, flow_setup, flow_hold (violations, worst slack of slow and fast in ns)
+     - 0, 0.195, 0.156
+     -
+     -
+   * - testmode_ramp (errors), row at tt only
+     - 0
+     -
+     -
 
-Each run is one ngspice thread, so its wall time, read from the times of the files in its run folder, is close to its CPU time:
+Figures beside the rows: model tau 0.473 ns (0.434 onto, 0.512 off) and load 400.15 ohm; sfdr 68.24 and 68.23 dBc, both with the largest spur at bin 449; flow setup slack 0.195 ns slow and 1.269 ns fast, hold 0.577 and 0.156 ns, a least low phase of 4.80 ns for seq, so 104.1 MHz at 50% duty or 51.95% duty at 100 MHz; testmode_ramp setup margin 4.37 ns; ipd into vdda, vddd and iref 0.0002, 0.0057, 0.0000 uA at tt, 0.0002, 0.0051, 0.0000 at ss and 0.0020, 0.0311, 0.0001 at ff; glitch_pvs -0.147, -0.324 and -0.143 pV s.
+
+Each transistor run is one ngspice thread, so its wall time, read from the times of the files in its run folder, is close to its CPU time. The runs that take vinca_core, with seq tied, cost what they cost before the sequencer was added; the wake bench, which takes vinca_dac with the routed sequencer, costs about half as much again:
 
 .. list-table::
    :header-rows: 1
@@ -63,27 +86,35 @@ Each run is one ngspice thread, so its wall time, read from the times of the fil
      - ss_n40C_1v62
      - ff_085C_1v98
    * - linearity, 20 seeds
-     - all 60 runs within 21 s
+     - all 60 runs within 25 s
      -
      -
-   * - settle
-     - 163 s
-     - 168 s
-     - 173 s
-   * - ramp
-     - 478 s
-     - 443 s
-     - 473 s
-   * - wake
-     - 633 s
-     - 642 s
-     - 622 s
-   * - wake_sequence
+   * - settle (vinca_core)
+     - 178 s
+     - 166 s
+     - 171 s
+   * - ramp (vinca_core)
+     - 487 s
+     - 453 s
+     - 489 s
+   * - wake (vinca_dac)
+     - 976 s
+     - 986 s
+     - 982 s
+   * - wake_sequence (vinca_core)
      -
-     - 829 s
+     - 832 s
+     -
+   * - testmode_ramp
+     - 589 s
+     -
+     -
+   * - model, spectrum (two samples), testmode, flow
+     - 78 s, 6 s, under 1 s, 55 s
+     -
      -
 
-wake_sequence at ss_n40C_1v62 is the critical path. The ramp's INL is larger on the extracted array than it was on the schematic (0.024, 0.014 and 0.041 LSB at tt, ss and ff in the CPU-time runs below); the same ramp at ngspice's default trtol of 7 (``signoff sim signoff/vinca.toml ramp --corner tt_027C_1v80,ff_085C_1v98 -D ramp_trtol=7`` on b448ed9, 33.8 minutes wall and 65.6 CPU-minutes for the two) gives 0.109737 and 0.196348 LSB against 0.109894 and 0.196372, so the rise comes with the extracted array and not with the truncation allowance. ``signoff sim signoff/vinca.toml ramp --schematic --corner ff_085C_1v98`` on the same commit gives 0.0224 LSB. On both netlists the INL curve has one shape: it falls from code 0 to its lowest near code 33 and then returns along a straight line to code 255. The first 32 codes, the first 320 ns of the run, carry a settling error in outn (0.5 mV high at code 0 on the extracted array against the schematic, equal by code 32), and the endpoint line, which passes through code 0, carries that error across the whole ramp. A copy of the ff_085C_1v98 deck that also saved the bias lines, run by hand to 600 ns, shows the cause: the first clock edge after the operating point kicks vbn down by 0.48 mV, and it is still 0.37 mV low at the first sample (Design notes, Known behaviour).
+The wakes are now the critical path. The commit before, 78a4e06, had every whole-macro bench take vinca_dac with the routed sequencer. Its clean-clone CI run (same conditions, from 22:22 UTC, while a flow run and a noise run of a few minutes shared the machine) passed with the same row figures except those that follow, but took 29 min 20 s wall and 136 min 17 s user plus 2 min 18 s system, 138.6 CPU-minutes, over the budget: ramp 736, 684 and 780 s, settle 228, 231 and 236 s, wake_sequence 1298 s, testmode_ramp 638 s. With the sequencer in place of the tie cells the ramp's INL at tt_027C_1v80 was 0.0216 LSB (ss 0.0974, ff 0.1744) and wake_sequence 7.339 ns, since the ramp's start-up error depends on the operating point of the whole macro (Design notes, Known behaviour); settle_ns moved by less than 0.003 ns.
 
 Drawn array
 -----------
@@ -682,7 +713,7 @@ The block bench testseq_start runs the typed-out netlist from reset through 40 c
 The sequencer in the macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From commit 6a789f1 vinca_dac holds the routed sequencer in place of the tie cells, with its clock on clk_seq of vinca_pd and its seq outputs on the test mux of vinca_decoder.
+From commit 6a789f1 vinca_dac holds the routed sequencer in place of the tie cells, with its clock on clk_seq of vinca_pd and its seq outputs on the test mux of vinca_decoder. From bcf8ea7 the rest of the macro is the subcircuit vinca_core, which the ramp, settle and wake_sequence benches take with seq tied low, while the wake bench takes vinca_dac (Design notes, Simulation time).
 
 ``make testmode-ramp`` on 6a789f1 (``signoff sim signoff/vinca.toml testmode_ramp --corner tt_027C_1v80,ss_n40C_1v62 -j 2``, 8.0 minutes wall, 15.5 CPU-minutes user) runs the routed sequencer, the decoder with its test mux, vinca_pd for the clock gates and vinca_bias, all as transistors, with test_en high and the tester clock at 100 MHz and 50% duty. Every decoder output is read 0.5 ns before each of the 288 rising edges of clk_cells that capture the ramp and the first dwell:
 
@@ -785,6 +816,92 @@ History
 -------
 
 The tables below are the runs of the first whole-macro circuit, before R4 to R7 and before the array was drawn, all on the schematic netlists. They are kept as they were recorded.
+
+CI run of b448ed9
+~~~~~~~~~~~~~~~~~
+
+Before the model, the sequencer and the flow were built.
+
+
+The whole ``.ci/run`` on a clean clone of commit b448ed9 with ../shared beside it, an empty HOME and ``env -i`` (PATH, PDK_ROOT, PDK, HOME, RUSTUP_HOME only), timed with ``time``, on 2026-12-25 from 18:59 UTC. The machine has eight cores; between one and five other simulations of the crossings and of a convergence check shared it throughout.
+
+- pytest: 64 passed.
+- ``signoff run signoff/vinca_array.toml``: SIGNOFF PASS (DRC, LVS, extraction, the dnl row at three corners with 20 seeds, the layout fault caught by LVS).
+- ``signoff run signoff/vinca.toml``: SIGNOFF OPEN, 9 of 16 rows met; the seven open rows are the model, spectrum, test-mode and flow rows, all on the pending list as not built. The transposed-drain fault was caught by the dnl row. Exit 0.
+- Time: 18 min 3 s wall, 78 min 59 s user and 1 min 37 s system, so 80.6 CPU-minutes against the 120 of the budget. The spec check took 1019 s, the vinca_array configuration under a minute and the fault reruns 28 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - dnl (linearity, worst of 20 seeds)
+     - 0.2037
+     - 0.2414
+     - 0.1835
+   * - inl (linearity, worst of 20 seeds)
+     - 0.1927
+     - 0.2299
+     - 0.1709
+   * - settling (settle_ns)
+     - 2.241
+     - 3.083
+     - 2.108
+   * - wake, wake_fast (wake_ns)
+     - 6.327
+     - 7.443
+     - 5.627
+   * - supply_active (idd_ma), row at tt only
+     - 1.928
+     - 1.801
+     - 2.262
+   * - supply_powerdown (ipd_ua), row at ff only
+     - 0.0048
+     - 0.0045
+     - 0.0232
+   * - function_typical, function (ramp inl_lsb)
+     - 0.1099
+     - 0.0501
+     - 0.1964
+   * - wake_sequence (wake_ns), row at ss only
+     -
+     - 7.455
+     -
+
+Each run is one ngspice thread, so its wall time, read from the times of the files in its run folder, is close to its CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - linearity, 20 seeds
+     - all 60 runs within 21 s
+     -
+     -
+   * - settle
+     - 163 s
+     - 168 s
+     - 173 s
+   * - ramp
+     - 478 s
+     - 443 s
+     - 473 s
+   * - wake
+     - 633 s
+     - 642 s
+     - 622 s
+   * - wake_sequence
+     -
+     - 829 s
+     -
+
+wake_sequence at ss_n40C_1v62 is the critical path. The ramp's INL is larger on the extracted array than it was on the schematic (0.024, 0.014 and 0.041 LSB at tt, ss and ff in the CPU-time runs below); the same ramp at ngspice's default trtol of 7 (``signoff sim signoff/vinca.toml ramp --corner tt_027C_1v80,ff_085C_1v98 -D ramp_trtol=7`` on b448ed9, 33.8 minutes wall and 65.6 CPU-minutes for the two) gives 0.109737 and 0.196348 LSB against 0.109894 and 0.196372, so the rise comes with the extracted array and not with the truncation allowance. ``signoff sim signoff/vinca.toml ramp --schematic --corner ff_085C_1v98`` on the same commit gives 0.0224 LSB. On both netlists the INL curve has one shape: it falls from code 0 to its lowest near code 33 and then returns along a straight line to code 255. The first 32 codes, the first 320 ns of the run, carry a settling error in outn (0.5 mV high at code 0 on the extracted array against the schematic, equal by code 32), and the endpoint line, which passes through code 0, carries that error across the whole ramp. A copy of the ff_085C_1v98 deck that also saved the bias lines, run by hand to 600 ns, shows the cause: the first clock edge after the operating point kicks vbn down by 0.48 mV, and it is still 0.37 mV low at the first sample (Design notes, Known behaviour).
+
 
 Whole-macro transients, first circuit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -43,28 +43,32 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit b448ed9 (the CI run below) unless the Run column names another. Every whole-macro bench and the linearity bench simulate vinca_array as drawn and extracted by Magic (capacitance only); vinca_bias, vinca_pd, vinca_driver, vinca_decoder and the loads are schematic netlists. Where a row holds one corner, the other corners come from the same runs and are marked (not judged). Recorded runs (in doc) has every run in full.
+Figures from the clean-clone `.ci/run` of commit bcf8ea7 (the CI run) unless the Run column names another. Every whole-macro bench and the linearity bench simulate vinca_array as drawn and extracted by Magic (capacitance only); vinca_bias, vinca_pd, vinca_driver, vinca_decoder and the loads are schematic netlists, and the wake bench holds the routed sequencer as kit-cell transistors. Where a row holds one corner, the other corners come from the same runs and are marked (not judged). Recorded runs (in doc) has every run in full, and the datasheet (doc) gives the curves.
 
-| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Array | Run | Status |
+| Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
 | dnl, linearity bench, worst of 20 seeds | 0.5 LSB | 0.204 | 0.241 | 0.184 | extracted | CI | met |
 | inl, linearity bench, worst of 20 seeds | 1 LSB | 0.193 | 0.230 | 0.171 | extracted | CI | met |
 | dnl of signoff/vinca_array.toml, 20 seeds | 0.5 LSB | 0.204 | 0.241 | 0.184 | extracted | CI | met |
 | settling, worse output, major carry (settle) | 5 ns | 2.24 | 3.08 | 2.11 | extracted | CI | met |
-| wake into mid-scale after 10 us of pd (wake) | 200 ns | 6.33 | 7.44 | 5.63 | extracted | CI | met |
-| wake_fast, stretch | 100 ns | 6.33 | 7.44 | 5.63 | extracted | CI | met |
+| wake into mid-scale after 10 us of pd (wake) | 200 ns | 6.33 | 7.42 | 5.63 | extracted, routed sequencer | CI | met |
+| wake_fast, stretch | 100 ns | 6.33 | 7.42 | 5.63 | extracted, routed sequencer | CI | met |
 | supply_active (settle) | 3 mA | 1.928 | 1.801 (not judged) | 2.262 (not judged) | extracted | CI | met |
-| supply_powerdown (wake) | 5 uA | 0.0048 (not judged) | 0.0045 (not judged) | 0.0232 | extracted | CI | met |
+| supply_powerdown (wake) | 5 uA | 0.0059 (not judged) | 0.0052 (not judged) | 0.0332 | extracted, routed sequencer | CI | met |
 | function_typical, ramp INL | 1 LSB | 0.110 | | | extracted | CI | met |
 | function, ramp INL | 1 LSB | 0.110 | 0.050 | 0.196 | extracted | CI | met |
+| model_agreement, model bench | 0.25 LSB | 0.0023 | | | model fitted from the extracted array | CI | met |
+| sfdr, model, worse of seeds 1 and 2 | 50 dBc | 68.23 | | | model fitted from the extracted array | CI | met |
+| sfdr_high, stretch | 56 dBc | 68.23 | | | model fitted from the extracted array | CI | met |
+| testmode_bench, testmode_reset | 0, 0 | 0, 0 | | | RTL in Icarus | CI | met |
+| flow_routed, flow_setup, flow_hold (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.195, 0.156 | | | routed | CI | met |
 | wake_sequence, project row | 200 ns | 6.32 | 7.46 | 5.71 | extracted | ss: CI; tt, ff: `make wake-supply`, b1d338b | met |
+| testmode_ramp, project row, decoder codes missed | 0 | 0 | 0 | | routed sequencer, schematic decoder | tt: CI; ss: `make testmode-ramp`, 6a789f1 | met |
 | function_mismatch, ramp INL, 2 samples of seed 7 | 1 LSB | | 0.189 | 0.148 | extracted | `make mismatch`, b1d338b | met |
 | ramp_dnl_mismatch, 2 samples of seed 7 | 0.5 LSB | | 0.143 | 0.107 | extracted | `make mismatch`, b1d338b | met |
 | settling_mismatch, 2 samples of seed 7 | 5 ns | | 3.18 | 2.17 | extracted | `make mismatch`, b1d338b | met |
-| model_agreement, model bench | 0.25 LSB | 0.0023 | | | extracted | `signoff sim` model, c9b6623 | met |
-| sfdr, sfdr_high (stretch), model, worse of seeds 1 and 2 | 50 dBc, 56 dBc | 68.23 | | | extracted | `make spectrum`, c9b6623 | met |
-| testmode_bench, testmode_reset | 0, 0 | 0, 0 | | | RTL in Icarus | `make testmode`, f163c12 | met |
-| flow_routed, flow_setup, flow_hold (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.214, 0.156 | | | routed | `make flow`, f163c12 | met |
+
+Both configurations end in SIGNOFF PASS in the CI run, and the three planted faults of signoff/vinca.toml are caught. signoff/pending holds only the make_mismatch row, a limit of the sign-off tool that no CI check reads.
 
 The drawn array (signoff/vinca_array.toml, SIGNOFF PASS in the same CI run):
 
@@ -85,12 +89,15 @@ Other figures of the CI run, not judged by a row:
 |---|---|---|---|
 | Differential settling, settle_differential_ns | 1.32 ns | 2.08 ns | 1.12 ns |
 | Output time constant, tau_ns | 0.43 ns | 0.54 ns | 0.31 ns |
+| Glitch impulse at 127 to 128, differential, glitch_pvs | -0.147 pV s | -0.324 pV s | -0.143 pV s |
 | MSB common node, lowest through the major carry | 0.937 V | 0.701 V | 1.179 V |
 | Ramp DNL, dnl_lsb | 0.014 | 0.010 | 0.024 |
 | Full-scale output current (ramp) | 0.981 mA | 0.951 mA | 0.988 mA |
-| Power-down current into vdda, vddd and iref | 0.0002, 0.0046, 0.0000 uA | 0.0002, 0.0043, 0.0000 uA | 0.0020, 0.0212, 0.0001 uA |
-| Held vbn, 50 ns after release, against its final value | 0.26 mV | 0.18 mV | 0.18 mV |
+| Power-down current into vdda, vddd and iref (wake, routed sequencer) | 0.0002, 0.0057, 0.0000 uA | 0.0002, 0.0051, 0.0000 uA | 0.0020, 0.0311, 0.0001 uA |
+| Held vbn, 50 ns after release, against its final value | 0.26 mV | 0.16 mV | 0.18 mV |
 | Held vbc, 50 ns after release, against its final value | 4.7 mV | 3.6 mV | 6.0 mV |
+| Model tau and fitted load (model bench) | 0.473 ns, 400.15 ohm | | |
+| Tester clock allowed by the seq path (flow bench) | 104.1 MHz at 50% duty, or 51.9% duty at 100 MHz | | |
 
 The crossings of the ranges, the retention of the held bias and the mismatch runs are in Recorded runs. At ff_085C_1v98 the macro wakes within 200 ns after up to 3 ms of power-down, and in about 0.82 us after a longer one.
 
@@ -143,14 +150,14 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make netlist` | xschem netlists into build/spice, the typed-out array and driver schematic into build/generated | under 10 s |
 | `make layout` | Magic draws vinca_array into build/layout and prints the vss check | 2 s |
 | `make plot` | the layout PNG in doc/plots | 4 s after the layout |
-| `make typ` | the whole macro at tt_027C_1v80: the code ramp, then 0/255 and the major carry | about 11 min on one core (ramp 8 min, settle 3 min in the CI run) |
+| `make typ` | the macro at tt_027C_1v80 (vinca_core, with the idle sequencer tied): the code ramp, then 0/255 and the major carry | about 11 min on one core (ramp 8 min, settle 3 min in the CI run) |
 | `make corners` | the same at ss_n40C_1v62 and ff_085C_1v98 | about 21 min on one core |
-| `make wake` | a 10 us power-down released into mid-scale at tt_027C_1v80 | about 11 min |
+| `make wake` | a 10 us power-down released into mid-scale at tt_027C_1v80, with the routed sequencer | about 16 min |
 | `make wake-supply` | wake_sequence at the three corners: supplies rising under pd, a 200 ns wake, a second pd, the release | 16 min at three runs at once, 46 CPU-min |
 | `make mismatch SEED=7` | the ramp and the major carry under mismatch at ss_n40C_1v62 and ff_085C_1v98 | 24 min at two runs at once, 41 CPU-min |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/vinca_crossings.toml) | about 100 min at four runs at once, 280 CPU-min |
-| `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | 30 min at three runs at once, 68 CPU-min |
-| `make branches` | every device current of the macro in power-down, at the three corners | 2 min at three runs at once, 6.5 CPU-min |
+| `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | 30 min at three runs at once, 68 CPU-min, before the routed sequencer entered vinca_dac, which adds about half as much again |
+| `make branches` | every device current of the macro in power-down, at the three corners | 2 min at three runs at once, 6.5 CPU-min, before the routed sequencer entered vinca_dac |
 | `make spectrum` | the 1.013 MHz tone through the model at tt_027C_1v80, fitted at the sfdr row's seeds 1 and 2, and the plot doc/plots/spectrum.png | 7 s, 9 CPU-s |
 | `make converge` | the loosened benches again at ngspice's default truncation allowance | about two hours, estimated from the CPU times of its benches |
 | `make testmode` | the sequencer RTL with the DAC model and the reset test, in Icarus | 2 s |
@@ -158,7 +165,7 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make testmode-ramp` | the ramp and the first dwell of the test mode through the routed sequencer, mux and decoder as transistors, at tt_027C_1v80 and ss_n40C_1v62 | 8 min at two runs at once, 15.5 CPU-min |
 | `make noise` | the output-noise estimate from .noise at the three corners | 15 s |
 | `make datasheet-plots` | the datasheet's curves in doc/plots from the run folders of a whole `signoff run` and of `make noise` | seconds |
-| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | 18 min on eight cores, 81 CPU-min for the whole `.ci/run` |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | 21 min on eight cores, 116 CPU-min for the whole `.ci/run` (CI of bcf8ea7) |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
 
