@@ -97,7 +97,7 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
    * - Wake-up after 10 us of power-down
      - at most 7.42 ns
      - wake bench, CI bcf8ea7
-   * - Longest power-down that still wakes within 200 ns
+   * - Longest power-down that still wakes within the specification's 200 ns
      - 3 ms at ff_085C_1v98
      - ``make retention`` on b1d338b (Retention below)
    * - First bias-ready after the supplies rise
@@ -522,7 +522,7 @@ A 1 MHz full-scale tone (83 cycles in 8192 updates at 100 MS/s) through the real
 Retention of the held bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ff_085C_1v98, where leakage is highest, the held lines rise at +0.343 mV/ms (vbn) and +1.2 mV/ms (vbc) with the clock stopped (``make retention`` on b1d338b, Recorded runs, Retention of the held bias). The macro wakes within 200 ns after up to 3 ms of power-down (183.1 ns), misses it after 5 ms (238.3 ns), and wakes in 823 ns after any power-down long enough for the lines to reach their end state near 1.48 V and 1.54 V. The differential output is back within 5.4 ns after up to 30 ms. The slow corner, where leakage is far lower, was not run.
+At ff_085C_1v98, where leakage is highest, the held lines rise at +0.343 mV/ms (vbn) and +1.2 mV/ms (vbc) with the clock stopped (``make retention`` on b1d338b, Recorded runs, Retention of the held bias). The macro wakes within the specification's 200 ns after up to 3 ms of power-down (183.1 ns), misses it after 5 ms (238.3 ns), and wakes in 823 ns after any power-down long enough for the lines to reach their end state near 1.48 V and 1.54 V. The differential output is back within 5.4 ns after up to 30 ms. The slow corner, where leakage is far lower, was not run.
 
 Output noise
 ~~~~~~~~~~~~

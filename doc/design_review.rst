@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A sequencer on the raw clock draws about 40 uA in power-down
      - serious
      - clk_seq in vinca_pd is clk gated by test_en alone, so the sequencer's clock is still in functional mode and in power-down
-     - vinca_dac holds the routed sequencer as kit-cell transistors (``make flow``), and the wake bench takes vinca_dac, so at ff_085C_1v98 it counts the sequencer's leakage in supply_powerdown: ipd_ua 0.0332 uA, of which 0.0311 uA into vddd, against 0.0232 and 0.0212 uA with the tie cells (``signoff sim`` wake on 6a789f1's netlists, Recorded runs, Test sequencer)
+     - vinca_dac holds the routed sequencer as kit-cell transistors (``make flow``), and the wake bench takes vinca_dac, so at ff_085C_1v98 it counts the sequencer's leakage in supply_powerdown: ipd_ua 0.0332 uA, of which 0.0311 uA into vddd, against 0.0232 and 0.0212 uA with the tie cells (CI of bcf8ea7, Recorded runs, Sign-off run in CI)
    * - DR 5
      - Capacitance-only extraction cannot show the vss drop, and 1 mV between unary and binary sources gives 0.21 LSB of DNL
      - serious

@@ -6,36 +6,10 @@ import numpy as np
 
 from measure.linearity import BINARY, CODES, UNARY, read_currents
 from measure.settle import clock_edges, time_constant
-from measure.waveform import MeasurementError, column, entry, value_at
+from measure.waveform import MeasurementError, column, entry, read_values, value_at
 
 CELLS = UNARY + BINARY
 LOADS = ["load_outp", "load_outn"]
-
-
-def read_values(path, names):
-    """Lines of name = number, each of the given names exactly once and nothing else."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        name = name.strip()
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not equals or name not in names or not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: cannot read {line!r}")
-        if name in values:
-            raise MeasurementError(f"{path}:{number}: {name} given twice")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
-    return values
 
 
 def cell_currents(path):

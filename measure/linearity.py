@@ -1,10 +1,8 @@
-import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasurementError, endpoint_linearity, run_folder
+from measure.waveform import MeasurementError, endpoint_linearity, read_values, run_folder
 
 UNARY = [f"t{k}" for k in range(1, 8)]
 BINARY = [f"b{j}" for j in range(5)]
@@ -15,28 +13,7 @@ TABLE = "linearity_codes.txt"
 
 
 def read_currents(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    currents = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        name = name.strip()
-        try:
-            current = float(value)
-        except ValueError:
-            current = math.nan
-        if not equals or name not in STATES or not math.isfinite(current):
-            raise MeasurementError(f"{path}:{number}: cannot read {line!r}")
-        if name in currents:
-            raise MeasurementError(f"{path}:{number}: {name} given twice")
-        currents[name] = current
-    missing = [name for name in STATES if name not in currents]
-    if missing:
-        raise MeasurementError(f"{path}: no current for {', '.join(missing)}")
-    return currents
+    return read_values(path, STATES)
 
 
 def code_currents(currents):

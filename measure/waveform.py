@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -62,6 +63,32 @@ def read_timing(path):
             raise MeasurementError(f"{path}:{number}: not a number") from None
         timing[fields[0]] = values[0] if len(values) == 1 else values
     return timing
+
+
+def read_values(path, names):
+    """Lines of name = number, each of the given names exactly once and nothing else."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not equals or name not in names or not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: cannot read {line!r}")
+        if name in values:
+            raise MeasurementError(f"{path}:{number}: {name} given twice")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return values
 
 
 def column(table, name):
