@@ -13,6 +13,7 @@ One whole ``.ci/run`` on a clean clone of commit bcf8ea7 with ../shared beside i
 - ``signoff run signoff/vinca_array.toml``: SIGNOFF PASS (DRC, LVS, extraction, the dnl row at three corners with 20 seeds, the layout fault caught by LVS).
 - ``signoff run signoff/vinca.toml``: SIGNOFF PASS, 17 of 17 rows met, the three planted faults caught (transposed drain by dnl, last row dropped by sfdr at 43.0 dBc, carry side by testmode_bench). signoff/pending holds only the make_mismatch row, which no CI check reads. Exit 0.
 - Time: 21 min 4 s wall, 113 min 58 s user and 2 min 21 s system, so 116.3 CPU-minutes against the 120 of the budget. The spec check took 1092 s and the fault reruns 69 s.
+- The same ``.ci/run`` on a clean clone of 900e55a (the docs and one shared file reader of the measurements changed since), from 23:31 UTC, gave every figure of report.json and spec/values.csv equal to bcf8ea7's, both SIGNOFF PASS, in 20 min 14 s wall and 110 min 32 s user plus 2 min 17 s system, 112.8 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
