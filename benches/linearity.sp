@@ -18,31 +18,7 @@ xarray outp outn tp1 tp2 tp3 tp4 tp5 tp6 tp7 tn1 tn2 tn3 tn4 tn5 tn6 tn7
 voutp outp 0 {vdd - 0.2}
 voutn outn 0 {vdd - 0.2}
 
-* SWITCH GATES
-vp_t1 tp1 0 0
-vn_t1 tn1 0 {vdd}
-vp_t2 tp2 0 0
-vn_t2 tn2 0 {vdd}
-vp_t3 tp3 0 0
-vn_t3 tn3 0 {vdd}
-vp_t4 tp4 0 0
-vn_t4 tn4 0 {vdd}
-vp_t5 tp5 0 0
-vn_t5 tn5 0 {vdd}
-vp_t6 tp6 0 0
-vn_t6 tn6 0 {vdd}
-vp_t7 tp7 0 0
-vn_t7 tn7 0 {vdd}
-vp_b0 bp0 0 0
-vn_b0 bn0 0 {vdd}
-vp_b1 bp1 0 0
-vn_b1 bn1 0 {vdd}
-vp_b2 bp2 0 0
-vn_b2 bn2 0 {vdd}
-vp_b3 bp3 0 0
-vn_b3 bn3 0 {vdd}
-vp_b4 bp4 0 0
-vn_b4 bn4 0 {vdd}
+.include benches/switch_gates.spice
 
 .control
 save i(voutp) i(voutn) v(vbench)

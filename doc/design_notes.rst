@@ -73,6 +73,9 @@ Test sequencer
 
 - **Flip-flops that miscount at loose tolerances.** The first testmode_ramp runs read wrong codes although the logic is correct. At the ramp's truncation allowance (trtol 1000) a synthesised first cut of the sequencer went 0, 1, 2, 3, 1, 3 at tt_027C_1v80, where the same deck at trtol 7 counted 0 to 12. With the routed netlist, ngspice's default reltol of 1e-3 and the settle bench's trtol 20 skipped code 12 at ss_n40C_1v62 (seq0 failed to toggle) and missed 168 of the 288 codes. At reltol 1e-4, with trtol 20 or 7, and at reltol 1e-3 with trtol 7, the first 15 codes were right. The deck now keeps the configuration's reltol of 1e-4 and the settle bench's trtol 20, and gives 0 errors at tt_027C_1v80 and ss_n40C_1v62 (``make testmode-ramp`` on 6a789f1, Recorded runs, Test sequencer). The whole-macro benches use the same or tighter settings except the ramp, where test_en is low and the sequencer's clock is at rest.
 - **Drivers in the test-mode ramp.** A first deck with the twelve vinca_driver cells behind the decoder took 162 s for 150 ns at tt_027C_1v80, against 44 s with the drivers left out. The deck now loads each decoder output and clk_cells with the input capacitance of the drivers, and times the capture by the margin from the last decoder edge to clk_cells.
+- **Sequencer clock driven by the wrong cell in the constraints.** The first SDC drove clk from a buf_4, while in the macro clk_seq leaves the clkbuf_2 of the test_en gate in vinca_pd. With the clkbuf_2 the seq setup slack at ss_n40C_1v60 fell from 0.214 to 0.195 ns, and the routed netlist stayed the same (``flow/run.sh`` by hand on f6aa54e's constraints, then the CI run of bcf8ea7).
+- **Tester clock taken from constants.** measure/flow.py computed the allowed tester rate from a 10 ns period and a 5 ns high phase typed into the script, which would have gone wrong silently with another SDC. The timing script now prints the clock's period and falling edge, and the reader fails without them. OpenSTA has no waveform property on a clock, so the script asks the clock object itself.
+- **A missing noise block read as zero.** The noise bench's shares took 0% for a block absent from the summary, so a renamed instance would have vanished from the figures. A missing block now fails the bench.
 - **OpenSTA's counting functions.** The violation counters of OpenSTA stopped with a segmentation fault on the routed database, so the flow's timing script writes ``report_check_types -violators`` and measure/flow.py reads that report section by section.
 
 Known behaviour

@@ -709,7 +709,7 @@ The routed netlist has 58 cells of the kit (18 of them dfrtn_1), which build/spi
 
 The highest tester rate follows from the seq slack at the slow corner. seq needs a low phase of at least 5 - 0.214 = 4.79 ns, so the tester clock may run up to 104 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 52%. The paths between registers need a period of at least 6.29 ns, and the registers a high phase of at least 0.94 ns.
 
-The block bench testseq_start runs the typed-out netlist from reset through 40 codes at 100 MHz, with each seq bit loading a kit mux2_1 and each code read 3 ns before the rising edge that captures it (``signoff sim signoff/vinca.toml testseq_start --corner tt_027C_1v80,ss_n40C_1v62 -j 2``, 78 s wall and 2.5 CPU-minutes for the two). testseq_errors is 0 at both corners, and the sequencer draws 34.1 uA from vddd at tt_027C_1v80 and 28.4 uA at ss_n40C_1v62 while it counts.
+The block bench testseq_start runs the typed-out netlist from reset through 40 codes at 100 MHz, with each seq bit loading a kit mux2_1 and each code read 3 ns before the rising edge that captures it (``signoff sim signoff/vinca.toml testseq_start --corner tt_027C_1v80,ss_n40C_1v62 -j 2``, 78 s wall and 2.5 CPU-minutes for the two). testseq_errors is 0 at both corners, and the sequencer draws 34.1 uA from vddd at tt_027C_1v80 and 28.4 uA at ss_n40C_1v62 while it counts. This block bench was removed on a later commit, since the testmode_ramp bench checks the same netlist code by code through the whole ramp and the first dwell; its figures above stay as recorded.
 
 The sequencer in the macro
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -114,7 +114,7 @@ vinca_testseq steps the code for a production tester. Its clock is clk, which a 
 
 A converter two bits finer than the DAC averages each 16-clock dwell, and the difference of the two averages at a carry, against the LSB from codes 0 and 255, is the DNL of that carry. rst_n clears seq and done at once, with the clock running or stopped, and is released 1 to 3 ns after a rising edge of clk.
 
-seq leaves a falling-edge register and must reach the drivers 3 ns before the next rising edge, the share of the mux and decoder. In the routed block at ss_n40C_1v60 with the 5% derate and 0.2 ns of clock uncertainty it needs a low phase of at least 4.79 ns, so the tester clock may run up to 104 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 52%.
+seq leaves a falling-edge register and must reach the drivers 3 ns before the next rising edge, the share of the mux and decoder. In the routed block at ss_n40C_1v60 with the 5% derate and 0.2 ns of clock uncertainty it needs a low phase of at least 4.80 ns (flow bench in the CI run of bcf8ea7, routed netlist timed by OpenSTA), so the tester clock may run up to 104.1 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 51.9%. In the transistor run of testmode_ramp the decoder outputs settle 4.37 ns (tt_027C_1v80, CI) and 3.98 ns (ss_n40C_1v62, `make testmode-ramp` on 6a789f1) before the clock at the drivers.
 
 ## Model
 
@@ -126,7 +126,7 @@ vinca_dac_model (rtl/vinca_dac_model.sv) is the real-number model of the macro, 
 | code[7:0] | in | Offset binary code. An unknown bit is reported and the outputs keep their course |
 | outp, outn | out, real | Output voltages in V |
 
-| Parameter | Default | Fitted at tt_027C_1v80 (model bench, c9b6623) |
+| Parameter | Default | Fitted at tt_027C_1v80 from the extracted array (model bench, c9b6623; the same in the CI run of bcf8ea7) |
 |---|---|---|
 | current_t1 to current_t7 | 125 uA | 123.245 uA each |
 | current_b0 to current_b4 | 3.906, 7.813, 15.625, 31.25, 62.5 uA | 3.851, 7.703, 15.405, 30.811, 61.623 uA |
