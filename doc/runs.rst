@@ -14,6 +14,7 @@ One whole ``.ci/run`` on a clean clone of commit bcf8ea7 with ../shared beside i
 - ``signoff run signoff/vinca.toml``: SIGNOFF PASS, 17 of 17 rows met, the three planted faults caught (transposed drain by dnl, last row dropped by sfdr at 43.0 dBc, carry side by testmode_bench). signoff/pending holds only the make_mismatch row, which no CI check reads. Exit 0.
 - Time: 21 min 4 s wall, 113 min 58 s user and 2 min 21 s system, so 116.3 CPU-minutes against the 120 of the budget. The spec check took 1092 s and the fault reruns 69 s.
 - The same ``.ci/run`` on a clean clone of 900e55a (the docs and one shared file reader of the measurements changed since), from 23:31 UTC, gave every figure of report.json and spec/values.csv equal to bcf8ea7's, both SIGNOFF PASS, in 20 min 14 s wall and 110 min 32 s user plus 2 min 17 s system, 112.8 CPU-minutes.
+- The last one, on a clean clone of 7e21fca (switch-gate sources of the DC decks in one include, one block bench removed), from 23:57 UTC with nothing else on the machine: every figure equal again, both SIGNOFF PASS, spec check 1168 s, faults 71 s, 22 min 8 s wall and 115 min 39 s user plus 2 min 15 s system, 117.9 CPU-minutes.
 
 .. list-table::
    :header-rows: 1

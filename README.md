@@ -165,7 +165,7 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make testmode-ramp` | the ramp and the first dwell of the test mode through the routed sequencer, mux and decoder as transistors, at tt_027C_1v80 and ss_n40C_1v62 | 8 min at two runs at once, 15.5 CPU-min |
 | `make noise` | the output-noise estimate from .noise at the three corners | 15 s |
 | `make datasheet-plots` | the datasheet's curves in doc/plots from the run folders of a whole `signoff run` and of `make noise` | seconds |
-| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | 20 to 21 min on eight cores, 113 to 116 CPU-min for the whole `.ci/run` (CI of bcf8ea7 and 900e55a) |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml and signoff/vinca.toml | 20 to 22 min on eight cores, 113 to 118 CPU-min for the whole `.ci/run` (CI of bcf8ea7, 900e55a and 7e21fca) |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
 
