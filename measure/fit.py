@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from measure.linearity import BINARY, CODES, UNARY, read_currents
-from measure.settle import clock_edges, time_constant
-from measure.waveform import MeasurementError, column, entry, read_values, value_at
+from measure.settle import FINAL_NS, clock_edges, time_constant
+from measure.waveform import MeasurementError, column, crossing, entry, mean_over, read_values, value_at
 
 CELLS = UNARY + BINARY
 LOADS = ["load_outp", "load_outn"]
@@ -30,10 +30,10 @@ def load_resistance(path):
     return sum(loads.values()) / len(loads)
 
 
-def step_time_constants(table, timing):
-    """Time constants of both outputs through a full-scale step up and back, as (on, off).
+def step_transitions(table, timing):
+    """The four output steps of a full-scale step up and back, as (time, output, start, stop, onto) each.
 
-    'on' is the output that cells turn onto (falling), 'off' the one they leave (rising).
+    'onto' marks the output that the cells turn onto (falling); the other is the one that they leave (rising).
     """
     time = column(table, "time")
     nominal = entry(timing, "edges_s")
@@ -41,14 +41,37 @@ def step_time_constants(table, timing):
         raise MeasurementError("the step needs three clock edges: zero, full scale, zero")
     edges = clock_edges(time, column(table, "v(clk_pin)"), nominal)
     outp, outn = column(table, "v(outp)"), column(table, "v(outn)")
-    up = (edges[1], edges[2])
-    down = (edges[2], time[-1])
-    on = [time_constant(time, outp, *up), time_constant(time, outn, *down)]
-    off = [time_constant(time, outn, *up), time_constant(time, outp, *down)]
     before_up, before_down = value_at(time, outp - outn, [edges[1], edges[2]])
     if not (before_up > 0 > before_down):
         raise MeasurementError("the outputs do not show code 0 before the step up and full scale before the step down")
+    up = (edges[1], edges[2])
+    down = (edges[2], time[-1])
+    return [(time, outp, *up, True), (time, outn, *down, True), (time, outn, *up, False), (time, outp, *down, False)]
+
+
+def step_time_constants(table, timing):
+    """Time constants of both outputs through a full-scale step up and back, as (on, off).
+
+    'on' is the output that cells turn onto (falling), 'off' the one they leave (rising).
+    """
+    steps = step_transitions(table, timing)
+    on = [time_constant(time, output, start, stop) for time, output, start, stop, onto in steps if onto]
+    off = [time_constant(time, output, start, stop) for time, output, start, stop, onto in steps if not onto]
     return float(np.mean(on)), float(np.mean(off))
+
+
+def step_delay(table, timing, tau_on, tau_off):
+    """Dead time from the clock edge that a delayed single pole needs to cross 50% where the outputs do.
+
+    Each step gives t50 - edge - tau ln 2 with its own output's time constant, and the four are averaged.
+    """
+    delays = []
+    for time, output, start, stop, onto in step_transitions(table, timing):
+        initial = value_at(time, output, start)
+        final = mean_over(time, output, stop - FINAL_NS * 1e-9, stop)
+        half = crossing(time, output, 0.5 * (initial + final), start, stop, rising=final > initial)
+        delays.append(half - start - (tau_on if onto else tau_off) * math.log(2.0))
+    return float(np.mean(delays))
 
 
 # ngspice prefixes each printed vector with its plot, and code n must come from the (n + 1)th op.

@@ -2,16 +2,16 @@ import sys
 
 import numpy as np
 
-from measure import dac_model, fit
-from measure.decks import cpu_seconds, run_deck, setting
+from measure import dac_model
+from measure.decks import cpu_seconds, setting
+from measure.model import fit_static, fit_timing
 from measure.waveform import MeasurementError, report, run_folder
 
 UPDATES = 8192
 CYCLES = 83  # prime to the record length, so no two samples share a phase
 
-# Samples sit a whole update, over 20 time constants, after their edge, so the time constant does not
-# reach them. The model keeps its default and steps its exponential coarsely to save time.
-TIME_CONSTANT_NS = 0.43
+# Samples sit a whole update, over 15 time constants, after their edge, so the model steps its exponentials
+# coarsely to save time.
 TIME_STEP_NS = 0.1
 
 
@@ -56,11 +56,10 @@ def write_spectrum(path, samples, cycles=CYCLES):
 
 def measure(folder):
     supply = float(setting("SIGNOFF_VDD"))
-    run_deck("cell_currents", folder)
-    cells = fit.cell_currents(folder / "cell_currents.txt")
-    load = fit.load_resistance(folder / "load.txt")
+    cells, reference, load = fit_static(folder)
+    timing = fit_timing(folder)
 
-    values = dac_model.parameters(cells, TIME_CONSTANT_NS, load, supply)
+    values = dac_model.parameters(cells, load, supply, reference, timing)
     values["time_step"] = TIME_STEP_NS
     outp, outn = dac_model.run(values, tone_codes(), folder)
     differential = outn - outp
@@ -70,6 +69,8 @@ def measure(folder):
         "sfdr_dbc": dbc,
         "spur_bin": spur,
         "full_scale_ma": sum(cells.values()) * 1e3,
+        "tau_on_ns": timing["time_constant_on"],
+        "tau_off_ns": timing["time_constant_off"],
         "cpu_s": cpu_seconds(),
     }
 

@@ -7,9 +7,9 @@ from pathlib import Path
 from measure.waveform import MeasurementError, report
 
 SEQUENCER = "rtl/vinca_testseq.sv"
-MODEL = "rtl/vinca_dac_model.sv"
+MODEL = ["rtl/vinca_dac_model.sv", "rtl/vinca_dwa.sv"]
 BENCHES = {
-    "sequence": ([SEQUENCER, MODEL, "benches/testmode/sequence_tb.sv"], "failures"),
+    "sequence": ([SEQUENCER, *MODEL, "benches/testmode/sequence_tb.sv"], "failures"),
     "reset": ([SEQUENCER, "benches/testmode/reset_tb.sv"], "unknown_outputs"),
 }
 

@@ -8,7 +8,9 @@ vanalog vdda 0 {vdd}
 vbench vbench 0 {vdd}
 
 * REFERENCE AND BIAS
-xiref iin vbench bench_iref
+* The mirror's input current is read at iin, so that the model's full scale can follow iref.
+xiref iref vbench bench_iref
+viin iref iin 0
 xbias iin vbn vbc vdda 0 vinca_bias
 
 * ARRAY
@@ -31,7 +33,7 @@ isink_n probe_n 0 500u
 .control
 set num_threads=1
 set numdgt=12
-save i(voutp) i(voutn) v(vbench) v(vdda) v(probe_p) v(probe_n)
+save i(voutp) i(voutn) i(viin) v(vbench) v(vdda) v(probe_p) v(probe_n)
 
 * ALL CELLS TO OUTN
 op
@@ -39,6 +41,8 @@ let high = v(vbench)
 set high = $&high
 let off = -i(voutp)
 print off > cell_currents.txt
+let iin = i(viin)
+print iin > reference_current.txt
 let load_outp = (v(vdda) - v(probe_p)) / 500u
 let load_outn = (v(vdda) - v(probe_n)) / 500u
 print load_outp load_outn > load.txt

@@ -55,9 +55,11 @@ module sequence_tb;
         .current_b2(4.0 * UNIT),
         .current_b3(8.0 * UNIT),
         .current_b4(16.0 * UNIT),
-        .load_resistance(LOAD),
-        .supply(SUPPLY)
-    ) dac (.clk(clk), .code(seq), .outp(outp), .outn(outn));
+        .load_resistance(LOAD)
+    ) dac (
+        .d(seq), .clk(clk), .pd(1'b0), .test_en(1'b0), .dem_en(1'b0), .rst_n(1'b1), .done(),
+        .iref(UNIT * 8.0), .outp(outp), .outn(outn), .vdda(SUPPLY), .vddd(SUPPLY), .vss(0.0)
+    );
 
     int failures = 0;
 
