@@ -17,7 +17,7 @@ SEQUENCER := build/spice/vinca_testseq.spice
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
 .PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches spectrum tone test pytest signoff clean
-.PHONY: testmode flow testmode-ramp coupling gradient
+.PHONY: testmode flow testmode-ramp coupling gradient sfdr-seeds
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -141,6 +141,14 @@ tone: netlist layout $(SEQUENCER)
 spectrum: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) spectrum --corner $(TYPICAL) --samples 2 --out build/signoff/spectrum
 	$(PYTHON) scripts/plot_spectrum.py
+
+# Static model SFDR of the spectrum bench's tone for every linearity sample of a signoff run folder, with
+# dem_en low and high, through the model and its RTL rotation in Icarus. About 7 s a sample.
+SFDR_RUN := build/signoff/vinca
+SFDR_OUT := build/sfdr_seeds
+
+sfdr-seeds:
+	$(PYTHON) -m measure.sfdr_seeds $(SFDR_RUN) --out $(SFDR_OUT)
 
 # TEST SEQUENCER
 # The flow runs in build/flow, and the routed netlist is typed out as kit-cell transistors beside the other

@@ -7,13 +7,18 @@ from measure.waveform import MeasurementError
 UNIT = 3.90625e-6
 SUPPLY = 1.8
 LOAD = 400.0
+REFERENCE = 31.25e-6
 NOMINAL = {**{f"t{k}": 32 * UNIT for k in range(1, 8)}, **{f"b{j}": 2 ** j * UNIT for j in range(5)}}
 
 
-def play(tmp_path, codes, cells=NOMINAL, tau=0.43, **extra):
-    values = dac_model.parameters(cells, tau, LOAD, SUPPLY)
+def timing(tau_on=0.43, tau_off=None, delay=0.0):
+    return {"delay": delay, "time_constant_on": tau_on, "time_constant_off": tau_on if tau_off is None else tau_off}
+
+
+def play(tmp_path, codes, cells=NOMINAL, tau=0.43, dem_en=False, **extra):
+    values = dac_model.parameters(cells, LOAD, SUPPLY, REFERENCE, timing(tau))
     values.update(extra)
-    return dac_model.run(values, codes, tmp_path)
+    return dac_model.run(values, codes, tmp_path, dem_en)
 
 
 # KNOWN ANSWERS
@@ -51,25 +56,94 @@ def test_bit_four_is_sixteen_units(tmp_path):
     assert outp[0] == pytest.approx(SUPPLY - LOAD * 16 * UNIT, abs=1e-9)
 
 
+# The model starts with every cell off, so ten updates of code 0 settle before the step.
+SETTLE = [0] * 10
+
+
 def test_exponential_approach(tmp_path):
     # with a 1 ns update the sample sees exp(-1 / tau) of the step left, read at the last 10 ps update
     tau = 0.43
-    outp, outn = play(tmp_path, [0, 255], tau=tau, period=1.0, setup=0.5)
+    outp, outn = play(tmp_path, SETTLE + [255], tau=tau, period=1.0, setup=0.5)
     step = LOAD * 255 * UNIT
-    left_p = (outp[1] - (SUPPLY - step)) / step
-    left_n = (SUPPLY - outn[1]) / step
+    left_p = (outp[-1] - (SUPPLY - step)) / step
+    left_n = (SUPPLY - outn[-1]) / step
     for left in (left_p, left_n):
         assert np.exp(-1.0 / tau) - 1e-9 <= left <= np.exp(-0.99 / tau) + 1e-9
 
 
 def test_time_constant_twice_as_long(tmp_path):
-    outp_short, _ = play(tmp_path, [0, 255], tau=0.3, period=1.0, setup=0.5)
-    outp_long, _ = play(tmp_path, [0, 255], tau=0.6, period=1.0, setup=0.5)
+    outp_short, _ = play(tmp_path, SETTLE + [255], tau=0.3, period=1.0, setup=0.5)
+    outp_long, _ = play(tmp_path, SETTLE + [255], tau=0.6, period=1.0, setup=0.5)
     step = LOAD * 255 * UNIT
-    left_short = (outp_short[1] - (SUPPLY - step)) / step
-    left_long = (outp_long[1] - (SUPPLY - step)) / step
+    left_short = (outp_short[-1] - (SUPPLY - step)) / step
+    left_long = (outp_long[-1] - (SUPPLY - step)) / step
     assert left_short == pytest.approx(np.exp(-1.0 / 0.3), rel=0.05)
     assert left_long == pytest.approx(np.exp(-1.0 / 0.6), rel=0.03)
+
+
+def step_left(tmp_path, tau_on, tau_off, delay=0.0):
+    """Fractions of a full-scale step up left on outp (cells turn onto it) and outn (cells leave it) 1 ns on."""
+    values = dac_model.parameters(NOMINAL, LOAD, SUPPLY, REFERENCE, timing(tau_on, tau_off, delay))
+    values.update(period=1.0, setup=0.5)
+    outp, outn = dac_model.run(values, SETTLE + [255], tmp_path)
+    step = LOAD * 255 * UNIT
+    return (outp[-1] - (SUPPLY - step)) / step, (SUPPLY - outn[-1]) / step
+
+
+def test_output_that_the_cells_turn_onto_takes_tau_on(tmp_path):
+    onto, leaving = step_left(tmp_path, 0.3, 0.6)
+    assert onto == pytest.approx(np.exp(-1.0 / 0.3), rel=0.05)
+    assert leaving == pytest.approx(np.exp(-1.0 / 0.6), rel=0.03)
+
+
+def test_time_constants_the_other_way_round(tmp_path):
+    onto, leaving = step_left(tmp_path, 0.6, 0.3)
+    assert onto == pytest.approx(np.exp(-1.0 / 0.6), rel=0.03)
+    assert leaving == pytest.approx(np.exp(-1.0 / 0.3), rel=0.05)
+
+
+def test_delay_holds_the_step_back(tmp_path):
+    # 0.25 ns of delay leaves the sample 0.75 ns into the approach
+    onto, leaving = step_left(tmp_path, 0.4, 0.4, delay=0.25)
+    assert onto == pytest.approx(np.exp(-0.75 / 0.4), rel=0.05)
+    assert leaving == pytest.approx(np.exp(-0.75 / 0.4), rel=0.05)
+
+
+def test_full_scale_follows_iref(tmp_path):
+    values = dac_model.parameters(NOMINAL, LOAD, SUPPLY, REFERENCE)
+    values["reference_in"] = 0.5 * REFERENCE
+    outp, outn = dac_model.run(values, [0, 200, 255], tmp_path)
+    assert outp[1] == pytest.approx(SUPPLY - 0.5 * LOAD * 200 * UNIT, abs=1e-9)
+    assert outn[0] == pytest.approx(SUPPLY - 0.5 * LOAD * 255 * UNIT, abs=1e-9)
+    assert outp[2] == pytest.approx(SUPPLY - 0.5 * LOAD * 255 * UNIT, abs=1e-9)
+
+
+def rotation(codes):
+    """Unary cells on for each code with data-weighted averaging, pointer from 0: cell k when
+    ((k - 1) - pointer) mod 7 is below the count, then the pointer moves on by the count."""
+    pointer, cells = 0, []
+    for code in codes:
+        count = code // 32
+        cells.append([((k - 1 - pointer) % 7) < count for k in range(1, 8)])
+        pointer = (pointer + count) % 7
+    return cells
+
+
+def test_dem_en_rotates_the_unary_cells(tmp_path):
+    # each unary cell its own current, so the level tells which cells are on
+    cells = dict(NOMINAL)
+    for k in range(1, 8):
+        cells[f"t{k}"] = (32 + 0.01 * 2 ** (k - 1)) * UNIT
+    codes = [96, 64, 160, 31, 224, 32, 128, 255, 0, 100]
+    outp, _ = play(tmp_path, codes, cells, dem_en=True)
+    for code, level, unary in zip(codes, outp, rotation(codes)):
+        steered = sum(cells[f"t{k}"] for k in range(1, 8) if unary[k - 1])
+        steered += sum(cells[f"b{j}"] for j in range(5) if code >> j & 1)
+        assert level == pytest.approx(SUPPLY - LOAD * steered, abs=1e-9)
+    thermometer, _ = play(tmp_path, codes, cells, dem_en=False)
+    assert thermometer[0] == pytest.approx(SUPPLY - LOAD * sum(cells[f"t{k}"] for k in (1, 2, 3)), abs=1e-9)
+    assert thermometer[1] == pytest.approx(SUPPLY - LOAD * sum(cells[f"t{k}"] for k in (1, 2)), abs=1e-9)
+    assert abs(outp[1] - thermometer[1]) > 1e-5
 
 
 # BAD INPUT
@@ -79,16 +153,25 @@ def test_parameters_must_be_positive():
         cells = dict(NOMINAL)
         cells[name] = -cells[name]
         with pytest.raises(MeasurementError):
-            dac_model.parameters(cells, 0.43, LOAD, SUPPLY)
+            dac_model.parameters(cells, LOAD, SUPPLY, REFERENCE)
     with pytest.raises(MeasurementError):
-        dac_model.parameters(NOMINAL, float("nan"), LOAD, SUPPLY)
+        dac_model.parameters(NOMINAL, LOAD, SUPPLY, REFERENCE, timing(float("nan")))
+    with pytest.raises(MeasurementError):
+        dac_model.parameters(NOMINAL, LOAD, SUPPLY, REFERENCE, timing(delay=-0.1))
+    with pytest.raises(MeasurementError):
+        dac_model.parameters(NOMINAL, LOAD, SUPPLY, -REFERENCE)
 
 
 def test_missing_cell():
     cells = dict(NOMINAL)
     del cells["b3"]
     with pytest.raises(MeasurementError):
-        dac_model.parameters(cells, 0.43, LOAD, SUPPLY)
+        dac_model.parameters(cells, LOAD, SUPPLY, REFERENCE)
+
+
+def test_unknown_timing_parameter():
+    with pytest.raises(MeasurementError):
+        dac_model.parameters(NOMINAL, LOAD, SUPPLY, REFERENCE, {"time_constant": 0.43})
 
 
 def test_codes_out_of_range(tmp_path):
@@ -105,7 +188,7 @@ def test_unknown_parameter(tmp_path):
 
 def test_garbled_code_file(tmp_path):
     # the bench stops on a line that is not a code, which the command must report
-    values = dac_model.parameters(NOMINAL, 0.43, LOAD, SUPPLY)
+    values = dac_model.parameters(NOMINAL, LOAD, SUPPLY, REFERENCE)
     dac_model.run(values, [0, 1], tmp_path)
     (tmp_path / "model_codes.txt").write_text("0\nabc\n")
     with pytest.raises(MeasurementError):

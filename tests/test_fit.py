@@ -68,11 +68,11 @@ def test_load_resistance_out_of_range_or_missing(tmp_path):
 
 # TIME CONSTANTS
 
-def step_table(tau_on, tau_off, dt=2e-12):
+def step_table(tau_on, tau_off, dt=2e-12, delay=0.0):
     """Clock edges at 2, 12 and 22 ns; code 0, full scale, then 0, with the edge's 50% point as start."""
     time = np.arange(0, 32e-9 + dt / 2, dt)
     clock = synthetic.clock(time, 2e-9, 10e-9)
-    edges = [2.05e-9, 12.05e-9, 22.05e-9]
+    edges = [2.05e-9 + delay, 12.05e-9 + delay, 22.05e-9 + delay]
     high, low = SUPPLY, SUPPLY - LOAD * 255 * UNIT
 
     def output(first, second, tau_first, tau_second):
@@ -117,6 +117,33 @@ def test_step_missing_a_column_or_an_edge():
     table, timing = step_table(0.4e-9, 0.5e-9)
     with pytest.raises(MeasurementError):
         fit.step_time_constants(table, {"edges_s": [2e-9, 12e-9]})
+
+
+def test_delay_of_the_step():
+    table, timing = step_table(0.40e-9, 0.55e-9, delay=0.3e-9)
+    assert fit.step_delay(table, timing, 0.40e-9, 0.55e-9) == pytest.approx(0.3e-9, abs=3e-12)
+
+
+def test_delay_of_a_step_with_no_dead_time():
+    table, timing = step_table(0.55e-9, 0.40e-9)
+    assert fit.step_delay(table, timing, 0.55e-9, 0.40e-9) == pytest.approx(0.0, abs=3e-12)
+
+
+def test_delay_takes_each_output_with_its_own_time_constant():
+    # a time constant 0.2 ns too long on the outputs that the cells turn onto moves two of the four 50%
+    # points by 0.2 ln 2, and the mean by half of that
+    table, timing = step_table(0.40e-9, 0.55e-9, delay=0.3e-9)
+    longer_on = fit.step_delay(table, timing, 0.60e-9, 0.55e-9)
+    longer_off = fit.step_delay(table, timing, 0.40e-9, 0.75e-9)
+    assert longer_on == pytest.approx(0.3e-9 - 0.1e-9 * np.log(2), abs=3e-12)
+    assert longer_off == pytest.approx(0.3e-9 - 0.1e-9 * np.log(2), abs=3e-12)
+
+
+def test_delay_of_a_step_that_starts_at_full_scale():
+    table, timing = step_table(0.4e-9, 0.5e-9, delay=0.3e-9)
+    table["v(outp)"], table["v(outn)"] = table["v(outn)"], table["v(outp)"]
+    with pytest.raises(MeasurementError):
+        fit.step_delay(table, timing, 0.4e-9, 0.5e-9)
 
 
 # CODE SWEEP

@@ -41,3 +41,65 @@ def test_short_run_fails():
     table = {name: values[:4000] for name, values in bench(0.0).items()}
     with pytest.raises(MeasurementError):
         ramp.measure(table, TIMING)
+
+
+# HEADER OF THE RUN'S OWN DECK
+
+DECK = """* run at tt, 1.8 V, 27 C
+.param MC_MM_SWITCH=0
+.include /kit/models_fet.spice
+.option seed=1 reltol=1e-4 klu
+.temp 27
+.param vdd=1.8
+.include cells.spice
+.subckt bench_iref iref vbench
+.ends bench_iref
+.param vdd=1.8
+"""
+
+
+def test_header_is_what_precedes_the_netlist():
+    header = ramp.deck_header(DECK)
+    assert header.splitlines()[-1] == ".param vdd=1.8"
+    assert ".include /kit/models_fet.spice" in header
+    assert "cells.spice" not in header and "bench_iref" not in header
+
+
+def test_header_with_a_quoted_netlist_name():
+    header = ramp.deck_header(DECK.replace(".include cells.spice", '.include "cells.spice"'))
+    assert header.splitlines()[-1] == ".param vdd=1.8"
+
+
+def test_deck_without_its_netlist_or_supply_fails():
+    with pytest.raises(MeasurementError):
+        ramp.deck_header(DECK.replace(".include cells.spice", ".include other.spice"))
+    with pytest.raises(MeasurementError):
+        ramp.deck_header(DECK.replace(".param vdd=1.8\n.include", ".include"))
+
+
+# LEVELS AND REFERENCE
+
+def test_levels_code_by_code():
+    outp, outn = ramp.levels(bench(0.0), TIMING)
+    assert outp.size == 256 and outn.size == 256
+    assert outp[0] == pytest.approx(VDD, abs=1e-12)
+    assert outp[100] == pytest.approx(VDD - 100 * LSB, abs=1e-9)
+    assert outn[100] == pytest.approx(VDD - 155 * LSB, abs=1e-9)
+
+
+def test_iref_current(tmp_path):
+    path = tmp_path / "iref_current.txt"
+    path.write_text("iref = 3.077735967783e-05\n")
+    assert ramp.iref_current(path) == pytest.approx(30.77735967783e-6, rel=1e-12)
+
+
+def test_iref_current_out_of_range_garbled_or_missing(tmp_path):
+    path = tmp_path / "iref_current.txt"
+    path.write_text("iref = 3.08e-08\n")
+    with pytest.raises(MeasurementError):
+        ramp.iref_current(path)
+    path.write_text("iin = 3.08e-05\n")
+    with pytest.raises(MeasurementError):
+        ramp.iref_current(path)
+    with pytest.raises(MeasurementError):
+        ramp.iref_current(tmp_path / "absent.txt")

@@ -60,10 +60,13 @@ module vinca_dac_model_tb #(
         samples = $fopen(sample_name, "w");
         if (samples == 0) $fatal(1, "cannot write %s", sample_name);
 
-        // one clock pulse opens the model's clock gate before the first code
-        #(setup) clk = 1'b1;
-        #(period / 2) clk = 1'b0;
-        #(period / 2 - setup);
+        // two clock pulses before the first code: the first opens the model's clock gate, and the falling
+        // edge of the second takes dem_en into the rotation
+        repeat (2) begin
+            #(setup) clk = 1'b1;
+            #(period / 2) clk = 1'b0;
+            #(period / 2 - setup);
+        end
 
         count = 0;
         while ($fscanf(codes, "%d\n", value) == 1) begin
