@@ -16,13 +16,14 @@ module vinca_dac_model #(
     parameter real current_b4 = 62.5e-6,
     parameter real reference = 31.25e-6,        // A into iref at which the cell currents hold
     parameter real load_resistance = 400.0,     // ohm, each output to vdda
-    parameter real delay = 0.0,                 // ns, clock edge to the start of the output step
-    parameter real time_constant_on = 0.43,     // ns, output that the cells turn onto (falling)
-    parameter real time_constant_off = 0.43,    // ns, output that the cells leave (rising)
+    // Timing as the model bench fits it at tt_027C_1v80 from the step through the drawn driver row
+    parameter real delay = 0.689,               // ns, clock edge to the start of the output step
+    parameter real time_constant_on = 0.490,    // ns, output that the cells turn onto (falling)
+    parameter real time_constant_off = 0.530,   // ns, output that the cells leave (rising)
     // Held bias: a power-down up to retention_time wakes from the held lines. After a longer one the
     // lines have drifted, and the cells stay off for recharge_time while the mirror restores them. The
     // macro woke in 183 ns after 3 ms and in 823 ns after any longer power-down at ff_085C_1v98, against
-    // 16.4 ns from held lines (datasheet, Retention of the held bias and Wake-up).
+    // 16.4 ns from held lines there after 10 us (datasheet, Retention of the held bias and Specification rows).
     parameter real retention_time = 3.0e6,      // ns
     parameter real recharge_time = 806.0,       // ns, 823 ns less the wake from held lines
     parameter real time_step = 0.01,            // ns between output updates while settling

@@ -2,8 +2,7 @@
 `timescale 1ns/1ps
 
 module model_check_tb #(
-    // Load, delay and time constants as the model bench fits them from the DC decks and the step through
-    // the drawn driver row at tt_027C_1v80
+    // Load, delay and time constants as the model bench fits them at tt_027C_1v80
     parameter real LOAD = 400.15,
     parameter real DELAY = 0.689,
     parameter real TAU_ON = 0.490,
@@ -21,10 +20,11 @@ module model_check_tb #(
     localparam real SAMPLE_LEAD = 0.5;          // ns before the next rising edge
 
     // TRANSISTOR FIGURES
-    // Step through the drawn driver row at tt_027C_1v80 (model bench): 10-90% time constants and the 50%
-    // points after the clock edge of the output that the cells turn onto and the one that they leave. Wake
-    // into mid-scale after 10 us of power-down at tt_027C_1v80 (wake bench), and after a power-down longer
-    // than the 3 ms retention at ff_085C_1v98 (retention runs), both from the falling edge of pd.
+    // The step through the drawn driver row at tt_027C_1v80 (step deck of the model bench, CI run of 1d7ff2c):
+    // 10-90% time constants and 50% points after the clock edge, of the output that the cells turn onto and
+    // of the one that they leave. The wake into mid-scale after 10 us of power-down at tt_027C_1v80 (wake
+    // bench, same run), and after a power-down longer than the 3 ms retention at ff_085C_1v98 (make
+    // retention on b1d338b), both from the falling edge of pd.
     localparam real STEP_TAU_ON = 0.490;
     localparam real STEP_TAU_OFF = 0.530;
     localparam real STEP_HALF_ON = 1.013;
