@@ -174,9 +174,9 @@ module vinca_dac_model #(
                    vdda - vss, vddd - vss, $realtime);
 
     // OUTPUTS
-    // Each output is vdda - R I + x_on + x_off. Current that arrives on an output adds R dI to x_on, which
-    // decays with time_constant_on, and current that leaves it takes R dI from x_off, which decays with
-    // time_constant_off.
+    // Each output is vdda - R I + on + off. Current that arrives on an output adds R dI to its on part,
+    // which decays with time_constant_on, and current that leaves it takes R dI from its off part, which
+    // decays with time_constant_off. A change of iref counts as current arriving or leaving.
     logic [CELLS-1:0] last_p = '0, last_n = '0;
     real scale = 1.0, last_scale = 1.0;
     real current_p = 0.0, current_n = 0.0;
