@@ -72,7 +72,7 @@ Model
 - **Reference current through vinca_pd.** The model fitted from the DC decks stood 0.34 LSB off the ramp's settled levels at code 0 on outn at tt_027C_1v80, and 0.30 LSB at code 255 on outp. The bench source gives 30.810 uA straight into vinca_bias but 30.777 uA through the iref switch of vinca_pd, whose 24 mV drop moves the source along its output resistance, and the full scale follows. The model now takes iref as an input, the cell-current deck prints the current it was taken at, and the ramp's post drives the model with the current of a DC deck of the iref path through vinca_pd (benches/model/reference.sp). What is left, 0.072 LSB at code 0 on outn, is the settling of the first codes after the first clock edge (Known behaviour). From code 32 on the largest difference is 0.025, 0.031 and 0.029 LSB at tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98.
 - **No header file in a deck bench's post.** signoff sets SIGNOFF_HEADER for the post of a deck bench but writes header.spice only for command benches, so the ramp's post cannot include it. The post takes the lines ahead of ``.include cells.spice`` in the deck that signoff ran (run.sp), which hold the same models, options and corner, and fails if it does not find them.
 - **First capture after a release is not rotated.** vinca_dwa runs on clk_cells, whose gate is closed while off is high, and off clears its registered dem_en. dem_en is therefore taken again only at the first falling edge of clk_cells after the release, and the first code after every release is steered as the thermometer gives it, with the pointer left at 0. The model keeps this, since it instantiates the RTL, and the code-file testbench clocks twice before its first code.
-- **Held bias in the model.** A power-down up to the 3 ms retention of ff_085C_1v98 wakes from the held lines through the clock gate as in the macro (16.35 ns against 16.82 ns of the wake bench at tt_027C_1v80). After a longer one the model holds the cells off for 806 ns and then wakes the same way, which gives 816 ns against the 823 ns measured. The slow corner's longer retention was never run, so the model takes the fast corner's figures at every corner.
+- **Held bias in the model.** The model keeps the two statements of the datasheet: a wake within 200 ns after up to 3 ms of power-down, and 823 ns once the held lines have drifted to their end state. Up to retention_time (3 ms) it wakes from the held lines through the clock gate as the macro does after 10 us (16.35 ns against the wake bench's 16.82 ns at tt_027C_1v80), and after a longer power-down it holds the cells off for 806 ns and then wakes the same way (816 ns). In between the macro's wake grows with the hold (113, 183, 238, 313 and 433 ns after 1, 3, 5, 10 and 30 ms at ff_085C_1v98), so the model is early below 3 ms and late from 3 ms until the lines reach their end state. The slow corner's longer retention was never run, so the model takes the fast corner's figures at every corner.
 
 Test sequencer
 --------------

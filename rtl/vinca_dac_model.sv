@@ -20,10 +20,11 @@ module vinca_dac_model #(
     parameter real delay = 0.689,               // ns, clock edge to the start of the output step
     parameter real time_constant_on = 0.490,    // ns, output that the cells turn onto (falling)
     parameter real time_constant_off = 0.530,   // ns, output that the cells leave (rising)
-    // Held bias: a power-down up to retention_time wakes from the held lines. After a longer one the
-    // lines have drifted, and the cells stay off for recharge_time while the mirror restores them. The
-    // macro woke in 183 ns after 3 ms and in 823 ns after any longer power-down at ff_085C_1v98, against
-    // 16.4 ns from held lines there after 10 us (datasheet, Retention of the held bias and Specification rows).
+    // Held bias: a power-down up to retention_time wakes from the held lines. After a longer one the model
+    // takes the lines as drifted to their end state and holds the cells off for recharge_time while the
+    // mirror restores them. At ff_085C_1v98 the macro wakes within 200 ns after up to 3 ms (183 ns at 3 ms)
+    // and in 823 ns from the end state, against 16.4 ns after 10 us (datasheet, Retention of the held bias;
+    // Recorded runs, Retention of the held bias).
     parameter real retention_time = 3.0e6,      // ns
     parameter real recharge_time = 806.0,       // ns, 823 ns less the wake from held lines
     parameter real time_step = 0.01,            // ns between output updates while settling

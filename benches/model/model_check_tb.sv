@@ -23,15 +23,18 @@ module model_check_tb #(
     // The step through the drawn driver row at tt_027C_1v80 (step deck of the model bench, CI run of 1d7ff2c):
     // 10-90% time constants and 50% points after the clock edge, of the output that the cells turn onto and
     // of the one that they leave. The wake into mid-scale after 10 us of power-down at tt_027C_1v80 (wake
-    // bench, same run), and after a power-down longer than the 3 ms retention at ff_085C_1v98 (make
-    // retention on b1d338b), both from the falling edge of pd.
+    // bench, same run). At ff_085C_1v98 (make retention on b1d338b) the wake stays within 200 ns up to the
+    // 3 ms retention and is 823 ns after a hold of 10 s, where the held lines have reached their end state.
+    // All are taken from the falling edge of pd.
     localparam real STEP_TAU_ON = 0.490;
     localparam real STEP_TAU_OFF = 0.530;
     localparam real STEP_HALF_ON = 1.013;
     localparam real STEP_HALF_OFF = 1.072;
     localparam real WAKE = 16.82;
     localparam real COLD_WAKE = 823.0;
+    localparam real HELD_WAKE_LIMIT = 200.0;
     localparam real RETENTION = 3.0e6;
+    localparam real END_STATE_HOLD = 1.0e10;
     localparam real TOLERANCE = 0.05;           // of each transistor figure
     localparam real LEVEL_TOLERANCE = 1e-6;     // V, the rest of a full-scale step after 9.5 ns is 0.04 uV
 
@@ -224,7 +227,7 @@ module model_check_tb #(
 
     // WAKE
     // From the falling edge of pd to the last exit of either output from 0.5 LSB of its final level.
-    task automatic wake_into_mid_scale(input realtime held, input real figure, input string name);
+    task automatic wake_into_mid_scale(input realtime held, input real window, output real wake);
         real band, final_p, final_n;
         realtime released, last_outside;
         int stop_cycles;
@@ -241,7 +244,7 @@ module model_check_tb #(
             #(PERIOD / 2.0);
         end
         if ($abs(outp - SUPPLY) > band || $abs(outn - SUPPLY) > band)
-            fail($sformatf("%s: outputs %0.4f and %0.4f V in power-down, not at vdda", name, outp, outn));
+            fail($sformatf("outputs %0.4f and %0.4f V in power-down, not at vdda", outp, outn));
         #(held);
         // release 2.05 ns after a falling edge of clk, as the wake bench does
         clk = 1'b1;
@@ -249,7 +252,7 @@ module model_check_tb #(
         #2.05 pd = 1'b0;
         released = $realtime;
         last_outside = released;
-        stop_cycles = int'((figure * 1.5 + 30.0) / PERIOD);
+        stop_cycles = int'(window / PERIOD);
         #(PERIOD / 2.0 - 2.05);
         repeat (stop_cycles) begin
             clk = 1'b1;
@@ -263,7 +266,7 @@ module model_check_tb #(
                 if ($abs(outp - final_p) > band || $abs(outn - final_n) > band) last_outside = $realtime;
             end
         end
-        against_figure(name, last_outside - released, figure);
+        wake = last_outside - released;
     endtask
 
     // RUN
@@ -271,6 +274,7 @@ module model_check_tb #(
     logic [7:0] code_now, code_next;
     logic [8:0] want;
     logic [7:0] held_code = 8'd77;
+    real wake;
 
     initial begin
         // START-UP
@@ -404,9 +408,13 @@ module model_check_tb #(
         check_level("dem_en low again, code 0", 7'h00, 5'h00, 1.0);
 
         // WAKE
-        wake_into_mid_scale(1.0e4, WAKE, "wake_ns");
-        wake_into_mid_scale(RETENTION * 0.9, WAKE, "wake_held_ns");
-        wake_into_mid_scale(RETENTION * 1.5, COLD_WAKE, "cold_wake_ns");
+        wake_into_mid_scale(1.0e4, 60.0, wake);
+        against_figure("wake_ns", wake, WAKE);
+        wake_into_mid_scale(0.9 * RETENTION, 250.0, wake);
+        $display("measured wake_held_ns %0.4f against %0.4f", wake, HELD_WAKE_LIMIT);
+        if (!(wake <= HELD_WAKE_LIMIT)) fail($sformatf("wake_held_ns %0.4f ns over %0.1f ns", wake, HELD_WAKE_LIMIT));
+        wake_into_mid_scale(END_STATE_HOLD, 1300.0, wake);
+        against_figure("cold_wake_ns", wake, COLD_WAKE);
 
         $display("errors = %0d", errors);
         $finish;
