@@ -1448,6 +1448,247 @@ The planted fault array_last_row_dropped (``signoff sim signoff/vinca.toml spect
 
 ``signoff run signoff/vinca.toml --only faults -j 2`` on the same commit with the fault's entry added gave the same figures in signoff's own patched copy and build (sfdr missed at both samples, 43.061 and 43.035 dBc). The group gave no verdict, because for ``--only faults`` signoff reruns every row of the clean design in one run, and that run stopped at its 60-minute time-out after the linearity, settle, wake and ramp benches (57 CPU-minutes user in all). In a whole ``signoff run`` the faults take the clean figures of the spec check.
 
+Model of the whole macro
+------------------------
+
+vinca_dac_model now has every pin of the macro: the sequencer and the rotation of dem_en are their RTL inside it, the full scale follows iref, and the outputs move after a clock-to-output delay with one time constant for the output that the cells turn onto and another for the one that they leave. Each run below is ``signoff sim`` at tt_027C_1v80 on commit 16f6d5d, beside at most one other run, except where it says otherwise. d79fcbe changes only comments of the model and the wake checks of the model bench, whose run is on d79fcbe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Wall, CPU
+     - Figures
+   * - ``signoff sim signoff/vinca.toml model --corner tt_027C_1v80``
+     - 1 min 23 s, 74.8 CPU-s (cpu_s)
+     - error_lsb 0.0023 (model_agreement, limit 0.25), delay_ns 0.689, tau_on_ns 0.490, tau_off_ns 0.530, full_scale_ma 0.982 at reference_ua 30.810, load_ohm 400.15
+   * - ``signoff sim signoff/vinca.toml spectrum --corner tt_027C_1v80 --samples 2 -j 1``
+     - 1 min 19 s, cpu_s 35.9 and 34.8 with the ramp beside it (2.5 and 2.4 before the step was fitted)
+     - sfdr_dbc 68.22 and 68.21 (sfdr, limit 50; sfdr_high, 56), tau_on_ns 0.491 and 0.493, tau_off_ns 0.530 and 0.532
+   * - ``signoff sim signoff/vinca.toml ramp --corner tt_027C_1v80``
+     - 7 min 18 s, 7 min 17 s of CPU, of which the model's part of the post 3.2 CPU-s
+     - inl_lsb 0.0346 as before, model_error_lsb 0.0722 at code 0 on outn (model_ramp, limit 0.25), model_iref_ua 30.777 against model_reference_ua 30.810
+   * - ``signoff sim signoff/vinca.toml model_check --corner tt_027C_1v80`` on d79fcbe
+     - 11 s, 11.9 CPU-s
+     - errors 0 (model_bench, limit 0)
+   * - ``signoff sim signoff/vinca.toml testmode --corner tt_027C_1v80``
+     - 2 s
+     - failures 0, unknown_outputs 0. The planted carry-side fault, applied to a copy, gives 119 failures
+
+The ramp's post at the other corners was run by hand on the ramp folders of the CI run of 1d7ff2c (their run.sp, cells.spice and ramp.dat, with signoff's start-up lines for ngspice), not judged: model_error_lsb 0.076 at ss_n40C_1v62 and 0.202 at ff_085C_1v98, both at code 0 on outn, in 3.5 and 3.9 CPU-s. From code 32 on the largest difference is 0.025, 0.031 and 0.029 LSB at tt, ss and ff. The rest lies in the first codes, which still settle from the first clock edge (Design notes, Known behaviour).
+
+The model bench against the transistor figures that it names, with 5% allowed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - 10-90% time constant, output that the cells turn onto
+     - 0.4903 ns
+     - 0.490 ns, step of the model bench at tt_027C_1v80
+   * - 10-90% time constant, output that the cells leave
+     - 0.5303 ns
+     - 0.530 ns, same step
+   * - 50% point after the clock edge, onto and leaving
+     - 1.0288 and 1.0567 ns
+     - 1.013 and 1.072 ns, same step
+   * - Wake into mid-scale after 10 us of power-down
+     - 16.35 ns
+     - 16.82 ns, wake bench at tt_027C_1v80, CI of 1d7ff2c
+   * - Wake after 2.7 ms, under the retention
+     - 16.35 ns
+     - within 200 ns up to 3 ms, ``make retention`` at ff_085C_1v98 on b1d338b
+   * - Wake after 10 s, lines at their end state
+     - 816.35 ns
+     - 823.1 ns, same runs
+
+The bench also checks every code's level with dem_en low, the first edge before the clock gate opens, the full scale against iref, 257 codes with dem_en high against the rotation as specified and the use of each unary cell (128 of 896 each), the pointer cleared by a power-down, the whole test sequence with rst_n, done and the rotation bypassed, a reset after the sequence, and the exit from test mode. A copy of vinca_dwa whose pointer moves one cell too far, and the two time constants swapped, each fail it (tests/test_model_check.py).
+
+``make sfdr-seeds SFDR_RUN=`` the run folder of the CI run of 1d7ff2c on d79fcbe's tree (6 min 6 s wall, 6.1 CPU-minutes, one Icarus run at a time): the static SFDR of the spectrum bench's tone (8192 updates, 83 cycles) through the model with the cell currents of each linearity sample, with the RTL rotation in Icarus. An exact 8-bit staircase gives 68.22 dBc in both modes. A sum of the same currents in Python gives the same dem_en-low figures to 0.01 dB for the five samples checked (seeds 14 at each corner, 17 at tt and ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dem_en low, min, median, max
+     - Worst seed
+     - dem_en high, min, median, max
+     - Worst seed
+   * - tt_027C_1v80
+     - 66.03, 68.21, 68.33 dBc
+     - 14
+     - 68.14, 68.22, 68.30 dBc
+     - 7
+   * - ss_n40C_1v62
+     - 64.48, 68.19, 68.35 dBc
+     - 14
+     - 68.13, 68.22, 68.32 dBc
+     - 7
+   * - ff_085C_1v98
+     - 67.16, 68.22, 68.32 dBc
+     - 14
+     - 68.15, 68.22, 68.29 dBc
+     - 7
+
+With dem_en low, seed 14 is the worst at every corner, its largest spur the second harmonic (bin 166), and seeds 16 and 17 follow at ss_n40C_1v62 (66.79 and 66.46 dBc). With dem_en high every seed lies within 0.1 dB of the staircase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - tt_027C_1v80, dem_en low
+     - tt_027C_1v80, dem_en high
+     - ss_n40C_1v62, dem_en low
+     - ss_n40C_1v62, dem_en high
+     - ff_085C_1v98, dem_en low
+     - ff_085C_1v98, dem_en high
+   * - 1
+     - 68.22
+     - 68.26
+     - 68.23
+     - 68.26
+     - 68.22
+     - 68.26
+   * - 2
+     - 68.21
+     - 68.20
+     - 68.20
+     - 68.20
+     - 68.21
+     - 68.20
+   * - 3
+     - 68.28
+     - 68.25
+     - 68.29
+     - 68.26
+     - 68.27
+     - 68.25
+   * - 4
+     - 68.19
+     - 68.21
+     - 68.19
+     - 68.21
+     - 68.19
+     - 68.21
+   * - 5
+     - 68.20
+     - 68.22
+     - 68.20
+     - 68.22
+     - 68.20
+     - 68.22
+   * - 6
+     - 68.22
+     - 68.20
+     - 68.22
+     - 68.20
+     - 68.22
+     - 68.20
+   * - 7
+     - 68.16
+     - 68.14
+     - 68.15
+     - 68.13
+     - 68.17
+     - 68.15
+   * - 8
+     - 68.26
+     - 68.26
+     - 68.27
+     - 68.26
+     - 68.26
+     - 68.25
+   * - 9
+     - 68.18
+     - 68.21
+     - 68.18
+     - 68.20
+     - 68.18
+     - 68.20
+   * - 10
+     - 68.17
+     - 68.17
+     - 67.88
+     - 68.16
+     - 68.17
+     - 68.17
+   * - 11
+     - 68.16
+     - 68.21
+     - 68.15
+     - 68.21
+     - 68.17
+     - 68.21
+   * - 12
+     - 68.30
+     - 68.23
+     - 68.32
+     - 68.23
+     - 68.29
+     - 68.23
+   * - 13
+     - 68.33
+     - 68.30
+     - 68.35
+     - 68.32
+     - 68.32
+     - 68.29
+   * - 14
+     - 66.03
+     - 68.22
+     - 64.48
+     - 68.22
+     - 67.16
+     - 68.22
+   * - 15
+     - 68.32
+     - 68.29
+     - 68.34
+     - 68.30
+     - 68.31
+     - 68.28
+   * - 16
+     - 68.21
+     - 68.23
+     - 66.79
+     - 68.23
+     - 68.21
+     - 68.23
+   * - 17
+     - 67.98
+     - 68.29
+     - 66.46
+     - 68.31
+     - 68.26
+     - 68.29
+   * - 18
+     - 68.24
+     - 68.20
+     - 68.24
+     - 68.19
+     - 68.24
+     - 68.20
+   * - 19
+     - 68.16
+     - 68.19
+     - 68.14
+     - 68.19
+     - 68.16
+     - 68.20
+   * - 20
+     - 68.24
+     - 68.22
+     - 68.06
+     - 68.21
+     - 68.24
+     - 68.22
+
+``python3 -m pytest -q tests`` on d79fcbe: 293 passed in 45 s wall (52 CPU-s). The tests of the new measurements take 42 CPU-s, most of it the two runs of the model bench and the model runs of the SFDR command.
+
+CPU added to a ``.ci/run``, from the runs above: the spectrum's step fit 55 to 65 CPU-s for its two samples, the ramp's model part about 11 CPU-s at its three corners, the model bench 12 CPU-s, and the new tests 42 CPU-s, about 2.2 CPU-minutes in all. A whole ``.ci/run`` was not made.
+
 History
 -------
 
