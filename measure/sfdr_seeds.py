@@ -13,6 +13,8 @@ SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
 LOAD_OHM = 400.0  # the static SFDR of outn - outp does not depend on the load or the supply
 SUPPLY = 1.8
 REFERENCE = 31.25e-6
+UNITS = {**{f"t{k}": 32 for k in range(1, 8)}, **{f"b{j}": 2 ** j for j in range(5)}}
+UNIT = REFERENCE / 8  # vinca_bias takes 8 units at iin
 
 
 def samples(run):
@@ -69,8 +71,7 @@ def main(arguments=None):
     out = Path(options.out)
     try:
         found = samples(options.run)
-        staircase = sample_sfdr({name: (2 ** (int(name[1]) if name[0] == "b" else 5)) * REFERENCE / 8
-                                 for name in fit.CELLS}, out / "staircase")
+        staircase = sample_sfdr({name: units * UNIT for name, units in UNITS.items()}, out / "staircase")
         print(f"exact staircase: {staircase[0]:.2f} dBc, dem_en high {staircase[1]:.2f} dBc")
         print("corner sample sfdr_dem_low_dbc sfdr_dem_high_dbc")
         results = {}
