@@ -1,3 +1,4 @@
+import os
 import re
 import sys
 
@@ -84,12 +85,22 @@ def model_agreement(folder, outp, outn):
     }
 
 
+def compares_model(environment=os.environ):
+    """Whether the run holds no mismatch sample.
+
+    The DC decks would draw a mismatch sample of their own, not the ramp's, so the model is compared only
+    with the ramp of the nominal devices.
+    """
+    return not environment.get("SIGNOFF_SEED")
+
+
 def main():
     try:
         folder = run_folder()
         table, timing = read_table(folder / "ramp.dat"), read_timing(folder / "ramp_timing.txt")
         figures = measure(table, timing)
-        figures |= model_agreement(folder, *levels(table, timing))
+        if compares_model():
+            figures |= model_agreement(folder, *levels(table, timing))
     except MeasurementError as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1

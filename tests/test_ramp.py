@@ -103,3 +103,9 @@ def test_iref_current_out_of_range_garbled_or_missing(tmp_path):
         ramp.iref_current(path)
     with pytest.raises(MeasurementError):
         ramp.iref_current(tmp_path / "absent.txt")
+
+
+def test_model_compared_only_without_a_mismatch_sample():
+    assert ramp.compares_model({"SIGNOFF_SEED": ""})
+    assert ramp.compares_model({})
+    assert not ramp.compares_model({"SIGNOFF_SEED": "70001"})
