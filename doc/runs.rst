@@ -1467,7 +1467,7 @@ vinca_dac_model now has every pin of the macro: the sequencer and the rotation o
      - sfdr_dbc 68.22 and 68.21 (sfdr, limit 50; sfdr_high, 56), tau_on_ns 0.491 and 0.493, tau_off_ns 0.530 and 0.532
    * - ``signoff sim signoff/vinca.toml ramp --corner tt_027C_1v80``
      - 7 min 18 s, 7 min 17 s of CPU, of which the model's part of the post 3.2 CPU-s
-     - inl_lsb 0.0346 as before, model_error_lsb 0.0722 at code 0 on outn (model_ramp, limit 0.25), model_iref_ua 30.777 against model_reference_ua 30.810
+     - inl_lsb 0.0346 as before, model_error_lsb 0.0722 at code 0 on outn (model_ramp, limit 0.25), model_iref_ua 30.777 against model_reference_ua 30.810. The same again on 59b031a, whose post leaves the model out under a mismatch sample (6 min 42 s wall)
    * - ``signoff sim signoff/vinca.toml model_check --corner tt_027C_1v80`` on d79fcbe
      - 11 s, 11.9 CPU-s
      - errors 0 (model_bench, limit 0)
@@ -1685,7 +1685,7 @@ With dem_en low, seed 14 is the worst at every corner, its largest spur the seco
      - 68.24
      - 68.22
 
-``python3 -m pytest -q tests`` on d79fcbe: 293 passed in 45 s wall (52 CPU-s). The tests of the new measurements take 42 CPU-s, most of it the two runs of the model bench and the model runs of the SFDR command.
+``python3 -m pytest -q tests`` on 59b031a: 294 passed in 54 s wall (60 CPU-s) beside the ramp. The tests of the new measurements take 42 CPU-s, most of it the two runs of the model bench and the model runs of the SFDR command.
 
 CPU added to a ``.ci/run``, from the runs above: the spectrum's step fit 55 to 65 CPU-s for its two samples, the ramp's model part about 11 CPU-s at its three corners, the model bench 12 CPU-s, and the new tests 42 CPU-s, about 2.2 CPU-minutes in all. A whole ``.ci/run`` was not made.
 
