@@ -1,0 +1,140 @@
+import argparse
+import sys
+
+import numpy as np
+
+from measure.decks import ROOT, cpu_seconds, run_deck
+from measure.glitch import glitch_impulse, worst
+from measure.settle import FINAL_NS, clock_edges
+from measure.tone import stimulus
+from measure.waveform import MeasurementError, column, mean_over, read_table, report, run_folder, settling_time
+
+PERIOD_S = 10e-9
+LEAD = 4  # updates of code 0 before the first step
+STEPS = [255, 0, 255, 0, 255, 0]
+CARRIES = [32 * k for k in range(1, 8)]
+HELD_CODE = 128
+HELD = 12  # updates of the held code
+HELD_SKIP = 2  # updates after the held code lands before the feedthrough is read
+FULL_SCALE_BAND = 1e-3  # 0.1% of the output's full-scale swing
+
+
+def played_codes():
+    """Code 0 as a lead-in, full-scale steps up and down, each major carry up and back, then a held code."""
+    codes = [0] * LEAD + STEPS
+    for carry in CARRIES:
+        codes += [carry - 1, carry, carry - 1]
+    return np.array(codes + [HELD_CODE] * HELD)
+
+
+def transitions(codes, before, after):
+    """Indices s at which the code steps from before to after; code s settles between edges s + 1 and s + 2."""
+    return [s for s in range(1, len(codes)) if codes[s - 1] == before and codes[s] == after]
+
+
+def tone_amplitude(time, values, start, period, count):
+    """Amplitude of the component at 1 / period over count whole periods from start:
+
+        a = (2 / T) |integral from start to start + T of v(t) exp(-j 2 pi t / period) dt|, T = count x period
+
+    by the trapezoidal rule on the simulator's own time points.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    stop = start + count * period
+    if count < 1 or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    phase = np.exp(-2j * np.pi * (grid - start) / period)
+    product = np.interp(grid, time, values) * phase
+    area = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid))
+    return float(2 * abs(area) / (stop - start))
+
+
+def analyse(table, codes):
+    time = column(table, "time")
+    # edges[k] is rising edge k at the pin; code s is applied after edge s and settles from edge s + 1 to s + 2
+    count = len(codes) + 2
+    edges = np.concatenate(([np.nan], clock_edges(time, column(table, "v(clk_pin)"), PERIOD_S * np.arange(1, count))))
+    outp, outn = column(table, "v(outp)"), column(table, "v(outn)")
+    outputs = {"outp": outp, "outn": outn, "differential": outn - outp}
+    up, down = transitions(codes, 0, 255), transitions(codes, 255, 0)
+    if not up or not down:
+        raise MeasurementError("the codes hold no full-scale step in each direction")
+
+    def level(output, s):
+        return mean_over(time, output, edges[s + 2] - FINAL_NS * 1e-9, edges[s + 2])
+
+    figures = {}
+
+    # FULL-SCALE STEPS
+    for name, output in outputs.items():
+        swing = abs(level(output, up[-1]) - level(output, down[-1]))
+        for band_name, band in (("half_lsb", 0.5 * swing / 255), ("0p1pct", FULL_SCALE_BAND * swing)):
+            for direction, starts in (("up", up), ("down", down)):
+                times = [settling_time(time, output, edges[s + 1], edges[s + 2], level(output, s), band)
+                         for s in starts]
+                figures[f"step_{direction}_{band_name}_{name}_ns"] = max(times) * 1e9
+        figures[f"swing_{name}_mv"] = swing * 1e3
+    for band_name in ("half_lsb", "0p1pct"):
+        figures[f"step_{band_name}_ns"] = max(figures[f"step_{direction}_{band_name}_{name}_ns"]
+                                              for direction in ("up", "down") for name in ("outp", "outn"))
+
+    # GLITCH AT EVERY MAJOR CARRY
+    # The ideal transition of each carry is the output's own last full-scale step up, scaled.
+    reference = edges[up[-1] + 1]
+    areas = {name: [] for name in outputs}
+    for carry in CARRIES:
+        for direction, found in (("up", transitions(codes, carry - 1, carry)),
+                                 ("down", transitions(codes, carry, carry - 1))):
+            if len(found) != 1:
+                raise MeasurementError(f"the carry {carry - 1} to {carry} is not played exactly once each way")
+            s = found[0]
+            for name, output in outputs.items():
+                area = glitch_impulse(time, output, edges[s + 1], edges[s + 2] - edges[s + 1], reference) * 1e12
+                areas[name].append(area)
+                if name == "differential":
+                    figures[f"glitch_{direction}_{carry}_pvs"] = area
+    for name in outputs:
+        figures[f"glitch_{name}_worst_pvs"] = worst(areas[name])
+
+    # CLOCK FEEDTHROUGH AT A HELD CODE
+    first = int(np.nonzero(codes == HELD_CODE)[0][-1]) - HELD + 1
+    if not np.all(codes[first:first + HELD] == HELD_CODE) or first + HELD + 1 >= count:
+        raise MeasurementError(f"the codes do not end in {HELD} updates of code {HELD_CODE}")
+    start, stop = edges[first + 1 + HELD_SKIP], edges[first + 1 + HELD]
+    periods = HELD - HELD_SKIP
+    inside = (time >= start) & (time <= stop)
+    for name, output in outputs.items():
+        figures[f"feedthrough_{name}_mv"] = tone_amplitude(time, output, start, (stop - start) / periods,
+                                                           periods) * 1e3
+        figures[f"feedthrough_{name}_ptp_mv"] = float(np.ptp(output[inside])) * 1e3
+    return figures
+
+
+def measure(folder, truncation):
+    codes = played_codes()
+    (folder / "dynamics_codes.spice").write_text(stimulus(codes))
+    stop = (len(codes) + 1) * PERIOD_S + 2e-9
+    run_deck("dynamics", folder, ROOT / "benches" / "datasheet" / "dynamics.sp",
+             (("$STOP_TIME", f"{stop:.6g}"), ("$TRUNCATION", str(truncation))))
+    figures = analyse(read_table(folder / "dynamics.dat"), codes)
+    figures["cpu_s"] = cpu_seconds()
+    return figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.dynamics")
+    parser.add_argument("--trtol", type=float, required=True, help="ngspice's truncation allowance")
+    options = parser.parse_args(arguments)
+    try:
+        figures = measure(run_folder(), options.trtol)
+    except MeasurementError as error:
+        print(f"dynamics: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
