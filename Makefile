@@ -186,7 +186,7 @@ clean:
 # DATASHEET
 # Output noise from .noise at the three corners, and the curves of the datasheet as PNGs in doc/plots. The
 # plots take signoff output folders, by default those of signoff run and of make noise.
-.PHONY: noise datasheet-plots
+.PHONY: noise datasheet-plots datasheet-figures datasheet-static datasheet-dynamics datasheet-rate
 DATASHEET_RUN := build/signoff/vinca
 LINEARITY_RUNS := $(DATASHEET_RUN)
 SETTLE_RUNS := $(DATASHEET_RUN)
@@ -200,3 +200,32 @@ noise: netlist layout $(SEQUENCER)
 datasheet-plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py --linearity $(LINEARITY_RUNS) --settle $(SETTLE_RUNS) \
 		--wake $(WAKE_RUNS) --powerdown $(POWERDOWN_RUNS) --noise $(NOISE_RUNS)
+
+# DATASHEET FIGURES
+# Recorded, not judged. Two runs at once at most, one ngspice thread each.
+DATASHEET_JOBS := 2
+DRIFT_RUNS := build/signoff/datasheet_drift/spec/full_scale/$(TYPICAL)_temp_
+
+datasheet-figures: datasheet-static datasheet-dynamics datasheet-rate
+
+# Full scale, offset, compliance, output impedance and supply rejection at the three corners, the drift of
+# full scale from -40 to 85 C at the typical process and supply, and the model's SFDR against frequency at
+# the sfdr row's two samples.
+datasheet-static: netlist layout
+	$(SIGNOFF) sim $(CONFIG) full_scale compliance impedance rejection --corner $(TYPICAL),$(SLOW),$(FAST) \
+		-j $(DATASHEET_JOBS) --out build/signoff/datasheet_static
+	$(SIGNOFF) sim $(CONFIG) full_scale --corner $(TYPICAL) --at temp=-40,27,85 -j $(DATASHEET_JOBS) \
+		--out build/signoff/datasheet_drift
+	$(PYTHON) -m measure.transfer --drift $(DRIFT_RUNS)-40.0 $(DRIFT_RUNS)27.0 $(DRIFT_RUNS)85.0 \
+		>build/signoff/datasheet_drift/drift.txt
+	@cat build/signoff/datasheet_drift/drift.txt
+	$(SIGNOFF) sim $(CONFIG) model_sfdr --corner $(TYPICAL) --samples 2 -j $(DATASHEET_JOBS) \
+		--out build/signoff/datasheet_model_sfdr
+
+# Full-scale steps, every major carry and the clock feedthrough through the whole macro, about 6 CPU-min a corner.
+datasheet-dynamics: netlist layout $(SEQUENCER)
+	$(SIGNOFF) sim $(CONFIG) dynamics --corner $(TYPICAL),$(SLOW) -j $(DATASHEET_JOBS) --out build/signoff/datasheet_dynamics
+
+# Supply current against update rate and the tone at 24.61 MHz, whole macro at the typical corner.
+datasheet-rate: netlist layout $(SEQUENCER)
+	$(SIGNOFF) sim $(CONFIG) rate tone_25mhz --corner $(TYPICAL) -j $(DATASHEET_JOBS) --out build/signoff/datasheet_rate

@@ -13,18 +13,20 @@ PERIOD_S = 10e-9
 LEAD = 4  # updates of code 0 before the first step
 STEPS = [255, 0, 255, 0, 255, 0]
 CARRIES = [32 * k for k in range(1, 8)]
-HELD_CODE = 128
-HELD = 12  # updates of the held code
-HELD_SKIP = 2  # updates after the held code lands before the feedthrough is read
+HELD_CODES = (128, 255)  # mid-scale, where the outputs are alike, and full scale, where they differ most
+HELD = 12  # updates of each held code
+HELD_SKIP = 2  # updates after a held code lands before the feedthrough is read
 FULL_SCALE_BAND = 1e-3  # 0.1% of the output's full-scale swing
 
 
 def played_codes():
-    """Code 0 as a lead-in, full-scale steps up and down, each major carry up and back, then a held code."""
+    """Code 0 as a lead-in, full-scale steps up and down, each major carry up and back, then the held codes."""
     codes = [0] * LEAD + STEPS
     for carry in CARRIES:
         codes += [carry - 1, carry, carry - 1]
-    return np.array(codes + [HELD_CODE] * HELD)
+    for code in HELD_CODES:
+        codes += [code] * HELD
+    return np.array(codes)
 
 
 def transitions(codes, before, after):
@@ -35,9 +37,11 @@ def transitions(codes, before, after):
 def tone_amplitude(time, values, start, period, count):
     """Amplitude of the component at 1 / period over count whole periods from start:
 
-        a = (2 / T) |integral from start to start + T of v(t) exp(-j 2 pi t / period) dt|, T = count x period
+        a = (2 / T) |integral from start to start + T of v(t) exp(-j w t) dt|, T = count x period, w = 2 pi / period
 
-    by the trapezoidal rule on the simulator's own time points.
+    with v(t) linear between the simulator's time points, so that each segment is integrated in closed
+    form. The output's DC level, a thousand times the ripple, then cancels exactly over whole periods,
+    which the trapezoidal rule on uneven steps does not do.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -45,10 +49,15 @@ def tone_amplitude(time, values, start, period, count):
     if count < 1 or start < time[0] or stop > time[-1] * (1 + 1e-12):
         raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    phase = np.exp(-2j * np.pi * (grid - start) / period)
-    product = np.interp(grid, time, values) * phase
-    area = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(grid))
-    return float(2 * abs(area) / (stop - start))
+    level = np.interp(grid, time, values)
+    rate = -2j * np.pi / period
+    phase = np.exp(rate * (grid - start))
+    width = np.diff(grid)
+    keep = width > 0
+    first, last = phase[:-1][keep], phase[1:][keep]
+    low, slope = level[:-1][keep], (np.diff(level)[keep] / width[keep])
+    segments = low * (last - first) / rate + slope * ((width[keep] / rate - 1 / rate ** 2) * last + first / rate ** 2)
+    return float(2 * abs(np.sum(segments)) / (stop - start))
 
 
 def analyse(table, codes):
@@ -98,18 +107,25 @@ def analyse(table, codes):
     for name in outputs:
         figures[f"glitch_{name}_worst_pvs"] = worst(areas[name])
 
-    # CLOCK FEEDTHROUGH AT A HELD CODE
-    first = int(np.nonzero(codes == HELD_CODE)[0][-1]) - HELD + 1
-    if not np.all(codes[first:first + HELD] == HELD_CODE) or first + HELD + 1 >= count:
-        raise MeasurementError(f"the codes do not end in {HELD} updates of code {HELD_CODE}")
-    start, stop = edges[first + 1 + HELD_SKIP], edges[first + 1 + HELD]
-    periods = HELD - HELD_SKIP
-    inside = (time >= start) & (time <= stop)
-    for name, output in outputs.items():
-        figures[f"feedthrough_{name}_mv"] = tone_amplitude(time, output, start, (stop - start) / periods,
-                                                           periods) * 1e3
-        figures[f"feedthrough_{name}_ptp_mv"] = float(np.ptp(output[inside])) * 1e3
+    # CLOCK FEEDTHROUGH AT THE HELD CODES
+    for code in HELD_CODES:
+        first = held_run(codes, code)
+        start, stop = edges[first + 1 + HELD_SKIP], edges[first + 1 + HELD]
+        periods = HELD - HELD_SKIP
+        inside = (time >= start) & (time <= stop)
+        for name, output in outputs.items():
+            amplitude = tone_amplitude(time, output, start, (stop - start) / periods, periods)
+            figures[f"feedthrough_{code}_{name}_mv"] = amplitude * 1e3
+            figures[f"feedthrough_{code}_{name}_ptp_mv"] = float(np.ptp(output[inside])) * 1e3
     return figures
+
+
+def held_run(codes, code):
+    """Index of the first of HELD updates of code at the end of the codes or just before another held run."""
+    for first in range(len(codes) - HELD + 1):
+        if np.all(codes[first:first + HELD] == code) and (first == 0 or codes[first - 1] != code):
+            return first
+    raise MeasurementError(f"the codes hold no run of {HELD} updates of code {code}")
 
 
 def measure(folder, truncation):

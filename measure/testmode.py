@@ -13,6 +13,9 @@ BENCHES = {
     "reset": ([SEQUENCER, "benches/testmode/reset_tb.sv"], "unknown_outputs"),
 }
 
+# Figures that a bench prints beside its count, reported and not judged
+PRINTED = {"sequence": ["undithered_error_lsb"]}
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FINISH = re.compile(r"\$finish called at")
 # Icarus prints $error and $fatal of any module, the model's unknown code among them, with this prefix
@@ -39,6 +42,21 @@ def figure_of(log, name):
         raise MeasurementError("the bench did not reach $finish")
     errors = sum(1 for line in log.splitlines() if ERROR.match(line.strip()))
     return values[0] + errors
+
+
+def printed_figure(log, name):
+    """A number that the bench printed exactly once under name."""
+    values = [match.group(2) for match in map(FIGURE.match, (line.strip() for line in log.splitlines()))
+              if match and match.group(1) == name]
+    if len(values) != 1:
+        raise MeasurementError(f"the bench printed {name} {len(values)} times")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasurementError(f"{name}: not a number: {values[0]}") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise MeasurementError(f"{name}: not finite")
+    return value
 
 
 def simulate(name, sources, folder):
@@ -74,6 +92,8 @@ def main(arguments):
                 if line.startswith("testmode:") or ERROR.match(line):
                     print(line, file=sys.stderr)
             figures[figure] = figure_of(log, figure)
+            for extra in PRINTED.get(name, []):
+                figures[extra] = printed_figure(log, extra)
     except (MeasurementError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

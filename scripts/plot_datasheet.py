@@ -5,6 +5,9 @@ from pathlib import Path
 import matplotlib.pyplot as plt
 import numpy as np
 
+from measure.columns import read_columns
+from measure.compliance import CODES as FULL_SCALE_CODES, LOAD_OHM, UNIT_A
+from measure.model_sfdr import CYCLES, frequency_mhz
 from measure.noise import read_spectrum
 from measure.settle import FINAL_NS, clock_edges
 from measure.waveform import (MeasurementError, column, crossing, entry, mean_over, read_table, read_timing,
@@ -225,6 +228,113 @@ def plot_noise(folders, output):
     save(figure, output / "noise.png")
 
 
+# OUTPUT COMPLIANCE
+
+def plot_compliance(folders, output):
+    found = runs(folders, "compliance")
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise MeasurementError(f"no compliance run at {', '.join(missing)}")
+    figure, axis = plt.subplots(figsize=(6, 2.8))
+    for corner in CORNERS:
+        supply = entry(read_timing(found[corner] / "compliance_levels.txt"), "supply_v")
+        voltage, current = read_columns(found[corner] / "compliance.txt", ["outp_a"])
+        level = supply - (FULL_SCALE_CODES - 1) * UNIT_A * LOAD_OHM
+        full_scale = float(np.interp(level, voltage, current))
+        lsb = full_scale / (FULL_SCALE_CODES - 1)
+        axis.plot(voltage, (current - full_scale) / lsb, color=COLOURS[corner], label=corner)
+        axis.axvline(level, color=COLOURS[corner], linestyle=":", linewidth=0.8)
+    for band in (-0.5, 0.5):
+        axis.axhline(band, color="black", linestyle=":", linewidth=0.8)
+    axis.set_ylim(-3, 1)
+    axis.set_xlim(0, 2)
+    axis.set_xlabel("outp (V)")
+    axis.set_ylabel("error from the full-scale level (LSB)")
+    axis.legend(fontsize=7, loc="lower right")
+    axis.set_title("outp current at code 255 against its value at the full-scale level (dotted)", fontsize=8)
+    save(figure, output / "compliance.png")
+
+
+# OUTPUT IMPEDANCE
+
+def plot_impedance(folders, corner, output):
+    found = runs(folders, "impedance")
+    if corner not in found:
+        raise MeasurementError(f"no impedance run at {corner}")
+    figure, axis = plt.subplots(figsize=(6, 2.8))
+    for code, colour in ((0, "tab:grey"), (128, "tab:blue"), (255, "tab:red")):
+        frequency, conductance, susceptance = read_columns(found[corner] / f"impedance_code_{code}.txt",
+                                                           ["admittance_re", "admittance_im"])
+        axis.loglog(frequency, 1 / np.abs(conductance + 1j * susceptance), color=colour, label=f"code {code}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|Z| into outp (ohm)")
+    axis.set_xlim(1, 1e9)
+    axis.legend(fontsize=7)
+    axis.set_title(f"Output impedance of outp, {corner}", fontsize=8)
+    save(figure, output / "impedance.png")
+
+
+# SFDR AGAINST FREQUENCY
+
+def plot_sfdr(model_folders, tone_folders, output):
+    model = runs(model_folders, "model_sfdr")
+    figure, axis = plt.subplots(figsize=(6, 2.8))
+    frequencies = [frequency_mhz(cycles) for cycles in CYCLES]
+    for index, (name, path) in enumerate(sorted(model.items())):
+        figures = printed(path / "command.log")
+        labels = [f"{frequency:.3f}".replace(".", "p") for frequency in frequencies]
+        axis.plot(frequencies, [figures[f"sfdr_{label}mhz_dbc"] for label in labels], marker="o", markersize=3,
+                  color="tab:blue", linestyle="-" if index == 0 else "--", label=f"model, {name.replace('_', ' ')}")
+        if index == 0:
+            axis.plot(frequencies, [figures[f"staircase_{label}mhz_dbc"] for label in labels], color="black",
+                      linestyle=":", label="exact staircase, 8192 updates")
+    settled, means = [], []
+    for bench in ("tone", "tone_10mhz", "tone_25mhz"):
+        found = runs(tone_folders, bench)
+        if "tt_027C_1v80" not in found:
+            raise MeasurementError(f"no {bench} run at tt_027C_1v80")
+        figures = printed(found["tt_027C_1v80"] / "command.log")
+        settled.append((figures["frequency_mhz"], figures["sfdr_settled_dbc"], figures["sfdr_staircase_dbc"]))
+        means.append((figures["frequency_mhz"], figures["sfdr_mean_dbc"]))
+    axis.plot([f for f, _, _ in settled], [s for _, s, _ in settled], "s", color="tab:red", markersize=4,
+              label="transistors, settled levels")
+    axis.plot([f for f, _ in means], [m for _, m in means], "^", color="tab:orange", markersize=4,
+              label="transistors, period means")
+    axis.plot([f for f, _, _ in settled], [s for _, _, s in settled], "x", color="black", markersize=4,
+              label="exact staircase, 256 updates")
+    axis.set_xlabel("output frequency (MHz)")
+    axis.set_ylabel("SFDR (dBc)")
+    axis.set_xlim(0, 50)
+    axis.legend(fontsize=6, ncol=2, loc="lower left")
+    axis.set_title("SFDR of a full-scale tone at 100 MS/s, tt_027C_1v80", fontsize=8)
+    save(figure, output / "sfdr.png")
+
+
+# SUPPLY CURRENT AGAINST RATE
+
+def plot_rate(folders, output):
+    found = runs(folders, "rate")
+    if "tt_027C_1v80" not in found:
+        raise MeasurementError("no rate run at tt_027C_1v80")
+    figures = printed(found["tt_027C_1v80"] / "command.log")
+    rates = sorted({float(name.split("_")[1][:-3]) for name in figures if name.startswith("busy_")
+                    and name.endswith("mhz_total_ma")})
+    if len(rates) < 2:
+        raise MeasurementError("the rate run holds fewer than two rates")
+    figure, axis = plt.subplots(figsize=(6, 2.8))
+    for pattern, style in (("busy", "-"), ("held", "--")):
+        for supply, colour in (("vdda", "tab:blue"), ("vddd", "tab:red"), ("total", "black")):
+            axis.plot(rates, [figures[f"{pattern}_{rate:g}mhz_{supply}_ma"] for rate in rates], marker="o",
+                      markersize=3, color=colour, linestyle=style, label=f"{supply}, {pattern} codes")
+    axis.set_xlabel("update rate (MS/s)")
+    axis.set_ylabel("mean supply current (mA)")
+    axis.set_xlim(0, 105)
+    axis.set_ylim(bottom=0)
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title("Supply current of the macro, vdda with the loads, tt_027C_1v80", fontsize=8)
+    save(figure, output / "rate.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Curves of the datasheet from signoff run folders")
     parser.add_argument("--linearity", nargs="+", required=True, help="folders with linearity runs")
@@ -234,6 +344,11 @@ def main():
     parser.add_argument("--wake-corner", default="tt_027C_1v80")
     parser.add_argument("--powerdown", nargs="+", required=True, help="folders with wake runs at three corners")
     parser.add_argument("--noise", nargs="+", required=True, help="folders with noise runs")
+    parser.add_argument("--static", nargs="+", help="folders with compliance and impedance runs")
+    parser.add_argument("--impedance-corner", default="tt_027C_1v80")
+    parser.add_argument("--model-sfdr", nargs="+", help="folders with model_sfdr runs")
+    parser.add_argument("--tone", nargs="+", help="folders with tone, tone_10mhz and tone_25mhz runs")
+    parser.add_argument("--rate", nargs="+", help="folders with a rate run")
     parser.add_argument("--out", default="doc/plots")
     arguments = parser.parse_args()
     output = Path(arguments.out)
@@ -244,6 +359,13 @@ def main():
         plot_wake(arguments.wake, arguments.wake_corner, output)
         plot_powerdown(arguments.powerdown, output)
         plot_noise(arguments.noise, output)
+        if arguments.static:
+            plot_compliance(arguments.static, output)
+            plot_impedance(arguments.static, arguments.impedance_corner, output)
+        if arguments.model_sfdr and arguments.tone:
+            plot_sfdr(arguments.model_sfdr, arguments.tone, output)
+        if arguments.rate:
+            plot_rate(arguments.rate, output)
     except MeasurementError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

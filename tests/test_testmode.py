@@ -1,6 +1,6 @@
 import pytest
 
-from measure.testmode import figure_of
+from measure.testmode import figure_of, printed_figure
 from measure.waveform import MeasurementError
 
 FINISH = "benches/testmode/sequence_tb.sv:197: $finish called at 5650000 (1ps)"
@@ -36,3 +36,20 @@ def test_other_names_are_not_taken():
 def test_garbled_logs_fail(log):
     with pytest.raises(MeasurementError):
         figure_of(log, "failures")
+
+
+def test_printed_figure_beside_the_count():
+    log = f"undithered_error_lsb = 0.1875\nfailures = 0\n{FINISH}\n"
+    assert printed_figure(log, "undithered_error_lsb") == pytest.approx(0.1875)
+    assert figure_of(log, "failures") == 0
+
+
+@pytest.mark.parametrize("log", [
+    f"failures = 0\n{FINISH}\n",                                                   # missing
+    "undithered_error_lsb = 0.1\nundithered_error_lsb = 0.2\n",                     # twice
+    "undithered_error_lsb = wide\n",                                                # not a number
+    "undithered_error_lsb = nan\n",                                                 # not finite
+])
+def test_garbled_printed_figure_fails(log):
+    with pytest.raises(MeasurementError):
+        printed_figure(log, "undithered_error_lsb")

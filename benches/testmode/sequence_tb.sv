@@ -98,10 +98,12 @@ module sequence_tb;
         return sum;
     endfunction
 
+    function automatic real quantised(input real level);
+        return SUPPLY - CONVERTER_STEP * $floor((SUPPLY - level) / CONVERTER_STEP + 0.5);
+    endfunction
+
     function automatic real converted(input real level, input int n);
-        real dithered;
-        dithered = level + CONVERTER_STEP * ((n % DWELL + 0.5) / DWELL - 0.5);
-        return SUPPLY - CONVERTER_STEP * $floor((SUPPLY - dithered) / CONVERTER_STEP + 0.5);
+        return quantised(level + CONVERTER_STEP * ((n % DWELL + 0.5) / DWELL - 0.5));
     endfunction
 
     // EDGES OF SEQ
@@ -116,6 +118,7 @@ module sequence_tb;
     // One period: the code is checked as the rising edge captures it, and outp is converted just before
     // the next rising edge.
     real level [SEQUENCE_CLOCKS + TAIL_CLOCKS];
+    real plain [SEQUENCE_CLOCKS + TAIL_CLOCKS];     // the same samples without dither
 
     task automatic clock_and_check(input int n, input bit read);
         logic [8:0] want, outputs;
@@ -131,12 +134,16 @@ module sequence_tb;
         #(PERIOD / 2.0);
         clk = 1'b0;
         #(PERIOD / 2.0 - SAMPLE_LEAD);
-        if (read) level[n] = converted(outp, n);
+        if (read) begin
+            level[n] = converted(outp, n);
+            plain[n] = quantised(outp);
+        end
         #(SAMPLE_LEAD);
     endtask
 
     // READ-OUT
     real lsb_read, lsb_model, low_side, high_side, dnl_read, dnl_model;
+    real lsb_plain, low_plain, high_plain, dnl_plain, plain_error = 0.0;
 
     task automatic read_out();
         // every ramp code as converted, against the model's cell currents
@@ -147,20 +154,27 @@ module sequence_tb;
         // DNL of each major carry from the dwell averages, as the tester takes it
         // The ramp ends are single dithered samples, which is why 0.02 LSB is allowed rather than 1/64.
         lsb_read = (level[0] - level[RAMP_CODES - 1]) / 255.0;
+        lsb_plain = (plain[0] - plain[RAMP_CODES - 1]) / 255.0;
         lsb_model = steered(255) / 255.0;
         for (int k = 1; k <= CARRIES; k++) begin
             low_side = 0.0;
             high_side = 0.0;
+            low_plain = 0.0;
+            high_plain = 0.0;
             for (int j = 0; j < DWELL; j++) begin
                 low_side += level[RAMP_CODES + 2 * DWELL * (k - 1) + j];
                 high_side += level[RAMP_CODES + 2 * DWELL * (k - 1) + DWELL + j];
+                low_plain += plain[RAMP_CODES + 2 * DWELL * (k - 1) + j];
+                high_plain += plain[RAMP_CODES + 2 * DWELL * (k - 1) + DWELL + j];
             end
             low_side /= DWELL;
             high_side /= DWELL;
             dnl_read = (low_side - high_side) / lsb_read - 1.0;
+            dnl_plain = (low_plain - high_plain) / DWELL / lsb_plain - 1.0;
             dnl_model = (steered(32 * k) - steered(32 * k - 1)) / lsb_model - 1.0;
-            $display("testmode: carry %0d to %0d, DNL read %0.3f LSB, model %0.3f LSB", 32 * k - 1, 32 * k,
-                     dnl_read, dnl_model);
+            $display("testmode: carry %0d to %0d, DNL read %0.3f LSB, without dither %0.3f LSB, model %0.3f LSB",
+                     32 * k - 1, 32 * k, dnl_read, dnl_plain, dnl_model);
+            if ($abs(dnl_plain - dnl_model) > plain_error) plain_error = $abs(dnl_plain - dnl_model);
             if ($abs(dnl_read - dnl_model) > READ_TOLERANCE)
                 fail($sformatf("carry %0d: DNL read %0.3f LSB against %0.3f LSB", k, dnl_read, dnl_model));
         end
@@ -193,6 +207,8 @@ module sequence_tb;
         for (int n = 0; n < RESTART_CLOCKS; n++) clock_and_check(n, 1'b0);
 
         $display("testmode: %0d tester clocks checked", SEQUENCE_CLOCKS + TAIL_CLOCKS + RESTART_CLOCKS);
+        // Printed, not judged: the read-out error of a converter two bits finer with no dither.
+        $display("undithered_error_lsb = %0.4f", plain_error);
         $display("failures = %0d", failures);
         $finish;
     end
