@@ -6,7 +6,7 @@ import numpy as np
 from measure.decks import ROOT, cpu_seconds, run_deck
 from measure.glitch import glitch_impulse, worst
 from measure.settle import FINAL_NS, clock_edges
-from measure.tone import stimulus
+from measure.tone import period_means, stimulus
 from measure.waveform import MeasurementError, column, mean_over, read_table, report, run_folder, settling_time
 
 PERIOD_S = 10e-9
@@ -41,15 +41,18 @@ def tone_amplitude(time, values, start, period, count):
 
     with v(t) linear between the simulator's time points, so that each segment is integrated in closed
     form. The output's DC level, a thousand times the ripple, then cancels exactly over whole periods,
-    which the trapezoidal rule on uneven steps does not do.
+    which the trapezoidal rule on uneven steps does not do. The line through the period means is taken
+    off first, because a drift of the bias lines of k V/s would add 2k / w.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     stop = start + count * period
-    if count < 1 or start < time[0] or stop > time[-1] * (1 + 1e-12):
-        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    if count < 2 or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasurementError(f"the window {start:.4g} to {stop:.4g} s of two or more periods lies outside the run")
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    level = np.interp(grid, time, values)
+    slope, offset = np.polyfit(start + period * (np.arange(count) + 0.5),
+                               period_means(time, values, start, period, count), 1)
+    level = np.interp(grid, time, values) - (offset + slope * grid)
     rate = -2j * np.pi / period
     phase = np.exp(rate * (grid - start))
     width = np.diff(grid)
@@ -112,12 +115,25 @@ def analyse(table, codes):
         first = held_run(codes, code)
         start, stop = edges[first + 1 + HELD_SKIP], edges[first + 1 + HELD]
         periods = HELD - HELD_SKIP
-        inside = (time >= start) & (time <= stop)
         for name, output in outputs.items():
             amplitude = tone_amplitude(time, output, start, (stop - start) / periods, periods)
             figures[f"feedthrough_{code}_{name}_mv"] = amplitude * 1e3
-            figures[f"feedthrough_{code}_{name}_ptp_mv"] = float(np.ptp(output[inside])) * 1e3
+            figures[f"feedthrough_{code}_{name}_ptp_mv"] = ripple(time, output, edges[first + 1 + HELD_SKIP:
+                                                                                       first + 2 + HELD]) * 1e3
     return figures
+
+
+def ripple(time, values, edges):
+    """Largest peak to peak within one clock period, so that a slow drift over the window does not count."""
+    spans = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"no samples between {start:.4g} and {stop:.4g} s")
+        spans.append(np.ptp(values[inside]))
+    if not spans:
+        raise MeasurementError("no clock period to take a ripple from")
+    return float(max(spans))
 
 
 def held_run(codes, code):

@@ -94,6 +94,17 @@ def test_tone_amplitude_on_an_uneven_grid():
     assert dynamics.tone_amplitude(time, values, 10e-9, 10e-9, 8) == pytest.approx(1e-4, rel=2e-3)
 
 
+def test_drift_does_not_count_as_ripple():
+    # 1 uV/ns of drift would read 2 k / w = 3.2 uV at 100 MHz
+    time = np.linspace(0, 100e-9, 20001)
+    values = 1.4 + 1e3 * time + 1e-6 * np.cos(2 * np.pi * time / 10e-9)
+    assert dynamics.tone_amplitude(time, values, 0.0, 10e-9, 10) == pytest.approx(1e-6, rel=1e-3)
+    # 0.1 uV/ns of drift adds 10 uV over the window, but at most 1 uV within a period
+    values = 1.4 + 1e2 * time + 1e-6 * np.cos(2 * np.pi * time / 10e-9)
+    edges = 10e-9 * np.arange(11)
+    assert 2e-6 < dynamics.ripple(time, values, edges) < 3e-6
+
+
 def test_tone_amplitude_of_twice_the_ripple():
     time = np.linspace(0, 100e-9, 5001)
     values = 0.5 + 2e-4 * np.sin(2 * np.pi * time / 10e-9)
