@@ -228,4 +228,4 @@ datasheet-dynamics: netlist layout $(SEQUENCER)
 
 # Supply current against update rate and the tone at 24.61 MHz, whole macro at the typical corner.
 datasheet-rate: netlist layout $(SEQUENCER)
-	$(SIGNOFF) sim $(CONFIG) rate tone_25mhz --corner $(TYPICAL) -j $(DATASHEET_JOBS) --out build/signoff/datasheet_rate
+	$(SIGNOFF) sim $(CONFIG) rate_busy rate_held tone_25mhz --corner $(TYPICAL) -j $(DATASHEET_JOBS) --out build/signoff/datasheet_rate

@@ -1,11 +1,11 @@
 vinca-steer datasheet
 =====================
 
-vinca-steer is an 8-bit segmented current-steering DAC hard macro for SKY130. It converts a new code on every rising edge of a 100 MHz clock and steers 1 mA full scale between two outputs, each loaded by 400 ohm of res_high_po to vdda and 1 pF. The three MSBs drive seven unary cells of 32 units through a thermometer decoder, and the five LSBs drive binary cells of 16, 8, 4, 2 and 1 units. One latched driver a cell retimes the code, so all twelve switch pairs move on the same clock edge.
+vinca-steer is an 8-bit segmented current-steering DAC hard macro for SKY130. It converts a new code on every rising edge of a 100 MHz clock and steers a nominal full scale of 255 units of 3.906 uA (0.996 mA) between two outputs, each loaded by 400 ohm of res_high_po to vdda and 1 pF. With the bench's reference source the full scale measures 0.961 to 0.989 mA over the corners (Static transfer). The three MSBs drive seven unary cells of 32 units through a thermometer decoder, and the five LSBs drive binary cells of 16, 8, 4, 2 and 1 units. One latched driver a cell retimes the code, so all twelve switch pairs move on the same clock edge.
 
 In power-down the cells are forced off, the reference pin is opened and the bias mirror stops, while the gates of the whole array are held on isolation switches. On release the array restarts from its held bias, so the outputs are back within 0.5 LSB about 16 to 18 ns after a power-down of 10 us at every corner, most of it the wait for a whole clock pulse. A test mode lets a production tester step every code and dwell on each major carry with its own clock.
 
-Every figure below names the run that made it. "Extracted" means that the three drawn blocks, vinca_array, vinca_driver_row and vinca_bias, are their layouts drawn by Magic and extracted with capacitance only, while vinca_pd, vinca_decoder and the loads are schematic netlists with junction areas, and vinca_testseq, where a bench holds it, is the routed netlist typed out as kit-cell transistors. Figures from before the driver row and the mirror were drawn say "first drawn array", where only the array was extracted. signoff's own tables (spec/values.csv) label the whole-macro runs schematic, although the netlist that they simulate holds the extracted blocks. "CI 9fd5836" is the clean-clone ``.ci/run`` of commit 9fd5836 in Recorded runs (Sign-off run in CI).
+Every figure below names the run that made it. "Extracted" means that the three drawn blocks, vinca_array, vinca_driver_row and vinca_bias, are their layouts drawn by Magic and extracted with capacitance only, while vinca_pd, vinca_decoder and the loads are schematic netlists with junction areas, and vinca_testseq, where a bench holds it, is the routed netlist typed out as kit-cell transistors. Figures from before the driver row and the mirror were drawn say "first drawn array", where only the array was extracted. signoff's own tables (spec/values.csv) label the whole-macro runs schematic, although the netlist that they simulate holds the extracted blocks. "CI 9fd5836" is the clean-clone ``.ci/run`` of commit 9fd5836 in Recorded runs (Sign-off run in CI), and CI 1d7ff2c the one after it, whose figures were all equal. The datasheet benches, from Static transfer to Supply current, were run on the netlists and layouts of ea67d9d, before the dem_en pin was added, and name their make target and commit (Recorded runs, Datasheet figures).
 
 Normal operation
 ----------------
@@ -13,6 +13,41 @@ Normal operation
 The code on d[7:0] is offset binary. It is captured on the rising edge of clk, and outp then sinks code x I_unit and outn (255 - code) x I_unit, with I_unit = 1 mA / 256 = 3.906 uA. The array always sinks 255 units (0.996 mA) in total, so the common mode of the outputs does not move with the code. Into the specified loads one LSB is 1.56 mV on each output at 400 ohm, and the differential output outn - outp swings from -398 mV to +398 mV about zero.
 
 The reference is 31.25 uA (8 units) into iref from a PMOS source. vinca_bias mirrors it through a cascode onto vbn and vbc, which bias every unit of the array. Nothing is trimmed.
+
+Modes
+-----
+
+The pins select four modes. The supply current is the mean into vdda (with the two loads, which return to it), vddd and iref at tt_027C_1v80, with the clock running at 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 24 16 18
+
+   * - Mode
+     - Pins
+     - Supply current
+     - Netlist
+     - Run
+   * - Functional
+     - pd, test_en and dem_en low
+     - MODE_FUNCTIONAL
+     - extracted
+     - rate bench, ``make datasheet-rate`` on RATE_COMMIT; settle, CI 9fd5836
+   * - Functional with data-weighted averaging
+     - dem_en high, pd and test_en low
+     - see Data-weighted averaging
+     -
+     -
+   * - Test
+     - test_en high, rst_n released after entry, pd low. dem_en has no effect, because the rotation is bypassed in test mode
+     - MODE_TEST
+     - extracted, routed sequencer
+     - rate bench, ``make datasheet-rate`` on RATE_COMMIT
+   * - Power-down
+     - pd high, any other pin
+     - 1.9 nA (52.3 nA at ff_085C_1v98)
+     - extracted, routed sequencer's leakage
+     - wake, CI 9fd5836
 
 Power-down
 ----------
@@ -24,7 +59,16 @@ The held lines leak slowly, so a power-down must not last longer than 3 ms at ff
 Test mode
 ---------
 
-With test_en high and rst_n released, the sequencer code seq steps from 0 to 255, one code for each tester clock. Then, for k = 1 to 7, it dwells for 16 clocks on 32k - 1 and 16 clocks on 32k, and finally holds 0 with done high. seq changes on the falling edge of clk, so it is stable at the rising edge that the drivers capture. An external converter two bits finer averages each dwell and reads the DNL of every major carry. The sequencer's clock is clk gated by test_en as taken on the falling edge of clk, which also holds the sequencer in reset while it is low, so in functional mode and in power-down it draws only leakage (0.009 uA at ff_085C_1v98 in reset, from the wake bench's own run of it). It is 18 falling-edge flip-flops with asynchronous reset, a 9-bit step count, the eight seq bits and done, routed by the kit's stock OpenROAD flow as a 50 um x 50 um block of 58 logic cells beside taps and fill (``make flow`` in CI 9fd5836). Its routed netlist enters vinca_dac as 859 transistors of kit cells. The benches in which test_en stays low and the sequencer does not act (ramp, settle, wake_sequence) take the rest of the macro, vinca_core, with seq tied low, and the wake bench adds the leakage of the routed sequencer, held in reset as in power-down, from a short run of its own.
+With test_en high and rst_n released, the sequencer code seq steps from 0 to 255, one code for each tester clock. Then, for k = 1 to 7, it dwells for 16 clocks on 32k - 1 and 16 clocks on 32k, and finally holds 0 with done high. seq changes on the falling edge of clk, so it is stable at the rising edge that the drivers capture. The sequencer's clock is clk gated by test_en as taken on the falling edge of clk, which also holds the sequencer in reset while it is low, so in functional mode and in power-down it draws only leakage (0.009 uA at ff_085C_1v98 in reset, from the wake bench's own run of it). It is 18 falling-edge flip-flops with asynchronous reset, a 9-bit step count, the eight seq bits and done, routed by the kit's stock OpenROAD flow as a 50 um x 50 um block of 58 logic cells beside taps and fill (``make flow`` in CI 9fd5836). Its routed netlist enters vinca_dac as 859 transistors of kit cells. The benches in which test_en stays low and the sequencer does not act (ramp, settle, wake_sequence) take the rest of the macro, vinca_core, with seq tied low, and the wake bench adds the leakage of the routed sequencer, held in reset as in power-down, from a short run of its own.
+
+The tester must follow this protocol:
+
+- In functional mode test_en is tied low, and dem_en low (or high for data-weighted averaging). The sequencer's reset is rst_n AND the registered test_en, so it stays in reset with rst_n tied either way.
+- Each entry starts with rst_n low. test_en is raised in either phase of clk and takes effect after the next falling edge, and rst_n is released 1 to 3 ns after a rising edge of clk. The sequencer then starts from code 0 with done low, whatever an earlier entry left.
+- The tester reads one output (outp, for example) with a converter two bits finer than the DAC, one step being a quarter of 400 ohm x 3.906 uA, 0.5 ns before each rising edge of clk. It averages the 16 samples of each dwell, and the difference of the two averages at a carry, against the LSB from codes 0 and 255, is the DNL of that carry.
+- The converter must see one converter step of dither, peak to peak, spread evenly over each 16-sample dwell, or be finer still. With that dither the self-checking bench reads every carry's DNL within 0.02 LSB of the model's. Without it each dwell average is quantised like a single sample, and the same read-out is off by up to 0.20 LSB (undithered_error_lsb, ``make testmode`` on TESTMODE_COMMIT).
+- done is the Q output of a kit flip-flop (sky130_fd_sc_hd__dfrtn_1) on vddd, timed by the flow into 10 fF. It rises at the end of the last dwell and must be buffered before it drives more than a short local wire.
+- test_en is dropped in either phase to leave the test mode, which takes effect after the next falling edge of clk and puts the sequencer back into reset.
 
 Pins
 ----
@@ -88,9 +132,12 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
    * - clk to switch-gate crossing, MSB cell
      - at most 0.65 ns at the crossings (schematic drivers, b1d338b); skew between the twelve pairs of the drawn row at most 11.8 ps
      - driver_msb block bench at the crossings; driver_skew row of the drawn row in CI 9fd5836
-   * - Output settled to 0.5 LSB after the capturing edge
+   * - Output settled to 0.5 LSB after the capturing edge, major carry 127 to 128 and back
      - at most 3.07 ns (single-ended), 2.09 ns (differential)
      - settle bench, CI 9fd5836
+   * - Output settled after a full-scale step, 0 to 255 and back
+     - at most 4.14 ns to 0.5 LSB and 4.52 ns to 0.1% at tt_027C_1v80, 5.28 ns and 5.77 ns at ss_n40C_1v62 (single-ended)
+     - dynamics bench, ``make datasheet-dynamics`` on DYNAMICS_COMMIT
    * - pd
      - asynchronous. The clock gate opens only after the next falling edge of clk, so a release in either phase gives whole clock pulses, the first of them 12.8 to 16.6 ns after the release
      - release_phases bench at the three corners (Recorded runs, The drawn analog path)
@@ -112,6 +159,263 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
    * - Tester clock in test mode, highest rate and duty
      - up to 104 MHz at 50% duty, and a high time of at most 51.9% at 100 MHz, from a low phase of at least 4.80 ns for seq. The sequencer's own paths need a period of at least 6.29 ns and a high phase of at least 0.94 ns
      - seq from the flow bench in CI 9fd5836 (setup slack 0.195 ns at ss_n40C_1v60 with the 5% derate and clk driven by a clkbuf_2). The register paths from ``make flow`` on f163c12 (Recorded runs, Test sequencer)
+
+Static transfer
+---------------
+
+Full scale and offset come from the DC cell currents of the linearity deck without mismatch (the full_scale bench), with the extracted array and mirror, the fixture's PMOS reference on the bench supply and both outputs held at the mid-scale level, vdda - 0.2 V. The full scale is I(255) - I(0) on outp. The gain error is taken against 255/8 times the current into the mirror, so it belongs to the macro, and the full-scale error against the nominal 255 x 3.906 uA, so it also holds the error of the bench reference, which delivers 30.15 to 31.02 uA instead of 31.25 uA. The offset is the outp current at code 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (full_scale bench)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - Full scale (full_scale_ma)
+     - 0.9821 mA
+     - 0.9610 mA
+     - 0.9891 mA
+   * - Current into iref (iref_ua)
+     - 30.81 uA
+     - 30.15 uA
+     - 31.02 uA
+   * - Gain error against the iref current (gain_error_pct)
+     - +0.004%
+     - -0.013%
+     - +0.031%
+   * - Full-scale error against 0.996 mA (full_scale_error_pct)
+     - -1.40%
+     - -3.52%
+     - -0.70%
+   * - Offset, outp at code 0 (offset_na)
+     - 0.019 nA
+     - 0.017 nA
+     - 0.078 nA
+   * - Zero-scale error (zero_scale_lsb)
+     - 5.0e-6 LSB
+     - 4.5e-6 LSB
+     - 2.0e-5 LSB
+
+At tt_027C_1v80 from -40 to 85 C the full scale is 0.9826, 0.9821 and 0.9810 mA, a drift of -13.1 ppm/K, which is almost all the bench reference's own -13.6 ppm/K. The gain error against the iref current drifts by +0.48 ppm/K. The offset grows to 0.076 nA at 85 C. Runs: ``make datasheet-static`` on STATIC_COMMIT (extracted array and mirror). The ramp through the whole macro and its loads, where the reference reaches vinca_bias through the iref switch of vinca_pd, gives 0.981, 0.951 and 0.988 mA (CI 9fd5836). We have not split the 1% between the two at ss_n40C_1v62.
+
+Output compliance and impedance
+-------------------------------
+
+.. image:: plots/compliance.png
+
+The compliance bench sets every cell to outp with static gate levels, loads outn and sweeps outp from 0 V to vdda in 2 mV steps, with the extracted array and mirror and the fixture's reference. The full-scale level is vdda - 255 x 3.906 uA x 400 ohm, and the compliance is the lowest outp voltage from which the current stays within 0.5 LSB of its value at that level all the way up to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (compliance bench)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - Lowest outp at full scale within 0.5 LSB (compliance_v)
+     - 0.521 V
+     - 0.479 V
+     - 0.560 V
+   * - Full-scale level, and the margin above the compliance (headroom_v)
+     - 1.402 V, 0.881 V
+     - 1.222 V, 0.743 V
+     - 1.582 V, 1.022 V
+   * - Change of the current from the full-scale level up to vdda (rise_to_supply_lsb)
+     - 0.005 LSB
+     - 0.004 LSB
+     - 0.009 LSB
+
+.. image:: plots/impedance.png
+
+The impedance bench holds outp with a source at the level of each code in its load and takes the small-signal current into it, with the extracted array and mirror, vinca_pd with its switches conducting, outn in its load and the switch gates held through 50 ohm at vddd or 0. The capacitance is the imaginary part of the admittance at 10 MHz over 2 pi f. At code 0 every switch to outp is off and the figure is set by the simulator's conductance floor (gmin), so it only shows that the impedance is above 80 Gohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Impedance into outp (impedance bench)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - Code 255, at 1 Hz and at 10 MHz
+     - 20.2 Mohm, 55.0 kohm
+     - 23.0 Mohm, 64.2 kohm
+     - 10.6 Mohm, 42.0 kohm
+   * - Code 128, at 1 Hz and at 10 MHz
+     - 44.6 Mohm, 76.0 kohm
+     - 51.9 Mohm, 82.9 kohm
+     - 23.7 Mohm, 65.1 kohm
+   * - Code 0, at 1 Hz and at 10 MHz
+     - above 80 Gohm, 118 kohm
+     - above 80 Gohm, 112 kohm
+     - above 80 Gohm, 125 kohm
+   * - Output capacitance at codes 0, 128 and 255
+     - 0.135, 0.209, 0.287 pF
+     - 0.142, 0.192, 0.246 pF
+     - 0.127, 0.244, 0.373 pF
+
+At code 255 the 20 Mohm against the 400 ohm load moves the output by 2e-5 of its swing, well under the INL. Runs: ``make datasheet-static`` on STATIC_COMMIT.
+
+Supply rejection
+----------------
+
+The rejection bench applies a small signal to vdda (with the loads, which return to it) or to vddd and takes its transfer into the differential output outn - outp at 1 MHz, at a constant code. The bench holds the extracted array and mirror, vinca_pd with its switches conducting and the loads, and the fixture's reference on a supply of its own. The drivers are not in it. Instead each switch gate is held through 50 ohm at vddd or at 0, as the drivers' output stages hold it between clock edges, so a signal on vddd reaches the on gates in full and the off gates not at all. The drivers' own supply paths and any kick at the clock edges are therefore not included (the dynamics bench gives the clock feedthrough).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Rejection at 1 MHz into outn - outp (rejection bench)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - vdda, code 128 (vdda_code_128_db)
+     - 108.1 dB
+     - 102.1 dB
+     - 102.0 dB
+   * - vdda, code 255 (vdda_code_255_db)
+     - 53.2 dB
+     - 48.0 dB
+     - 52.7 dB
+   * - vddd, code 128 (vddd_code_128_db)
+     - 93.9 dB
+     - 94.2 dB
+     - 93.9 dB
+   * - vddd, code 255 (vddd_code_255_db)
+     - 38.9 dB
+     - 38.0 dB
+     - 40.2 dB
+
+At mid-scale the two outputs see the same disturbance and it cancels in the difference. At full scale 10 mV on vddd gives about 0.11 mV on the differential output (0.04 of its LSB of 3.125 mV), through the gates of the on switches. Runs: ``make datasheet-static`` on STATIC_COMMIT.
+
+Dynamic performance
+-------------------
+
+The dynamics bench plays the whole macro at 100 MS/s, with the three drawn blocks extracted and the settle bench's step limit and truncation allowance: three full-scale steps each way (0 to 255 and back), every major carry up and back (31 to 32 to 31, 63 to 64 to 63 and so on to 224), and then 12 updates each of code 128 and code 255 with the clock running. Times are from the 50% point of the capturing clock edge at the pin, and each final value is the mean of the last 0.5 ns before the next edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Full-scale step, worst of three each way (dynamics bench)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+   * - outp and outn to 0.5 LSB (step_half_lsb_ns)
+     - 4.14 ns
+     - 5.28 ns
+   * - outp and outn to 0.1% of full scale (step_0p1pct_ns)
+     - 4.52 ns
+     - 5.77 ns
+   * - outn - outp to 0.5 LSB and to 0.1%
+     - 3.99 ns, 4.34 ns
+     - 5.17 ns, 5.56 ns
+
+At ss_n40C_1v62 a full-scale step needs 5.28 ns to 0.5 LSB, more than the 5 ns that the specification sets for the major carry. The specification's settling row is the major carry alone, which settles in 3.07 ns there.
+
+The glitch impulse of each carry is defined as for the settle bench (Settling at the major carry below), from the output's own full-scale step up in the same run, in pV s on outn - outp:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Carry, up and back (glitch_up_N_pvs, glitch_down_N_pvs)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+   * - 31 to 32, 32 to 31
+     - 6.63, 7.77
+     - 7.54, 8.83
+   * - 63 to 64, 64 to 63
+     - 4.25, 5.55
+     - 5.14, 6.54
+   * - 95 to 96, 96 to 95
+     - 2.00, 3.21
+     - 2.88, 4.04
+   * - 127 to 128, 128 to 127
+     - -0.26, 0.90
+     - 0.60, 1.94
+   * - 159 to 160, 160 to 159
+     - -2.50, -1.39
+     - -1.75, -0.38
+   * - 191 to 192, 192 to 191
+     - -4.76, -3.69
+     - -3.97, -2.71
+   * - 223 to 224, 224 to 223
+     - -7.14, -6.23
+     - -6.39, -5.44
+   * - Worst on outp and on outn alone
+     - -3.61, 4.17
+     - -4.21, 4.62
+
+The differential impulse has the same sign both ways at each carry and falls in steps of about 2.3 pV s from the lowest carry to the highest, through zero near mid-scale. Both outputs move together while the cells switch (Settling at the major carry), and we take the trend to come from that common kick, which cancels in the difference only near mid-scale, where the two outputs sit at the same level with the same capacitance (0.14 to 0.29 pF above from code 0 to 255). The 127 to 128 figures agree with the settle bench's -0.27 and 0.91 pV s at tt_027C_1v80 in CI 9fd5836.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Clock feedthrough, d held, clk at 100 MHz
+     - tt, code 128
+     - tt, code 255
+     - ss, code 128
+     - ss, code 255
+   * - Largest peak to peak within a clock period, outp
+     - 58 uV
+     - 152 uV
+     - 47 uV
+     - 121 uV
+   * - Largest peak to peak within a clock period, outn - outp
+     - 29 uV
+     - 200 uV
+     - 20 uV
+     - 157 uV
+   * - Component at 100 MHz, outp
+     - 0.10 uV
+     - 0.23 uV
+     - 0.04 uV
+     - 0.03 uV
+
+The feedthrough is a short kick at each clock edge, so it has little energy at the clock frequency itself and shows as peak to peak. Each figure is taken over the last 10 of the 12 updates of each code, after a line through the period means is taken off for the slow settling of the bias lines. Runs: ``make datasheet-dynamics`` on DYNAMICS_COMMIT (extracted, vinca_core with seq tied low), about 5.5 CPU-min a corner.
+
+SFDR against frequency
+----------------------
+
+.. image:: plots/sfdr.png
+
+The model_sfdr bench fits the model as the sfdr row does (cell currents and load from DC runs of the extracted array and mirror under the mismatch of each sample) and plays a full-scale tone of 8192 updates at seven frequencies from 1.013 to 48.99 MHz, each with an odd number of cycles. At seeds 1 and 2 every frequency gives 68.22 and 68.21 dBc, the exact staircase's 68.22 dBc. This is expected rather than a finding: the model is sampled at the end of each update, and with an odd cycle count the samples of every tone are the same set of codes in another order, so the sampled model cannot show a dependence on frequency. Runs: ``make datasheet-static`` on STATIC_COMMIT (model, seeds 1 and 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Tone bench, tt_027C_1v80 (extracted)
+     - Settled levels
+     - Period means
+     - Exact staircase
+     - Run
+   * - 1.172 MHz (3 cycles in 256 updates)
+     - 58.90 dBc
+     - 59.27 dBc
+     - 58.90 dBc
+     - tone, CI 1d7ff2c
+   * - 9.766 MHz (25 cycles)
+     - 58.89 dBc
+     - 55.55 dBc
+     - TONE10_STAIRCASE
+     - tone_10mhz, commands of ``make tone`` on c9dc017
+   * - 24.61 MHz (63 cycles)
+     - TONE25_SETTLED
+     - TONE25_MEAN
+     - TONE25_STAIRCASE
+     - tone_25mhz, ``make datasheet-rate`` on RATE_COMMIT
+
+The netlists and layouts of c9dc017 and ea67d9d are the same (only checks of the pin positions were added to the layout scripts between them). TONE25_TEXT
+
+Supply current
+--------------
+
+RATE_TEXT
 
 Specification rows
 ------------------
@@ -542,7 +846,7 @@ Spectrum
 
 .. image:: plots/spectrum.png
 
-A 1 MHz full-scale tone (83 cycles in 8192 updates at 100 MS/s) through the real-number model, with the twelve cell currents and the load fitted from DC runs of the extracted array under the mismatch of each sample (seeds 1 and 2 of the sfdr row: 68.22 and 68.21 dBc in CI 9fd5836, and the plot from ``make spectrum`` on 9fd5836). Each update is sampled at its end, so the time constant does not enter. Both samples give 68.2 dBc with the largest spur at bin 449, which is the figure of an exact 8-bit staircase on this record, so the SFDR is limited by quantisation and not by the mismatch of the array.
+A 1 MHz full-scale tone (83 cycles in 8192 updates at 100 MS/s) through the real-number model, with the twelve cell currents and the load fitted from DC runs of the extracted array under the mismatch of each sample (seeds 1 and 2 of the sfdr row: 68.22 and 68.21 dBc in CI 9fd5836, and the plot from ``make spectrum`` on 9fd5836). Each update is sampled at its end, so the time constant does not enter. Both samples give 68.2 dBc with the largest spur at bin 449, which is the figure of an exact 8-bit staircase on this record, so for these two samples the SFDR is limited by quantisation and not by the mismatch of the array. Other seeds were not taken through the model.
 
 Spectrum on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~

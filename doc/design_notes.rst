@@ -62,6 +62,8 @@ Benches
 - **Ramp timed out.** The first ramp ran past its 20 minutes at every corner. The whole macro has about 1700 BSIM4 devices and costs about 30 ms a time point, and a settle run that forced 20 ps steps needed 14,000 points for 255 ns. A short run of 80 ns at ss_n40C_1v62 took 79 s with SPARSE and a 50 ps step limit, 143 s with no step limit (which left ngspice at the 10 ps print step) and 44 to 52 s with KLU and a limit of 50 ps to 1 ns. The configuration now adds ``klu`` to the options, ramp limits its step to 1 ns and settle to 50 ps, and ramp and wake have 90 minutes.
 - **Compatibility mode in hand runs.** A deck copied out of a run folder and run by hand stopped with a fatal BSIM4 parameter check on the hvt keepers at ss_n40C_1v62. signoff runs ngspice with ``set ngbehavior=hsa``, and the kit needs it. Hand runs now use the same .spiceinit lines.
 - **A setup search that took a failed measure.** At ss_n40C_1v62_rclow the driver_setup bench printed a setup of 253.8 ps with a delay of -15.3 ns (``make crossings`` on b1d338b). Near the setup edge sp had passed half the supply at the end of the window while sn was still high, so the pair had not crossed, the crossing measure failed, and the deck took its zero as the crossing time. The deck now accepts a step only when the crossing falls after the clock edge.
+- **Operating point of the rejection deck.** With KLU the operating point of the static macro with its loads on vdda failed gmin and source stepping and fell back to a transient one, which ngspice reports with an exit status of 0. With the Sparse solver it converges directly and gives the same levels, so that deck takes Sparse like the noise deck, and the posts of the static datasheet benches fail on any such fallback in the run log.
+- **Clock feedthrough read through the trapezoidal rule.** The first reading of the ripple at 100 MHz integrated v(t) e^(-j w t) by the trapezoidal rule on the simulator's uneven steps. The output's DC level, about 1.6 V against a ripple of microvolts, then leaked into the result and gave 15 uV at code 128 at tt_027C_1v80, where the exact integral of the piecewise-linear output gives 0.3 uV. The slow settling of the bias lines adds 2k/w for a drift of k V/s as well, so a line through the period means is taken off first, and the peak to peak is taken within each period.
 
 Model
 -----
@@ -87,3 +89,5 @@ Known behaviour
 - **Ramp INL from the first clock edge.** The ramp's INL error sits in the first 32 codes and reaches the rest only through the endpoint line. The operating point leaves the switches in a state other than code 0's, so the first clock edge steers much of the array at once, the common nodes settle to new levels, and vbn follows with a time constant of about 100 ns. On the first drawn array the common-node tracks added 147 fF of coupling into vbn, which made this kick about three times as large: with every driver started from the same latched code, the outn error at the first sample (59.5 ns) at ff_085C_1v98 was 0.246 LSB, 0.069 LSB with the common-to-bias capacitors removed from the extracted netlist, and 0.073 LSB on the schematic array. On the redrawn array it is 0.093 LSB, and 0.073 LSB with its 25 fF of common-to-bias coupling removed (Recorded runs, The drawn analog path). The rest, about 0.07 LSB, is the circuit's own and is the same on the schematic. The ramp leads in with four clock edges of code 0 (40 ns), so its figure includes this start-up, and we have not changed the bench.
 - **Glitch impulse with the drawn path.** The settle bench's glitch impulse back from 128 to 127 at tt_027C_1v80 is 0.91 pV s with the drawn blocks extracted, 0.82 pV s with only the driver row as a schematic and 0.52 pV s with every block a schematic, against 0.11 pV s on the first drawn array with static clock gates (settle runs on f226bcc, CI of bcf8ea7); at ss_n40C_1v62 it is 1.91 pV s. The drivers' skew stays under 12 ps, so it is not the clock tree alone. We have not traced which timing moved it, and the period means of the tone bench, which hold it, carry about 3 dB more third harmonic than an exact staircase (signoff/pending).
 - **Driver state after the operating point.** The operating point leaves the driver latches in whatever state the solver reaches, some of them metastable, and any change to the netlist, even the removal of a few capacitors, can move it. The start-up error of the ramp therefore depends on that state, and an earlier comparison that found the schematic's error a ninth of the extracted one was partly a comparison of two start states. The comparison of couplings above holds every driver at one latched code with ``.ic``.
+- **Glitch impulse away from mid-scale.** At every major carry the differential glitch impulse has the same sign both ways and runs from 6.6 and 7.8 pV s at 31 to 32 and back to -7.1 and -6.2 pV s at 223 to 224 and back at tt_027C_1v80, against -0.26 and 0.90 pV s at 127 to 128 (dynamics bench, Recorded runs, Datasheet figures). Both outputs move together while the cells switch, and we take the trend to come from that common kick, which cancels in the difference only near mid-scale, where the two outputs sit at the same level with the same capacitance. We have not traced it further. The settle bench takes the major carry 127 to 128 alone, which is the smallest of the seven.
+- **Model SFDR does not depend on the frequency.** The model is sampled at the end of each update, and a coherent tone of 8192 updates with an odd number of cycles takes the same codes in another order at every frequency, so its SFDR is the same 68.2 dBc from 1 to 49 MHz. Only the transistor tone bench shows a dependence on frequency.

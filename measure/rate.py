@@ -12,6 +12,11 @@ LEAD = 4  # updates before the mean is taken
 UPDATES = 20
 SEED = 1
 HELD_CODE = 128
+UNIT_A = 1e-3 / 256
+LOAD_OHM = 400.0
+TEST_PERIOD_S = 10e-9
+TEST_FIRST_EDGE_S = 60e-9  # the tester clock rises at 10 ns and each 10 ns after; code 0 is taken at 20 ns
+TEST_UPDATES = 12
 
 
 def patterns(updates=LEAD + UPDATES, seed=SEED):
@@ -33,6 +38,18 @@ def supply_currents(table, start, stop):
     return {name: mean_over(time, current, start, stop) for name, current in currents.items()}
 
 
+def check_ramp(table, first_edge, period, count, step_v=UNIT_A * LOAD_OHM):
+    """The sequencer must step outp down by one code at each of count updates from first_edge: every step
+    between 0.5 and 1.5 times the nominal 400 ohm x I_unit, read 0.5 ns before each edge."""
+    time, outp = column(table, "time"), column(table, "v(outp)")
+    reads = first_edge + period * np.arange(count + 1) - 0.5e-9
+    if reads[0] < time[0] or reads[-1] > time[-1]:
+        raise MeasurementError("the test-mode reads lie outside the run")
+    steps = -np.diff(np.interp(reads, time, outp)) / step_v
+    if not np.all((steps > 0.5) & (steps < 1.5)):
+        raise MeasurementError(f"outp does not step one code an update in test mode: {np.round(steps, 2).tolist()}")
+
+
 def charge_fit(rates_hz, currents):
     """Least-squares line I = I_0 + Q f through the mean current at each update rate: the current with the
     clock stopped, I_0, and the charge drawn per update, Q."""
@@ -44,9 +61,11 @@ def charge_fit(rates_hz, currents):
     return float(static), float(charge)
 
 
-def measure(folder, truncation, rates_mhz):
+def measure(folder, truncation, test_truncation, rates_mhz, chosen):
     figures = {}
     for pattern, codes in patterns().items():
+        if pattern not in chosen:
+            continue
         vddd = []
         for rate in rates_mhz:
             period = 1e-6 / rate
@@ -67,6 +86,23 @@ def measure(folder, truncation, rates_mhz):
         static, charge = charge_fit([rate * 1e6 for rate in rates_mhz], vddd)
         figures[f"{pattern}_vddd_static_ma"] = static * 1e3
         figures[f"{pattern}_vddd_charge_pc"] = charge * 1e12
+
+    # TEST MODE
+    # The whole macro with its routed sequencer stepping the ramp at 100 MHz.
+    if "test" not in chosen:
+        figures["cpu_s"] = cpu_seconds()
+        return figures
+    stop = TEST_FIRST_EDGE_S + TEST_UPDATES * TEST_PERIOD_S
+    run_deck("rate_test_100mhz", folder, ROOT / "benches" / "datasheet" / "testmode_supply.sp",
+             (("$STOP_TIME", f"{stop:.6g}"), ("$TRUNCATION", str(test_truncation)),
+              ("$DATA", "rate_test_100mhz.dat")))
+    table = read_table(folder / "rate_test_100mhz.dat")
+    check_ramp(table, TEST_FIRST_EDGE_S, TEST_PERIOD_S, TEST_UPDATES)
+    means = supply_currents(table, TEST_FIRST_EDGE_S, stop)
+    figures["test_100mhz_vdda_ma"] = means["vdda"] * 1e3
+    figures["test_100mhz_vddd_ma"] = means["vddd"] * 1e3
+    figures["test_100mhz_iref_ua"] = means["iref"] * 1e6
+    figures["test_100mhz_total_ma"] = (means["vdda"] + means["vddd"] + means["iref"]) * 1e3
     figures["cpu_s"] = cpu_seconds()
     return figures
 
@@ -74,13 +110,20 @@ def measure(folder, truncation, rates_mhz):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.rate")
     parser.add_argument("--trtol", type=float, required=True, help="ngspice's truncation allowance")
+    parser.add_argument("--test-trtol", type=float, required=True,
+                        help="the truncation allowance of the test-mode run, at which the sequencer counts right")
+    parser.add_argument("--patterns", default="busy,held,test", help="any of busy, held and test")
     parser.add_argument("--rates", default=",".join(str(rate) for rate in RATES_MHZ), help="update rates in MHz")
     options = parser.parse_args(arguments)
     try:
         rates = [float(rate) for rate in options.rates.split(",")]
         if min(rates) <= 0:
             raise MeasurementError("update rates must be positive")
-        figures = measure(run_folder(), options.trtol, rates)
+        chosen = options.patterns.split(",")
+        unknown = [name for name in chosen if name not in ("busy", "held", "test")]
+        if unknown or not chosen:
+            raise MeasurementError(f"unknown patterns {', '.join(unknown)}")
+        figures = measure(run_folder(), options.trtol, options.test_trtol, rates, chosen)
     except (MeasurementError, ValueError) as error:
         print(f"rate: {error}", file=sys.stderr)
         return 1

@@ -64,3 +64,21 @@ def test_missing_supply_fails():
     del broken["i(vddd)"]
     with pytest.raises(MeasurementError):
         rate.supply_currents(broken, 0.0, 20e-9)
+
+
+# TEST-MODE RAMP
+
+def ramp_table(steps):
+    time = np.linspace(0, 100e-9, 10001)
+    codes = np.clip(np.floor((time - 0.3e-9) / 10e-9), 0, None)
+    codes = np.minimum(codes, steps)
+    return {"time": time, "v(outp)": 1.8 - rate.UNIT_A * rate.LOAD_OHM * codes}
+
+
+def test_ramp_that_steps_passes():
+    rate.check_ramp(ramp_table(100), 10e-9, 10e-9, 8)
+
+
+def test_ramp_that_stalls_fails():
+    with pytest.raises(MeasurementError):
+        rate.check_ramp(ramp_table(4), 10e-9, 10e-9, 8)

@@ -29,8 +29,8 @@ xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test
 + iref_pin outp outn vdda vddd 0 macro_without_sequencer
 xload outp outn vdda_load 0 vinca_load
 
-* Every supply is read as the mean over whole periods, so the 1 ns step limit and the truncation allowance
-* of the settle bench keep the charge of each edge.
+* Every supply is read as the mean over whole periods. At the ramp's truncation allowance vddd read 5% low
+* at 100 MHz, so the measurement passes the settle bench's.
 .tran 20p $STOP_TIME 0 1n
 .control
 set num_threads=1
