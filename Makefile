@@ -185,7 +185,8 @@ clean:
 
 # DATASHEET
 # Output noise from .noise at the three corners, and the curves of the datasheet as PNGs in doc/plots. The
-# plots take signoff output folders, by default those of signoff run and of make noise.
+# plots take signoff output folders, by default those of signoff run, make noise, make tone and the
+# datasheet figures below.
 .PHONY: noise datasheet-plots datasheet-figures datasheet-static datasheet-dynamics datasheet-rate
 DATASHEET_RUN := build/signoff/vinca
 LINEARITY_RUNS := $(DATASHEET_RUN)
@@ -193,13 +194,18 @@ SETTLE_RUNS := $(DATASHEET_RUN)
 WAKE_RUNS := $(DATASHEET_RUN)
 POWERDOWN_RUNS := $(WAKE_RUNS)
 NOISE_RUNS := build/signoff/noise
+STATIC_RUNS := build/signoff/datasheet_static
+MODEL_SFDR_RUNS := build/signoff/datasheet_model_sfdr
+TONE_RUNS := $(DATASHEET_RUN) build/signoff/tone_10mhz build/signoff/datasheet_rate
+RATE_RUNS := build/signoff/datasheet_rate
 
 noise: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/noise
 
 datasheet-plots:
 	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py --linearity $(LINEARITY_RUNS) --settle $(SETTLE_RUNS) \
-		--wake $(WAKE_RUNS) --powerdown $(POWERDOWN_RUNS) --noise $(NOISE_RUNS)
+		--wake $(WAKE_RUNS) --powerdown $(POWERDOWN_RUNS) --noise $(NOISE_RUNS) --static $(STATIC_RUNS) \
+		--model-sfdr $(MODEL_SFDR_RUNS) --tone $(TONE_RUNS) --rate $(RATE_RUNS)
 
 # DATASHEET FIGURES
 # Recorded, not judged. Two runs at once at most, one ngspice thread each.

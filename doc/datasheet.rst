@@ -10,7 +10,7 @@ Every figure below names the run that made it. "Extracted" means that the three 
 Normal operation
 ----------------
 
-The code on d[7:0] is offset binary. It is captured on the rising edge of clk, and outp then sinks code x I_unit and outn (255 - code) x I_unit, with I_unit = 1 mA / 256 = 3.906 uA. The array always sinks 255 units (0.996 mA) in total, so the common mode of the outputs does not move with the code. Into the specified loads one LSB is 1.56 mV on each output at 400 ohm, and the differential output outn - outp swings from -398 mV to +398 mV about zero.
+The code on d[7:0] is offset binary. It is captured on the rising edge of clk, and outp then sinks code x I_unit and outn (255 - code) x I_unit, with I_unit = 1 mA / 256 = 3.906 uA. The array always sinks 255 units (0.996 mA) in total, so the common mode of the outputs does not move with the code. Into the specified loads one LSB is nominally 1.56 mV on each output at 400 ohm, and the differential output outn - outp swings from -398 mV to +398 mV about zero. The swing measured from code 0 to code 255 is 785.0 mV at tt_027C_1v80 and 842.2 mV at ss_n40C_1v62, where the loads are high (dynamics bench, ``make datasheet-dynamics`` on 374c335).
 
 The reference is 31.25 uA (8 units) into iref from a PMOS source. vinca_bias mirrors it through a cascode onto vbn and vbc, which bias every unit of the array. Nothing is trimmed.
 
@@ -54,7 +54,7 @@ Power-down
 
 At entry vinca_pd forces both switches of every cell off, stops the drivers' clock with a gate that closes only in the low phase of clk, isolates vbn and vbc, and opens the iref path. At release it closes the iref path and releases the drivers, and the clock gate opens after the next falling edge of clk, so the cells restart from the held lines. The held lines are reconnected to the mirror only once its side has settled, 112 to 196 ns after the release, and bias-ready is set again 2.5 to 3.5 us after that (``make wake-supply`` on b1d338b, Recorded runs, Supplies rising under pd). The lines are isolated only when bias-ready is high. A pd that comes earlier, after supply-up or soon after a release, keeps the mirror running with the lines connected and the cells off.
 
-The held lines leak slowly, so a power-down must not last longer than 3 ms at ff_085C_1v98 for a wake within the specification's 200 ns (Retention of the held bias). A longer one still wakes, in about 0.82 us.
+The held lines leak slowly, so a power-down must not last longer than 3 ms at ff_085C_1v98 for a wake within the specification's 200 ns (Retention of the held bias). A longer one still wakes, in about 0.82 us. These two figures come from ``make retention`` on the first drawn array with static clock gates, and have not been repeated on the drawn path.
 
 Test mode
 ---------
@@ -66,8 +66,8 @@ The tester must follow this protocol:
 - In functional mode test_en is tied low, and dem_en low (or high for data-weighted averaging). The sequencer's reset is rst_n AND the registered test_en, so it stays in reset with rst_n tied either way.
 - Each entry starts with rst_n low. test_en is raised in either phase of clk and takes effect after the next falling edge, and rst_n is released 1 to 3 ns after a rising edge of clk. The sequencer then starts from code 0 with done low, whatever an earlier entry left.
 - The tester reads one output (outp, for example) with a converter two bits finer than the DAC, one step being a quarter of 400 ohm x 3.906 uA, 0.5 ns before each rising edge of clk. It averages the 16 samples of each dwell, and the difference of the two averages at a carry, against the LSB from codes 0 and 255, is the DNL of that carry.
-- The converter must see one converter step of dither, peak to peak, spread evenly over each 16-sample dwell, or be finer still. With that dither the self-checking bench reads every carry's DNL within 0.02 LSB of the model's. Without it each dwell average is quantised like a single sample, and the same read-out is off by up to 0.20 LSB (undithered_error_lsb, ``make testmode`` on TESTMODE_COMMIT).
-- done is the Q output of a kit flip-flop (sky130_fd_sc_hd__dfrtn_1) on vddd, timed by the flow into 10 fF. It rises at the end of the last dwell and must be buffered before it drives more than a short local wire.
+- The converter must see one converter step of dither, peak to peak, spread evenly over each 16-sample dwell, or be finer still. With that dither the self-checking bench reads every carry's DNL within 0.02 LSB of the model's. Without it each dwell average is quantised like a single sample, and the same read-out is off by up to 0.20 LSB (undithered_error_lsb, ``make testmode`` on c2daf5e).
+- done is driven directly by the Q output of a kit flip-flop (sky130_fd_sc_hd__dfrtn_1) on vddd. It rises at the end of the last dwell. The flow timed it into 10 fF only, so a longer wire to the tester needs a buffer.
 - test_en is dropped in either phase to leave the test mode, which takes effect after the next falling edge of clk and puts the sequencer back into reset.
 
 Pins
@@ -137,7 +137,7 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
      - settle bench, CI 9fd5836
    * - Output settled after a full-scale step, 0 to 255 and back
      - at most 4.14 ns to 0.5 LSB and 4.52 ns to 0.1% at tt_027C_1v80, 5.28 ns and 5.77 ns at ss_n40C_1v62 (single-ended)
-     - dynamics bench, ``make datasheet-dynamics`` on DYNAMICS_COMMIT
+     - dynamics bench, ``make datasheet-dynamics`` on 374c335
    * - pd
      - asynchronous. The clock gate opens only after the next falling edge of clk, so a release in either phase gives whole clock pulses, the first of them 12.8 to 16.6 ns after the release
      - release_phases bench at the three corners (Recorded runs, The drawn analog path)
@@ -198,7 +198,7 @@ Full scale and offset come from the DC cell currents of the linearity deck witho
      - 4.5e-6 LSB
      - 2.0e-5 LSB
 
-At tt_027C_1v80 from -40 to 85 C the full scale is 0.9826, 0.9821 and 0.9810 mA, a drift of -13.1 ppm/K, which is almost all the bench reference's own -13.6 ppm/K. The gain error against the iref current drifts by +0.48 ppm/K. The offset grows to 0.076 nA at 85 C. Runs: ``make datasheet-static`` on STATIC_COMMIT (extracted array and mirror). The ramp through the whole macro and its loads, where the reference reaches vinca_bias through the iref switch of vinca_pd, gives 0.981, 0.951 and 0.988 mA (CI 9fd5836). We have not split the 1% between the two at ss_n40C_1v62.
+At tt_027C_1v80 from -40 to 85 C the full scale is 0.9826, 0.9821 and 0.9810 mA, a drift of -13.1 ppm/K, which is almost all the bench reference's own -13.6 ppm/K. The gain error against the iref current drifts by +0.48 ppm/K. The offset grows to 0.076 nA at 85 C. Runs: ``make datasheet-static`` on 374c335 (extracted array and mirror). The ramp through the whole macro and its loads, where the reference reaches vinca_bias through the iref switch of vinca_pd, gives 0.981, 0.951 and 0.988 mA (CI 9fd5836). We have not split the 1% between the two at ss_n40C_1v62.
 
 Output compliance and impedance
 -------------------------------
@@ -257,7 +257,7 @@ The impedance bench holds outp with a source at the level of each code in its lo
      - 0.142, 0.192, 0.246 pF
      - 0.127, 0.244, 0.373 pF
 
-At code 255 the 20 Mohm against the 400 ohm load moves the output by 2e-5 of its swing, well under the INL. Runs: ``make datasheet-static`` on STATIC_COMMIT.
+At code 255 the 20 Mohm against the 400 ohm load moves the output by 2e-5 of its swing, well under the INL. Runs: ``make datasheet-static`` on 374c335.
 
 Supply rejection
 ----------------
@@ -289,7 +289,7 @@ The rejection bench applies a small signal to vdda (with the loads, which return
      - 38.0 dB
      - 40.2 dB
 
-At mid-scale the two outputs see the same disturbance and it cancels in the difference. At full scale 10 mV on vddd gives about 0.11 mV on the differential output (0.04 of its LSB of 3.125 mV), through the gates of the on switches. Runs: ``make datasheet-static`` on STATIC_COMMIT.
+At mid-scale the two outputs see the same disturbance and it cancels in the difference. At full scale 10 mV on vddd gives about 0.11 mV on the differential output (0.04 of its LSB of 3.125 mV), through the gates of the on switches. Runs: ``make datasheet-static`` on 374c335.
 
 Dynamic performance
 -------------------
@@ -376,14 +376,14 @@ The differential impulse has the same sign both ways at each carry and falls in 
      - 0.04 uV
      - 0.03 uV
 
-The feedthrough is a short kick at each clock edge, so it has little energy at the clock frequency itself and shows as peak to peak. Each figure is taken over the last 10 of the 12 updates of each code, after a line through the period means is taken off for the slow settling of the bias lines. Runs: ``make datasheet-dynamics`` on DYNAMICS_COMMIT (extracted, vinca_core with seq tied low), about 5.5 CPU-min a corner.
+The feedthrough is a short kick at each clock edge, so it has little energy at the clock frequency itself and shows as peak to peak. Each figure is taken over the last 10 of the 12 updates of each code, after a line through the period means is taken off for the slow settling of the bias lines. Runs: ``make datasheet-dynamics`` on 374c335 (extracted, vinca_core with seq tied low), about 5.5 CPU-min a corner.
 
 SFDR against frequency
 ----------------------
 
 .. image:: plots/sfdr.png
 
-The model_sfdr bench fits the model as the sfdr row does (cell currents and load from DC runs of the extracted array and mirror under the mismatch of each sample) and plays a full-scale tone of 8192 updates at seven frequencies from 1.013 to 48.99 MHz, each with an odd number of cycles. At seeds 1 and 2 every frequency gives 68.22 and 68.21 dBc, the exact staircase's 68.22 dBc. This is expected rather than a finding: the model is sampled at the end of each update, and with an odd cycle count the samples of every tone are the same set of codes in another order, so the sampled model cannot show a dependence on frequency. Runs: ``make datasheet-static`` on STATIC_COMMIT (model, seeds 1 and 2).
+The model_sfdr bench fits the model as the sfdr row does (cell currents and load from DC runs of the extracted array and mirror under the mismatch of each sample) and plays a full-scale tone of 8192 updates at seven frequencies from 1.013 to 48.99 MHz, each with an odd number of cycles. At seeds 1 and 2 every frequency gives 68.22 and 68.21 dBc, the exact staircase's 68.22 dBc. This is expected rather than a finding: the model is sampled at the end of each update, and with an odd cycle count the samples of every tone are the same set of codes in another order (up to a few ties in the rounding), so the sampled model cannot show a dependence on frequency. Runs: ``make datasheet-static`` on 374c335 (model, seeds 1 and 2).
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +402,7 @@ The model_sfdr bench fits the model as the sfdr row does (cell currents and load
    * - 9.766 MHz (25 cycles)
      - 58.89 dBc
      - 55.55 dBc
-     - TONE10_STAIRCASE
+     - 58.89 dBc
      - tone_10mhz, commands of ``make tone`` on c9dc017
    * - 24.61 MHz (63 cycles)
      - TONE25_SETTLED
@@ -950,5 +950,6 @@ Runs of this datasheet
 - The commands of ``make tone`` on c9dc017, the phase benches at tt and ff and the testmode_ramp at ss on f226bcc's netlists (Recorded runs, The drawn analog path).
 - ``make flow`` on f163c12 and the model bench at ss and ff on c9b6623 (Recorded runs, Test sequencer and Model and spectrum), before the drawn path.
 - ``make retention``, ``make wake-supply``, ``make crossings`` and ``make mismatch SEED=7`` on b1d338b (Recorded runs, their sections), on the first drawn array with static clock gates.
+- ``make datasheet-static`` and ``make datasheet-dynamics`` on 374c335, ``make datasheet-rate`` on RATE_COMMIT and ``make testmode`` on c2daf5e (Recorded runs, Datasheet figures): static transfer, compliance, impedance, supply rejection, the model's SFDR against frequency, full-scale steps, the glitch at every carry, clock feedthrough, the tone at 24.61 MHz, the supply current of the modes and against rate, and the test-mode read-out without dither. The compliance, impedance, SFDR and supply-current plots are from the same runs (``make datasheet-plots``, with the tone of CI 1d7ff2c and the tone_10mhz run of ``make tone`` on c9dc017).
 
 Recorded runs gives each run in full, with its time.

@@ -90,4 +90,4 @@ Known behaviour
 - **Glitch impulse with the drawn path.** The settle bench's glitch impulse back from 128 to 127 at tt_027C_1v80 is 0.91 pV s with the drawn blocks extracted, 0.82 pV s with only the driver row as a schematic and 0.52 pV s with every block a schematic, against 0.11 pV s on the first drawn array with static clock gates (settle runs on f226bcc, CI of bcf8ea7); at ss_n40C_1v62 it is 1.91 pV s. The drivers' skew stays under 12 ps, so it is not the clock tree alone. We have not traced which timing moved it, and the period means of the tone bench, which hold it, carry about 3 dB more third harmonic than an exact staircase (signoff/pending).
 - **Driver state after the operating point.** The operating point leaves the driver latches in whatever state the solver reaches, some of them metastable, and any change to the netlist, even the removal of a few capacitors, can move it. The start-up error of the ramp therefore depends on that state, and an earlier comparison that found the schematic's error a ninth of the extracted one was partly a comparison of two start states. The comparison of couplings above holds every driver at one latched code with ``.ic``.
 - **Glitch impulse away from mid-scale.** At every major carry the differential glitch impulse has the same sign both ways and runs from 6.6 and 7.8 pV s at 31 to 32 and back to -7.1 and -6.2 pV s at 223 to 224 and back at tt_027C_1v80, against -0.26 and 0.90 pV s at 127 to 128 (dynamics bench, Recorded runs, Datasheet figures). Both outputs move together while the cells switch, and we take the trend to come from that common kick, which cancels in the difference only near mid-scale, where the two outputs sit at the same level with the same capacitance. We have not traced it further. The settle bench takes the major carry 127 to 128 alone, which is the smallest of the seven.
-- **Model SFDR does not depend on the frequency.** The model is sampled at the end of each update, and a coherent tone of 8192 updates with an odd number of cycles takes the same codes in another order at every frequency, so its SFDR is the same 68.2 dBc from 1 to 49 MHz. Only the transistor tone bench shows a dependence on frequency.
+- **Model SFDR does not depend on the frequency.** The model is sampled at the end of each update, and a coherent tone of 8192 updates with an odd number of cycles takes the same codes in another order at every frequency (up to a few ties in the rounding), so its SFDR is the same 68.2 dBc from 1 to 49 MHz. Only the transistor tone bench shows a dependence on frequency.

@@ -1739,3 +1739,115 @@ Wall time of each run, read from the times of the files in its run folder (the d
      -
 
 The whole signoff run therefore has wake_sequence at ss_n40C_1v62 on its critical path and takes longer than the 30 minutes that CI aims at. One whole ``.ci/run`` on a clean clone of the commit that added this table, with an empty HOME, took 52 minutes on eight cores while one or two other simulations shared the machine, and of that the spec check was 3048 s and the planted fault 23 s. It ended in SIGNOFF OPEN with 9 of 16 rows met and the seven rows of parts not yet built open on the pending list, and exited 0. Its figures equal those in the first table.
+
+Datasheet figures
+-----------------
+
+The benches of the datasheet's figures, in the section for datasheet benches of signoff/vinca.toml, run by ``make datasheet-static``, ``make datasheet-dynamics`` and ``make datasheet-rate`` (together ``make datasheet-figures``) with two runs at once, one ngspice thread each, while other runs shared the machine. The netlists and layouts are those of ea67d9d, before the dem_en pin. Each command below names the commit it ran on. Extracted means the three drawn blocks as extracted by signoff (capacitance only), with vinca_pd, vinca_decoder, vinca_driver and the loads as schematics.
+
+Static benches
+~~~~~~~~~~~~~~
+
+``make datasheet-static`` on 374c335: full_scale, compliance, impedance and rejection at the three corners, full_scale at tt_027C_1v80 at -40, 27 and 85 C, the drift from those three runs, and model_sfdr at the sfdr row's samples (seeds 1 and 2). 1 min 44 s wall, 2 min 39 s user and 10 s system, most of it model_sfdr (10 CPU-s a sample) and the layouts that the target rebuilds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - full_scale: full_scale_ma, iref_ua
+     - 0.98211, 30.810
+     - 0.96098, 30.152
+     - 0.98907, 31.020
+   * - full_scale: gain_error_pct, full_scale_error_pct
+     - 0.0040, -1.4038
+     - -0.0130, -3.5248
+     - 0.0313, -0.7049
+   * - full_scale: offset_na, zero_scale_lsb
+     - 0.0193, 5.0e-6
+     - 0.0170, 4.5e-6
+     - 0.0780, 2.0e-5
+   * - compliance: compliance_v, full_scale_level_v, rise_to_supply_lsb
+     - 0.5211, 1.4016, 0.0046
+     - 0.4786, 1.2216, 0.0042
+     - 0.5596, 1.5816, 0.0086
+   * - impedance: code_255_dc_mohm, code_255_10mhz_kohm, code_255_capacitance_pf
+     - 20.19, 54.95, 0.2870
+     - 22.96, 64.25, 0.2462
+     - 10.62, 42.02, 0.3729
+   * - impedance: code_128_dc_mohm, code_128_10mhz_kohm, code_128_capacitance_pf
+     - 44.62, 76.03, 0.2091
+     - 51.91, 82.88, 0.1919
+     - 23.68, 65.15, 0.2438
+   * - impedance: code_0_dc_mohm, code_0_10mhz_kohm, code_0_capacitance_pf
+     - 83126, 118.2, 0.1346
+     - 83104, 112.3, 0.1418
+     - 83149, 125.3, 0.1270
+   * - rejection: vdda_code_128_db, vdda_code_255_db
+     - 108.12, 53.18
+     - 102.13, 48.05
+     - 102.03, 52.67
+   * - rejection: vddd_code_128_db, vddd_code_255_db
+     - 93.94, 38.94
+     - 94.20, 38.03
+     - 93.87, 40.19
+
+full_scale at tt_027C_1v80 and -40, 27 and 85 C: full_scale_ma 0.98262, 0.98211 and 0.98101, iref_ua 30.827, 30.810 and 30.774, gain_error_pct 0.0014, 0.0040 and 0.0073, offset_na 0.019, 0.019 and 0.076. ``python3 -m measure.transfer --drift`` on the three: full_scale_drift_ppm_per_k -13.11, gain_drift_ppm_per_k 0.48, iref_drift_ppm_per_k -13.58.
+
+The code-0 impedance, 83 Gohm at every corner, is the conductance floor that ngspice adds (gmin) and not a property of the array. A first run of the rejection deck with KLU fell back to a transient operating point after gmin and source stepping failed, and its post, which reads the run log, refused it. The deck now takes the Sparse solver, whose run converged directly and gave the same figures.
+
+model_sfdr: sfdr_dbc at each of 1.013, 5.017, 10.022, 15.002, 25.012, 40.002 and 48.987 MHz, 68.225 (sample 1) and 68.207 (sample 2), and 68.217 for the exact staircase at every frequency.
+
+Dynamics
+~~~~~~~~
+
+``make datasheet-dynamics`` on 374c335: the dynamics bench at tt_027C_1v80 and ss_n40C_1v62, two runs at once, 5 min 39 s wall and 10 min 50 s user (cpu_s 328 and 313 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+   * - step_half_lsb_ns, step_0p1pct_ns (worse of outp and outn, worst of three steps each way)
+     - 4.139, 4.517
+     - 5.278, 5.771
+   * - step up and down, outp, to 0.5 LSB
+     - 4.138, 3.819
+     - 5.274, 5.046
+   * - step up and down, outn, to 0.5 LSB
+     - 3.826, 4.139
+     - 5.049, 5.278
+   * - step up and down, differential, to 0.5 LSB and to 0.1%
+     - 3.994, 3.991; 4.337, 4.338
+     - 5.165, 5.166; 5.553, 5.559
+   * - swing_outp_mv, swing_differential_mv
+     - 392.49, 784.99
+     - 421.10, 842.20
+   * - glitch_up_N_pvs for N = 32, 64, 96, 128, 160, 192, 224
+     - 6.627, 4.251, 1.995, -0.259, -2.500, -4.763, -7.138
+     - 7.537, 5.143, 2.881, 0.597, -1.750, -3.973, -6.393
+   * - glitch_down_N_pvs, same carries
+     - 7.766, 5.550, 3.213, 0.905, -1.387, -3.688, -6.227
+     - 8.833, 6.544, 4.035, 1.944, -0.376, -2.707, -5.441
+   * - glitch_outp_worst_pvs, glitch_outn_worst_pvs
+     - -3.609, 4.171
+     - -4.214, 4.618
+   * - feedthrough_128 ptp of outp, outn, differential (mV)
+     - 0.0583, 0.0533, 0.0289
+     - 0.0466, 0.0450, 0.0202
+   * - feedthrough_255 ptp of outp, outn, differential (mV)
+     - 0.1516, 0.0568, 0.1997
+     - 0.1215, 0.0352, 0.1567
+   * - feedthrough_128 and feedthrough_255 at 100 MHz, outp (mV)
+     - 0.00010, 0.00023
+     - 0.00004, 0.00003
+
+The first run of the bench, on c2daf5e, had one held code and read the ripple at 100 MHz by the trapezoidal rule, which gave 15 uV on outp at code 128 from the DC level leaking through the uneven steps (Design notes, Benches). Its steps and glitch figures at tt_027C_1v80 were the same to the last digit as those above.
+
+Test-mode read-out
+~~~~~~~~~~~~~~~~~~
+
+``make testmode`` on c2daf5e: failures 0, unknown_outputs 0, and undithered_error_lsb 0.2001. The bench prints each carry's DNL as read with the dither, as read without it, and the model's: 0.499, 0.499 and 0.498 LSB at 31 to 32, -0.407, -0.500 and -0.401 at 63 to 64, 0.311, 0.499 and 0.298 at 95 to 96, -0.610, -0.750 and -0.600 at 127 to 128, 0.452, 0.499 and 0.448 at 159 to 160, -0.298, -0.251 and -0.301 at 191 to 192, 0.342, 0.249 and 0.348 at 223 to 224.

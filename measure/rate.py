@@ -17,6 +17,7 @@ LOAD_OHM = 400.0
 TEST_PERIOD_S = 10e-9
 TEST_FIRST_EDGE_S = 60e-9  # the tester clock rises at 10 ns and each 10 ns after; code 0 is taken at 20 ns
 TEST_UPDATES = 12
+RUN_ON_S = 1e-9  # past the last edge, which the simulator's final time point may fall just short of
 
 
 def patterns(updates=LEAD + UPDATES, seed=SEED):
@@ -73,7 +74,7 @@ def measure(folder, truncation, test_truncation, rates_mhz, chosen):
             (folder / f"{name}_codes.spice").write_text(stimulus(codes, period=period))
             stop = (len(codes) + 1) * period
             run_deck(name, folder, ROOT / "benches" / "datasheet" / "rate.sp",
-                     (("$STOP_TIME", f"{stop:.6g}"), ("$PERIOD", f"{period:.6g}"), ("$TRUNCATION", str(truncation)),
+                     (("$STOP_TIME", f"{stop + RUN_ON_S:.6g}"), ("$PERIOD", f"{period:.6g}"), ("$TRUNCATION", str(truncation)),
                       ("$CODES", f"{name}_codes.spice"), ("$DATA", f"{name}.dat")))
             # code s is captured at edge s + 1, so the measured updates run from edge LEAD + 1 to the end
             means = supply_currents(read_table(folder / f"{name}.dat"), (LEAD + 1) * period, stop)
@@ -94,7 +95,7 @@ def measure(folder, truncation, test_truncation, rates_mhz, chosen):
         return figures
     stop = TEST_FIRST_EDGE_S + TEST_UPDATES * TEST_PERIOD_S
     run_deck("rate_test_100mhz", folder, ROOT / "benches" / "datasheet" / "testmode_supply.sp",
-             (("$STOP_TIME", f"{stop:.6g}"), ("$TRUNCATION", str(test_truncation)),
+             (("$STOP_TIME", f"{stop + RUN_ON_S:.6g}"), ("$TRUNCATION", str(test_truncation)),
               ("$DATA", "rate_test_100mhz.dat")))
     table = read_table(folder / "rate_test_100mhz.dat")
     check_ramp(table, TEST_FIRST_EDGE_S, TEST_PERIOD_S, TEST_UPDATES)

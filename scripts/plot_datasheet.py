@@ -313,10 +313,12 @@ def plot_sfdr(model_folders, tone_folders, output):
 # SUPPLY CURRENT AGAINST RATE
 
 def plot_rate(folders, output):
-    found = runs(folders, "rate")
-    if "tt_027C_1v80" not in found:
-        raise MeasurementError("no rate run at tt_027C_1v80")
-    figures = printed(found["tt_027C_1v80"] / "command.log")
+    figures = {}
+    for bench in ("rate_busy", "rate_held"):
+        found = runs(folders, bench)
+        if "tt_027C_1v80" not in found:
+            raise MeasurementError(f"no {bench} run at tt_027C_1v80")
+        figures.update(printed(found["tt_027C_1v80"] / "command.log"))
     rates = sorted({float(name.split("_")[1][:-3]) for name in figures if name.startswith("busy_")
                     and name.endswith("mhz_total_ma")})
     if len(rates) < 2:
@@ -337,35 +339,40 @@ def plot_rate(folders, output):
 
 def main():
     parser = argparse.ArgumentParser(description="Curves of the datasheet from signoff run folders")
-    parser.add_argument("--linearity", nargs="+", required=True, help="folders with linearity runs")
-    parser.add_argument("--settle", nargs="+", required=True, help="folders with settle runs")
+    parser.add_argument("--linearity", nargs="+", help="folders with linearity runs")
+    parser.add_argument("--settle", nargs="+", help="folders with settle runs")
     parser.add_argument("--settle-corners", default="tt_027C_1v80,ss_n40C_1v62")
-    parser.add_argument("--wake", nargs="+", required=True, help="folders with the wake run to plot")
+    parser.add_argument("--wake", nargs="+", help="folders with the wake run to plot")
     parser.add_argument("--wake-corner", default="tt_027C_1v80")
-    parser.add_argument("--powerdown", nargs="+", required=True, help="folders with wake runs at three corners")
-    parser.add_argument("--noise", nargs="+", required=True, help="folders with noise runs")
+    parser.add_argument("--powerdown", nargs="+", help="folders with wake runs at three corners")
+    parser.add_argument("--noise", nargs="+", help="folders with noise runs")
     parser.add_argument("--static", nargs="+", help="folders with compliance and impedance runs")
     parser.add_argument("--impedance-corner", default="tt_027C_1v80")
     parser.add_argument("--model-sfdr", nargs="+", help="folders with model_sfdr runs")
     parser.add_argument("--tone", nargs="+", help="folders with tone, tone_10mhz and tone_25mhz runs")
-    parser.add_argument("--rate", nargs="+", help="folders with a rate run")
+    parser.add_argument("--rate", nargs="+", help="folders with a rate_busy and a rate_held run")
     parser.add_argument("--out", default="doc/plots")
     arguments = parser.parse_args()
     output = Path(arguments.out)
+    if (arguments.model_sfdr is None) != (arguments.tone is None):
+        parser.error("--model-sfdr and --tone go together")
+    plots = [
+        (arguments.linearity, lambda: print(f"linearity: worst DNL in {plot_linearity(arguments.linearity, output)}")),
+        (arguments.settle, lambda: plot_settle(arguments.settle, arguments.settle_corners.split(","), output)),
+        (arguments.wake, lambda: plot_wake(arguments.wake, arguments.wake_corner, output)),
+        (arguments.powerdown, lambda: plot_powerdown(arguments.powerdown, output)),
+        (arguments.noise, lambda: plot_noise(arguments.noise, output)),
+        (arguments.static, lambda: plot_compliance(arguments.static, output)),
+        (arguments.static, lambda: plot_impedance(arguments.static, arguments.impedance_corner, output)),
+        (arguments.model_sfdr, lambda: plot_sfdr(arguments.model_sfdr, arguments.tone, output)),
+        (arguments.rate, lambda: plot_rate(arguments.rate, output)),
+    ]
+    if not any(folders for folders, _ in plots):
+        parser.error("give the run folders of at least one plot")
     try:
-        worst = plot_linearity(arguments.linearity, output)
-        print(f"linearity: worst DNL in {worst}")
-        plot_settle(arguments.settle, arguments.settle_corners.split(","), output)
-        plot_wake(arguments.wake, arguments.wake_corner, output)
-        plot_powerdown(arguments.powerdown, output)
-        plot_noise(arguments.noise, output)
-        if arguments.static:
-            plot_compliance(arguments.static, output)
-            plot_impedance(arguments.static, arguments.impedance_corner, output)
-        if arguments.model_sfdr and arguments.tone:
-            plot_sfdr(arguments.model_sfdr, arguments.tone, output)
-        if arguments.rate:
-            plot_rate(arguments.rate, output)
+        for folders, draw in plots:
+            if folders:
+                draw()
     except MeasurementError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
