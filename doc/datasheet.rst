@@ -30,9 +30,9 @@ The pins select four modes. The supply current is the mean into vdda (with the t
      - Run
    * - Functional
      - pd, test_en and dem_en low
-     - MODE_FUNCTIONAL
+     - 1.599 mA with busy codes, 1.148 mA with a code held, 2.218 mA with 0 and 255 alternating
      - extracted
-     - rate bench, ``make datasheet-rate`` on RATE_COMMIT; settle, CI 9fd5836
+     - rate_busy on 7435506 and rate_held on 4605a28 (Supply current); settle, CI 9fd5836
    * - Functional with data-weighted averaging
      - dem_en high, pd and test_en low
      - see Data-weighted averaging
@@ -40,9 +40,9 @@ The pins select four modes. The supply current is the mean into vdda (with the t
      -
    * - Test
      - test_en high, rst_n released after entry, pd low. dem_en has no effect, because the rotation is bypassed in test mode
-     - MODE_TEST
+     - 1.352 mA while the ramp steps
      - extracted, routed sequencer
-     - rate bench, ``make datasheet-rate`` on RATE_COMMIT
+     - rate_held on 4605a28 (Supply current)
    * - Power-down
      - pd high, any other pin
      - 1.9 nA (52.3 nA at ff_085C_1v98)
@@ -405,17 +405,53 @@ The model_sfdr bench fits the model as the sfdr row does (cell currents and load
      - 58.89 dBc
      - tone_10mhz, commands of ``make tone`` on c9dc017
    * - 24.61 MHz (63 cycles)
-     - TONE25_SETTLED
-     - TONE25_MEAN
-     - TONE25_STAIRCASE
-     - tone_25mhz, ``make datasheet-rate`` on RATE_COMMIT
+     - 58.89 dBc
+     - 51.35 dBc
+     - 58.89 dBc
+     - tone_25mhz, ``make datasheet-rate`` on 7435506
 
-The netlists and layouts of c9dc017 and ea67d9d are the same (only checks of the pin positions were added to the layout scripts between them). TONE25_TEXT
+The netlists and layouts of c9dc017 and ea67d9d are the same (only checks of the pin positions were added to the layout scripts between them). The settled levels give the staircase's SFDR at all three frequencies, so the static path adds no spur above quantisation on these records. The period means, which hold the switching transients, fall from 59.27 dBc at 1.172 MHz to 55.55 dBc at 9.766 MHz and 51.35 dBc at 24.61 MHz. At 24.61 MHz their h2 is -62.7 dBc and h3 -55.7 dBc, the largest spur is at bin 52, and vbc moves by 6.1 mV over the record (2.0 mV at 1.172 MHz, 4.2 mV at 9.766 MHz). The specification's 50 dBc is set at 1 MHz only.
 
 Supply current
 --------------
 
-RATE_TEXT
+.. image:: plots/rate.png
+
+The rate benches play the whole macro (extracted, vinca_core with seq tied low) at 10, 25, 50 and 100 MS/s for 24 updates each and take the mean current of each supply over the last 20 whole periods. The busy pattern is uniform random codes from a fixed seed, in which each bit toggles on half of the updates, and the held pattern keeps code 128 with the clock running. vdda counts the loads, which return to it in the application, and iref is the 30.78 uA that the bench reference delivers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Update rate, tt_027C_1v80
+     - vdda
+     - vddd, busy codes
+     - vddd, code 128 held
+     - Total, busy and held
+   * - 10 MS/s
+     - 0.981 mA
+     - 0.059 mA
+     - 0.014 mA
+     - 1.071, 1.025 mA
+   * - 25 MS/s
+     - 0.981 mA
+     - 0.147 mA
+     - 0.034 mA
+     - 1.159, 1.046 mA
+   * - 50 MS/s
+     - 0.981 mA
+     - 0.293 mA
+     - 0.068 mA
+     - 1.305, 1.080 mA
+   * - 100 MS/s
+     - 0.981 mA
+     - 0.587 mA
+     - 0.136 mA
+     - 1.599, 1.148 mA
+
+The vddd current is proportional to the rate. A line I = I_0 + Q f through the four rates gives 5.87 pC an update with busy codes and 1.36 pC with a held code, the charge of the clock tree and latches alone, and I_0 within 0.02 uA of zero. The vdda current does not change with the rate. The busiest pattern, every bit toggling on every update (0 and 255 alternating), draws 2.218 mA at 100 MS/s (supply_active, settle, CI 9fd5836). In test mode at 100 MHz, with the routed sequencer stepping the ramp through the whole macro, the macro draws 0.981 mA from vdda and 0.340 mA from vddd, 1.352 mA in all.
+
+The supply currents are read at the settle bench's truncation allowance (trtol 20). At the ramp's (trtol 1000) the vddd current of the busy pattern at 100 MS/s read 0.559 mA instead of 0.587 mA, and a tighter allowance than 20 was not tried. Runs: rate_busy and tone_25mhz by ``make datasheet-rate`` on 7435506, and rate_held by ``signoff sim signoff/vinca.toml rate_held --corner tt_027C_1v80`` on 4605a28, after the held run of 7435506 stopped on a window that its last time point missed by rounding.
 
 Specification rows
 ------------------
@@ -950,6 +986,6 @@ Runs of this datasheet
 - The commands of ``make tone`` on c9dc017, the phase benches at tt and ff and the testmode_ramp at ss on f226bcc's netlists (Recorded runs, The drawn analog path).
 - ``make flow`` on f163c12 and the model bench at ss and ff on c9b6623 (Recorded runs, Test sequencer and Model and spectrum), before the drawn path.
 - ``make retention``, ``make wake-supply``, ``make crossings`` and ``make mismatch SEED=7`` on b1d338b (Recorded runs, their sections), on the first drawn array with static clock gates.
-- ``make datasheet-static`` and ``make datasheet-dynamics`` on 374c335, ``make datasheet-rate`` on RATE_COMMIT and ``make testmode`` on c2daf5e (Recorded runs, Datasheet figures): static transfer, compliance, impedance, supply rejection, the model's SFDR against frequency, full-scale steps, the glitch at every carry, clock feedthrough, the tone at 24.61 MHz, the supply current of the modes and against rate, and the test-mode read-out without dither. The compliance, impedance, SFDR and supply-current plots are from the same runs (``make datasheet-plots``, with the tone of CI 1d7ff2c and the tone_10mhz run of ``make tone`` on c9dc017).
+- ``make datasheet-static`` and ``make datasheet-dynamics`` on 374c335, ``make datasheet-rate`` on 7435506, rate_held on 4605a28 and ``make testmode`` on c2daf5e (Recorded runs, Datasheet figures): static transfer, compliance, impedance, supply rejection, the model's SFDR against frequency, full-scale steps, the glitch at every carry, clock feedthrough, the tone at 24.61 MHz, the supply current of the modes and against rate, and the test-mode read-out without dither. The compliance, impedance, SFDR and supply-current plots are from the same runs (``make datasheet-plots``, with the tone of CI 1d7ff2c and the tone_10mhz run of ``make tone`` on c9dc017).
 
 Recorded runs gives each run in full, with its time.

@@ -1851,3 +1851,33 @@ Test-mode read-out
 ~~~~~~~~~~~~~~~~~~
 
 ``make testmode`` on c2daf5e: failures 0, unknown_outputs 0, and undithered_error_lsb 0.2001. The bench prints each carry's DNL as read with the dither, as read without it, and the model's: 0.499, 0.499 and 0.498 LSB at 31 to 32, -0.407, -0.500 and -0.401 at 63 to 64, 0.311, 0.499 and 0.298 at 95 to 96, -0.610, -0.750 and -0.600 at 127 to 128, 0.452, 0.499 and 0.448 at 159 to 160, -0.298, -0.251 and -0.301 at 191 to 192, 0.342, 0.249 and 0.348 at 223 to 224.
+
+Supply current and the 24.61 MHz tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make datasheet-rate`` on 7435506: rate_busy, rate_held and tone_25mhz at tt_027C_1v80, two runs at once, 19 min 6 s wall and 30 min 38 s user. rate_held stopped after its four held runs, at the test-mode run, because the last time point of the simulation fell just short of the 180 ns to which the mean was taken, and the target failed. ``signoff sim signoff/vinca.toml rate_held --corner tt_027C_1v80 --out build/signoff/datasheet_rate_held`` on 4605a28, where the decks run 1 ns past the last edge, took 9 min 44 s alone (cpu_s 576).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Update rate
+     - busy: vdda_ma, vddd_ma, total_ma
+     - held: vdda_ma, vddd_ma, total_ma
+   * - 10 MHz
+     - 0.98109, 0.05867, 1.07053
+     - 0.98107, 0.01358, 1.0254
+   * - 25 MHz
+     - 0.98110, 0.14668, 1.15856
+     - 0.98107, 0.03394, 1.0458
+   * - 50 MHz
+     - 0.98110, 0.29334, 1.30522
+     - 0.98109, 0.06787, 1.0797
+   * - 100 MHz
+     - 0.98114, 0.58665, 1.59856
+     - 0.98111, 0.13579, 1.1477
+
+iref_ua 30.777 in every run. Fits: busy_vddd_charge_pc 5.866 and busy_vddd_static_ma 1.4e-5, held_vddd_charge_pc 1.358 and held_vddd_static_ma -1.3e-5. Test mode at 100 MHz through vinca_dac with the routed sequencer, whose ramp outp followed one code an update over the 12 updates read: test_100mhz_vdda_ma 0.98092, test_100mhz_vddd_ma 0.34024, total 1.3519. cpu_s 701 (rate_busy), 576 (rate_held on 4605a28).
+
+Before these runs the busy pattern at 100 MHz was run by hand at the ramp's truncation allowance (trtol 1000): vddd 0.5593 mA against 0.5866 mA at trtol 20, and vdda 0.98114 mA at both, in 136 s against about 240 s. The bench keeps trtol 20.
+
+tone_25mhz (63 cycles in 256 updates, 24.609 MHz): sfdr_settled_dbc 58.889 with its spur at bin 111 as the staircase's (58.885), sfdr_mean_dbc 51.349 with its spur at bin 52, h2 and h3 of the period means -62.75 and -55.65 dBc against the staircase's h3 of -62.85 dBc, vbn and vbc excursion 0.170 and 6.109 mV, cpu_s 622.

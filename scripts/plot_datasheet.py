@@ -305,7 +305,8 @@ def plot_sfdr(model_folders, tone_folders, output):
     axis.set_xlabel("output frequency (MHz)")
     axis.set_ylabel("SFDR (dBc)")
     axis.set_xlim(0, 50)
-    axis.legend(fontsize=6, ncol=2, loc="lower left")
+    axis.set_ylim(45, 70)
+    axis.legend(fontsize=6, ncol=2, loc="lower right")
     axis.set_title("SFDR of a full-scale tone at 100 MS/s, tt_027C_1v80", fontsize=8)
     save(figure, output / "sfdr.png")
 
