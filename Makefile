@@ -228,10 +228,11 @@ datasheet-static: netlist layout
 	$(SIGNOFF) sim $(CONFIG) model_sfdr --corner $(TYPICAL) --samples 2 -j $(DATASHEET_JOBS) \
 		--out build/signoff/datasheet_model_sfdr
 
-# Full-scale steps, every major carry and the clock feedthrough through the whole macro, about 6 CPU-min a corner.
+# Full-scale steps, every major carry and the clock feedthrough through the whole macro, about 5.5 CPU-min a corner.
 datasheet-dynamics: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) dynamics --corner $(TYPICAL),$(SLOW) -j $(DATASHEET_JOBS) --out build/signoff/datasheet_dynamics
 
-# Supply current against update rate and the tone at 24.61 MHz, whole macro at the typical corner.
+# Supply current against update rate and in test mode, and the tone at 24.61 MHz, whole macro at the typical
+# corner. About 20 min at two runs at once, 32 CPU-min.
 datasheet-rate: netlist layout $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) rate_busy rate_held tone_25mhz --corner $(TYPICAL) -j $(DATASHEET_JOBS) --out build/signoff/datasheet_rate

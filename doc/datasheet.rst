@@ -257,7 +257,7 @@ The impedance bench holds outp with a source at the level of each code in its lo
      - 0.142, 0.192, 0.246 pF
      - 0.127, 0.244, 0.373 pF
 
-At code 255 the 20 Mohm against the 400 ohm load moves the output by 2e-5 of its swing, well under the INL. Runs: ``make datasheet-static`` on 374c335.
+At code 255, 20 Mohm changes the current by 20 nA over the 0.4 V swing of outp, 2e-5 of full scale (0.005 LSB). Runs: ``make datasheet-static`` on 374c335.
 
 Supply rejection
 ----------------
