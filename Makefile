@@ -14,10 +14,12 @@ CROSSING_CORNERS := ss_n40C_1v98,ff_085C_1v62,ss_n40C_1v62_rclow,ff_085C_1v98_rc
 
 XSCHEM_CELLS := vinca_bias vinca_pd vinca_driver
 SEQUENCER := build/spice/vinca_testseq.spice
+DWA := build/spice/vinca_dwa.spice
+ROUTED_BLOCKS := $(SEQUENCER) $(DWA)
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
 .PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches spectrum tone test pytest signoff clean
-.PHONY: testmode flow testmode-ramp coupling gradient
+.PHONY: testmode flow testmode-ramp coupling gradient dwa dwa-cells
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -74,11 +76,11 @@ gradient: netlist
 	$(SIGNOFF) sim $(CONFIG) array_gradient --corner $(TYPICAL) --out build/signoff/gradient
 
 # SIMULATIONS
-typ: netlist layout $(SEQUENCER)
+typ: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(TYPICAL)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(TYPICAL)
 
-corners: netlist layout $(SEQUENCER)
+corners: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW)
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(FAST)
@@ -86,14 +88,14 @@ corners: netlist layout $(SEQUENCER)
 
 # The ramp and the major carry, two samples of draw SEED at each corner, the fewest that signoff draws.
 # About 8 CPU-minutes a ramp and 3 a major carry on the extracted array.
-mismatch: netlist layout $(SEQUENCER)
+mismatch: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(MISMATCH) ramp_mismatch settle_mismatch --corner $(SLOW),$(FAST) --seed $(SEED) -j $(JOBS) \
 		--out build/signoff/mismatch_seed$(SEED)
 
 # Each group runs to the end even when a row is missed, and the target fails afterwards.
 # array_headroom reads device operating points, which the extracted array renumbers, and bias_unit a node
 # inside the mirror, which the extracted mirror does not name, so both take the schematic.
-crossings: netlist layout $(SEQUENCER)
+crossings: netlist layout $(ROUTED_BLOCKS)
 	status=0; \
 	$(SIGNOFF) sim $(CROSSINGS) array_load linearity \
 		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j $(JOBS) --out build/signoff/crossings_static || status=1; \
@@ -107,15 +109,15 @@ crossings: netlist layout $(SEQUENCER)
 		--corner ss_n40C_1v62_rclow,ff_085C_1v98_rchigh -j $(JOBS) --out build/signoff/crossings_bias_pd || status=1; \
 	exit $$status
 
-wake: netlist layout $(SEQUENCER)
+wake: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(TYPICAL)
 
-wake-supply: netlist layout $(SEQUENCER)
+wake-supply: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) wake_sequence --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS)
 
 # The plan's settings against the looser truncation allowances of CI, at the slow corner, and at the fast
 # corner for the power-down current.
-converge: netlist layout $(SEQUENCER)
+converge: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(SLOW) -D tolerance=1e-5 -D trtol=7 --out build/signoff/converge_settle
 	$(SIGNOFF) sim $(CONFIG) ramp --corner $(SLOW) -D ramp_trtol=7 --out build/signoff/converge_ramp
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(SLOW),$(FAST) -D wake_trtol=7 -j $(JOBS) --out build/signoff/converge_wake
@@ -123,44 +125,63 @@ converge: netlist layout $(SEQUENCER)
 
 # Held lines at the fast corner: the droop rate, the wake after holds around the 200 ns limit, and the wake
 # once they have drifted to the end state.
-retention: netlist layout $(SEQUENCER)
+retention: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) retention --corner $(FAST) --at hold=1m,3m,5m,10m,30m,10,100 -j $(JOBS) --out build/signoff/retention
 
 # Every device current of the macro in power-down, largest first, in the run log.
-branches: netlist layout $(SEQUENCER)
+branches: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) vddd_branches --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/branches
 
 # The tone through the whole macro at the two other corners, and at 10 MHz at the typical corner.
-tone: netlist layout $(SEQUENCER)
+tone: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) tone --corner $(SLOW),$(FAST) -j $(JOBS) --out build/signoff/tone
 	$(SIGNOFF) sim $(CONFIG) tone_10mhz --corner $(TYPICAL) --out build/signoff/tone_10mhz
 
 # MODEL
 # The sfdr row's two samples at the seeds that signoff run draws for it (1 and 2), then the plot, which
 # needs matplotlib.
-spectrum: netlist layout $(SEQUENCER)
+spectrum: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) spectrum --corner $(TYPICAL) --samples 2 --out build/signoff/spectrum
 	$(PYTHON) scripts/plot_spectrum.py
 
-# TEST SEQUENCER
-# The flow runs in build/flow, and the routed netlist is typed out as kit-cell transistors beside the other
-# netlists, then compared with the Verilog cell by cell and net by net.
+# ROUTED LOGIC
+# Each flow runs in a folder of its own under build, and the routed netlist is typed out as kit-cell
+# transistors beside the other netlists, then compared with the Verilog cell by cell and net by net.
 ROUTED := build/flow/results/sky130hd/vinca_testseq/base/6_final.v
 SEQUENCER_PORTS := clk rst_n seq0 seq1 seq2 seq3 seq4 seq5 seq6 seq7 done
+DWA_ROUTED := build/flow_dwa/results/sky130hd/vinca_dwa/base/6_final.v
+DWA_PORTS := clk off dem_en test_select thermometer1 thermometer2 thermometer3 thermometer4 thermometer5 \
+	thermometer6 thermometer7 cells1 cells2 cells3 cells4 cells5 cells6 cells7
 
 testmode:
 	$(SIGNOFF) sim $(CONFIG) testmode --corner $(TYPICAL) --out build/signoff/testmode
 
 flow:
-	rm -f $(SEQUENCER)
-	$(MAKE) $(SEQUENCER)
+	rm -f $(ROUTED_BLOCKS)
+	$(MAKE) $(ROUTED_BLOCKS)
 
-$(SEQUENCER): rtl/vinca_testseq.sv flow/config.mk flow/vinca_testseq.sdc flow/run.sh flow/sta.tcl \
+$(SEQUENCER): rtl/vinca_testseq.sv flow/vinca_testseq.mk flow/vinca_testseq.sdc flow/run.sh flow/sta.tcl \
 		scripts/routed_to_spice.py scripts/check_routed_spice.py
 	rm -rf build/flow
-	flow/run.sh build/flow
+	flow/run.sh vinca_testseq build/flow
 	$(PYTHON) scripts/routed_to_spice.py $(ROUTED) $@ --ports "$(SEQUENCER_PORTS)"
 	$(PYTHON) scripts/check_routed_spice.py $(ROUTED) $@
+
+$(DWA): rtl/vinca_dwa.sv flow/vinca_dwa.mk flow/vinca_dwa.sdc flow/vinca_dwa_test.sdc flow/run.sh flow/sta.tcl \
+		scripts/routed_to_spice.py scripts/check_routed_spice.py
+	rm -rf build/flow_dwa
+	flow/run.sh vinca_dwa build/flow_dwa
+	$(PYTHON) scripts/routed_to_spice.py $(DWA_ROUTED) $@ --top vinca_dwa --ports "$(DWA_PORTS)"
+	$(PYTHON) scripts/check_routed_spice.py $(DWA_ROUTED) $@ --top vinca_dwa
+
+# DATA-WEIGHTED AVERAGING
+# The RTL's self-checking testbench in Icarus, and the rotation through the routed block, decoder and
+# drawn driver row at the typical corner.
+dwa:
+	$(SIGNOFF) sim $(CONFIG) dwa_logic --corner $(TYPICAL) --out build/signoff/dwa_logic
+
+dwa-cells: netlist layout $(DWA)
+	$(SIGNOFF) sim $(CONFIG) dwa_cells --corner $(TYPICAL) --out build/signoff/dwa_cells
 
 # The ramp and the first dwell of the test mode through the routed sequencer, mux and decoder as
 # transistors, at the typical corner of the project's row and at the slow one for the seq path's setup.
@@ -174,7 +195,7 @@ pytest:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout $(SEQUENCER)
+signoff: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) run signoff/vinca_array.toml
 	$(SIGNOFF) run signoff/vinca_driver_row.toml
 	$(SIGNOFF) run signoff/vinca_bias.toml
@@ -194,7 +215,7 @@ WAKE_RUNS := $(DATASHEET_RUN)
 POWERDOWN_RUNS := $(WAKE_RUNS)
 NOISE_RUNS := build/signoff/noise
 
-noise: netlist layout $(SEQUENCER)
+noise: netlist layout $(ROUTED_BLOCKS)
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) --out build/signoff/noise
 
 datasheet-plots:

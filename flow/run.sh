@@ -2,7 +2,9 @@
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
-work="${1:-${SIGNOFF_DIR:?give a work folder or set SIGNOFF_DIR}}"
+design="${1:?give the design, vinca_testseq or vinca_dwa}"
+work="${2:-${SIGNOFF_DIR:?give a work folder or set SIGNOFF_DIR}}"
+[[ -f "$root/flow/$design.mk" ]] || { echo "no flow configuration flow/$design.mk" >&2; exit 1; }
 mkdir -p "$work"
 work="$(cd "$work" && pwd)"
 : "${FLOW_HOME:=/opt/orfs/flow}"
@@ -10,7 +12,7 @@ work="$(cd "$work" && pwd)"
 export PDK_ROOT
 
 # Two threads at most, as the machine is shared with simulations.
-orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" VINCA_ROOT="$root"
+orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/$design.mk" VINCA_ROOT="$root"
       WORK_HOME="$work" NUM_CORES=2)
 
 # STOCK FLOW
@@ -23,4 +25,4 @@ TIMING_REPORT="$work/timing.txt" CHECKS_REPORT="$work/checks.rpt" "${orfs[@]}" r
     >"$work/sta.log" 2>&1 || { tail -n 40 "$work/sta.log"; exit 1; }
 
 cd "$root"
-python3 -m measure.flow "$work"
+python3 -m measure.flow "$work" --design "$design"

@@ -26,12 +26,25 @@ foreach corner $::env(CORNERS) {
     puts $report "setup_slack_$corner [expr {[sta::worst_slack_scene $scene max] * 1e9}]"
     puts $report "hold_slack_$corner [expr {[sta::worst_slack_scene $scene min] * 1e9}]"
 
-    set worst_seq ""
-    foreach path [find_timing_paths -to [get_ports {seq[*]}] -path_delay max -scenes $corner -endpoint_path_count 1 -group_path_count 100] {
+    # the output bus that the design hands to the drivers, seq or cells, named in its flow configuration
+    set bus $::env(TIMED_OUTPUTS)
+    set worst ""
+    foreach path [find_timing_paths -to [get_ports "${bus}\[*\]"] -path_delay max -scenes $corner -endpoint_path_count 1 -group_path_count 100] {
         set slack [get_property $path slack]
-        if {$worst_seq eq "" || $slack < $worst_seq} { set worst_seq $slack }
+        if {$worst eq "" || $slack < $worst} { set worst $slack }
     }
-    puts $report "seq_slack_$corner $worst_seq"
+    puts $report "${bus}_slack_$corner $worst"
+}
+
+# TEST MODE
+# A design whose test mode has constraints of its own is timed again under them, after the functional checks.
+if {[info exists ::env(TEST_MODE_SDC)]} {
+    read_sdc $::env(TEST_MODE_SDC)
+    foreach corner $::env(CORNERS) {
+        set scene [sta::find_scene $corner]
+        puts $report "test_setup_slack_$corner [expr {[sta::worst_slack_scene $scene max] * 1e9}]"
+        puts $report "test_hold_slack_$corner [expr {[sta::worst_slack_scene $scene min] * 1e9}]"
+    }
 }
 
 # ELECTRICAL RULES AND PULSE WIDTH

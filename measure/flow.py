@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import sys
@@ -5,19 +6,32 @@ from pathlib import Path
 
 from measure.waveform import MeasurementError, report
 
-DESIGN = "sky130hd/vinca_testseq/base"
+PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
+# the output bus of each design that the drivers capture, timed by flow/sta.tcl
+BUSES = {"vinca_testseq": "seq", "vinca_dwa": "cells"}
+# designs timed a second time under their test-mode constraints
+TEST_MODE = ("vinca_dwa",)
 COUNTS = ("antenna_violations",)
 CHECKS = ("max slew", "max capacitance", "max fanout")
 # the pulse-width section has no title, only its column header
 PULSE_WIDTH = ["Required", "Actual"]
-SLACKS = tuple(f"{kind}_slack_{corner}" for kind in ("setup", "hold", "seq") for corner in CORNERS)
 CLOCK = ("clock_period", "clock_fall")  # ns, as the SDC gives them
 # beyond this a slack means that no path was timed
 NO_PATH_NS = 1e3
 
 
-def read_timing(path):
+def flow_folder(design):
+    """The design's folder under the flow's logs, reports and results."""
+    return f"{PLATFORM}/{design}/base"
+
+
+def slack_names(bus, test_mode=False):
+    kinds = ("setup", "hold", bus) + (("test_setup", "test_hold") if test_mode else ())
+    return tuple(f"{kind}_slack_{corner}" for kind in kinds for corner in CORNERS)
+
+
+def read_timing(path, bus="seq", test_mode=False):
     """Lines of a name and a number written by flow/sta.tcl, closed by a line 'end'."""
     path = Path(path)
     if not path.is_file():
@@ -37,13 +51,14 @@ def read_timing(path):
             values[name] = float(text)
         except ValueError:
             raise MeasurementError(f"{path}:{number}: not a number: {text}") from None
-    for name in COUNTS + SLACKS + CLOCK:
+    slacks = slack_names(bus, test_mode)
+    for name in COUNTS + slacks + CLOCK:
         if name not in values:
             raise MeasurementError(f"{path}: no {name}")
     for name in COUNTS:
         if values[name] < 0 or values[name] != int(values[name]):
             raise MeasurementError(f"{path}: {name} is not a count")
-    for name in SLACKS:
+    for name in slacks:
         if not math.isfinite(values[name]) or abs(values[name]) > NO_PATH_NS:
             raise MeasurementError(f"{path}: {name} of {values[name]:g} ns, so no path was timed")
     if not 0 < values["clock_fall"] < values["clock_period"]:
@@ -70,6 +85,27 @@ def read_routing(path):
     return count
 
 
+def read_size(path):
+    """Standard cells of the final layout without the tap cells, and their area in um2; fill is never counted."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        metrics = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: not JSON: {error}") from None
+    size = {}
+    for figure, key in (("cells", "count"), ("area_um2", "area")):
+        total = metrics.get(f"finish__design__instance__{key}__stdcell")
+        taps = metrics.get(f"finish__design__instance__{key}__class:tap_cell", 0)
+        if not isinstance(total, (int, float)) or not isinstance(taps, (int, float)):
+            raise MeasurementError(f"{path}: no instance {key} of the standard cells")
+        size[figure] = total - taps
+        if not size[figure] > 0:
+            raise MeasurementError(f"{path}: no cells besides the taps")
+    return size
+
+
 def read_checks(path):
     """Violations listed by report_check_types -violators, section by section; no violation leaves it empty."""
     path = Path(path)
@@ -91,17 +127,13 @@ def read_checks(path):
     return counts
 
 
-def measure(timing, drc_errors, checks):
-    setup = min(timing[f"setup_slack_{corner}"] for corner in CORNERS)
-    hold = min(timing[f"hold_slack_{corner}"] for corner in CORNERS)
-    seq = min(timing[f"seq_slack_{corner}"] for corner in CORNERS)
+def measure(timing, drc_errors, checks, bus="seq", test_mode=False):
+    """Violations, and the worst slacks of both corners, of both modes where the design has a test mode."""
+    modes = ("", "test_") if test_mode else ("",)
+    setup = min(timing[f"{mode}setup_slack_{corner}"] for mode in modes for corner in CORNERS)
+    hold = min(timing[f"{mode}hold_slack_{corner}"] for mode in modes for corner in CORNERS)
+    outputs = min(timing[f"{bus}_slack_{corner}"] for corner in CORNERS)
 
-    # seq launches on the falling edge and needs the low phase less its slack. The full-period paths
-    # between registers bound the period on their own.
-    period = timing["clock_period"]
-    low_phase = period - timing["clock_fall"] - seq
-    if not low_phase > 0:
-        raise MeasurementError("the seq path needs no low phase, which cannot be")
     figures = {
         "violations": drc_errors + sum(int(timing[name]) for name in COUNTS) + sum(checks.values()),
         "setup_slack_ns": setup,
@@ -110,7 +142,20 @@ def measure(timing, drc_errors, checks):
     for corner in CORNERS:
         figures[f"setup_slack_{corner}_ns"] = timing[f"setup_slack_{corner}"]
         figures[f"hold_slack_{corner}_ns"] = timing[f"hold_slack_{corner}"]
-    figures["seq_slack_ns"] = seq
+    if test_mode:
+        for corner in CORNERS:
+            figures[f"test_setup_slack_{corner}_ns"] = timing[f"test_setup_slack_{corner}"]
+            figures[f"test_hold_slack_{corner}_ns"] = timing[f"test_hold_slack_{corner}"]
+    figures[f"{bus}_slack_ns"] = outputs
+    if bus != "seq":
+        return figures
+
+    # seq launches on the falling edge and needs the low phase less its slack. The full-period paths
+    # between registers bound the period on their own.
+    period = timing["clock_period"]
+    low_phase = period - timing["clock_fall"] - outputs
+    if not low_phase > 0:
+        raise MeasurementError("the seq path needs no low phase, which cannot be")
     figures["seq_low_phase_ns"] = low_phase
     figures["tester_mhz_at_half_duty"] = 1e3 / (2.0 * low_phase)
     figures["tester_duty_pct_at_100mhz"] = 100.0 * (1.0 - low_phase / 10.0)
@@ -118,15 +163,18 @@ def measure(timing, drc_errors, checks):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print("usage: python3 -m measure.flow WORK_FOLDER", file=sys.stderr)
-        return 2
-    work = Path(arguments[0])
+    parser = argparse.ArgumentParser(prog="python3 -m measure.flow")
+    parser.add_argument("work")
+    parser.add_argument("--design", default="vinca_testseq", choices=sorted(BUSES))
+    options = parser.parse_args(arguments)
+    work, bus, folder = Path(options.work), BUSES[options.design], flow_folder(options.design)
+    test_mode = options.design in TEST_MODE
     try:
-        timing = read_timing(work / "timing.txt")
-        drc_errors = read_routing(work / "logs" / DESIGN / "5_2_route.json")
+        timing = read_timing(work / "timing.txt", bus, test_mode)
+        drc_errors = read_routing(work / "logs" / folder / "5_2_route.json")
         checks = read_checks(work / "checks.rpt")
-        figures = measure(timing, drc_errors, checks)
+        figures = measure(timing, drc_errors, checks, bus, test_mode)
+        figures.update(read_size(work / "logs" / folder / "6_report.json"))
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -12,31 +12,35 @@ module vinca_dwa (
 
     logic       enable;                 // dem_en, taken on the falling edge
     logic       active;
-    logic [2:0] pointer;                // cell index 0 to 6 where the next code starts
-    logic [2:0] count;
-    logic [3:0] sum;
-    logic [2:0] next_pointer;
-    logic [13:0] doubled;
-    logic [6:0] rotated;
+    logic [6:0] pointer;                // one-hot, bit i set when the next code starts at cell i + 1
+    logic [6:0] advance;                // one-hot count of cells on, modulo 7
+    logic [6:0] next_pointer;
 
     // COUNT OF CELLS ON
-    // The decoder gives a true thermometer, so the count is read from its edges.
-    assign count[2] = thermometer[4];
-    assign count[1] = (thermometer[2] & !thermometer[4]) | thermometer[6];
-    assign count[0] = (thermometer[1] & !thermometer[2]) | (thermometer[3] & !thermometer[4])
-                    | (thermometer[5] & !thermometer[6]) | thermometer[7];
+    // The decoder gives a true thermometer, so the count modulo 7 is the place of its edge. Seven cells on
+    // advance the pointer by a whole turn, as none do.
+    assign advance[0] = !thermometer[1] | thermometer[7];
+    for (genvar m = 1; m < 7; m++) begin : edges
+        assign advance[m] = thermometer[m] & !thermometer[m + 1];
+    end
 
     // ROTATION
-    // Cell k is on when (k - pointer) mod 7 is below the count.
-    assign doubled = {thermometer, thermometer};
-    assign rotated = doubled[7 - pointer +: 7];
-
+    // The pointer is one-hot and the count is decoded from the thermometer's edge, so the rotated cells and
+    // the next pointer are each a single AND-OR of seven terms. The bypass is a term of its own beside them,
+    // so that the thermometer reaches the cells through one gate in test mode, where it arrives latest.
     assign active = enable & !test_select;
-    assign cells  = active ? rotated : thermometer;
 
-    // POINTER
-    assign sum          = pointer + count;
-    assign next_pointer = (sum >= 4'd7) ? 3'(sum - 4'd7) : sum[2:0];
+    always_comb begin
+        cells        = '0;
+        next_pointer = '0;
+        for (int k = 0; k < 7; k++) begin
+            cells[k + 1] = !active & thermometer[k + 1];
+            for (int i = 0; i < 7; i++) begin
+                cells[k + 1]    |= active & pointer[i] & thermometer[(k - i + 7) % 7 + 1];
+                next_pointer[k] |= pointer[i] & advance[(k - i + 7) % 7];
+            end
+        end
+    end
 
     // REGISTERS
     // dem_en may change in either phase of clk, so it is taken on the falling edge, half a period ahead of
@@ -48,9 +52,9 @@ module vinca_dwa (
     end
 
     always_ff @(posedge clk or posedge off) begin
-        if (off)         pointer <= '0;
+        if (off)         pointer <= 7'b000_0001;
         else if (active) pointer <= next_pointer;
-        else             pointer <= '0;
+        else             pointer <= 7'b000_0001;
     end
 
 endmodule

@@ -3,6 +3,7 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(VINCA_ROOT)/rtl/vinca_testseq.sv
 export SDC_FILE = $(VINCA_ROOT)/flow/vinca_testseq.sdc
+export TIMED_OUTPUTS = seq
 
 # TIMING CORNERS
 # At 1.60 V the kit's slow cells are slower cold than hot, so ss_n40C_1v60 bounds the slow end of 1.62 V and
