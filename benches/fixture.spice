@@ -16,8 +16,8 @@ cwire pin 0 20f
 .ends bench_pin
 
 * BENCH PINS OF THE MACRO
-.subckt bench_pins d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en
-+ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin vbench
+.subckt bench_pins d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en dem_en
++ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin vbench
 xpin_d0 d0 d0_pin vbench bench_pin
 xpin_d1 d1 d1_pin vbench bench_pin
 xpin_d2 d2 d2_pin vbench bench_pin
@@ -29,15 +29,17 @@ xpin_d7 d7 d7_pin vbench bench_pin
 xpin_clk clk clk_pin vbench bench_pin
 xpin_pd pd pd_pin vbench bench_pin
 xpin_test test_en test_pin vbench bench_pin
+xpin_dem dem_en dem_pin vbench bench_pin
 xpin_reset vbench reset_pin vbench bench_pin
 .ends bench_pins
 
 * MACRO WITHOUT ITS SEQUENCER
 * Where test_en stays low, the sequencer's clock is gated and it does not act, so these benches hold seq
 * and done on kit tie cells in its place. The wake bench takes vinca_dac, which counts its leakage.
-.subckt macro_without_sequencer d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en rst_n done iref outp outn vdda vddd vss
+.subckt macro_without_sequencer d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en dem_en rst_n done iref outp outn vdda vddd
++ vss
 xtie_seq vss vss vddd vddd tie_seq_high seq_low sky130_fd_sc_hd__conb_1
 xtie_done vss vss vddd vddd tie_done_high done sky130_fd_sc_hd__conb_1
-xcore d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en seq_low seq_low seq_low seq_low seq_low seq_low seq_low seq_low
+xcore d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en dem_en seq_low seq_low seq_low seq_low seq_low seq_low seq_low seq_low
 + clk_seq rst_n seq_reset_n iref outp outn vdda vddd vss vinca_core
 .ends macro_without_sequencer

@@ -22,8 +22,8 @@ vrelease release 0 pulse(1 0 20n {edge} {edge} 1 2)
 epd pd 0 release 0 {vdd}
 
 * PINS
-xpins d0 d1 d2 d3 d4 d0 d1 d2 clk pd 0
-+ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin vbench bench_pins
+xpins d0 d1 d2 d3 d4 d0 d1 d2 clk pd 0 0
++ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin vbench bench_pins
 xiref iref vbench bench_iref
 
 * BLOCKS

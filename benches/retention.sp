@@ -27,11 +27,11 @@ vpd pd 0 pwl(0 0 {entry} 0 {entry + 0.1n} {vdd} {release} {vdd} {release + 0.1n}
 vtest test_en 0 0
 
 * MACRO
-xpins d_low d_low d_low d_low d_low d_low d_low d7 clk pd test_en
-+ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin vbench bench_pins
+xpins d_low d_low d_low d_low d_low d_low d_low d7 clk pd test_en 0
++ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin vbench bench_pins
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0
-xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin done
+xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin done
 + iref_pin outp outn vdda vddd 0 vinca_dac
 xload outp outn vdda_load 0 vinca_load
 

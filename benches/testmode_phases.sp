@@ -16,8 +16,8 @@ vtest test 0 pulse(0 1 7.5n {edge} {edge} {20n-edge} 1)
 etest test_en 0 test 0 {vdd}
 
 * PINS
-xpins vbench 0 vbench 0 0 vbench 0 vbench clk 0 test_en
-+ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin vbench bench_pins
+xpins vbench 0 vbench 0 0 vbench 0 vbench clk 0 test_en 0
++ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin vbench bench_pins
 xiref iref vbench bench_iref
 
 * BLOCKS

@@ -28,13 +28,13 @@ vpd pd 0 pwl(0 0 200n 0 200.1n {vdd} 10.2075u {vdd} 10.2076u 0)
 vtest test_en 0 0
 
 * MACRO
-xpins d_low d_low d_low d_low d_low d_low d_low d7 clk pd test_en
-+ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin vbench bench_pins
+xpins d_low d_low d_low d_low d_low d_low d_low d7 clk pd test_en 0
++ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin vbench bench_pins
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0
 * The sequencer is held in reset with its clock gated throughout, so the macro runs without it here, and
 * its leakage in that state comes from benches/sequencer_leakage.sp at the same corner.
-xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin done
+xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin done
 + iref_pin outp outn vdda vddd 0 macro_without_sequencer
 xload outp outn vdda_load 0 vinca_load
 

@@ -103,12 +103,13 @@ def analyse(table, updates=UPDATES, cycles=CYCLES, lead=LEAD):
     return figures
 
 
-def measure(folder, updates, cycles, lead):
+def measure(folder, updates, cycles, lead, dem=False):
     codes = played_codes(updates, cycles, lead)
     (folder / "tone_codes.spice").write_text(stimulus(codes))
     stop = (lead + updates + 1) * PERIOD_S
     run_deck("tone", folder, ROOT / "benches" / "tone.sp",
-             (("$STOP_TIME", f"{stop:.6g}"), ("$TRUNCATION", str(TRUNCATION))))
+             (("$STOP_TIME", f"{stop:.6g}"), ("$TRUNCATION", str(TRUNCATION)),
+              ("$DEM_LEVEL", "{vdd}" if dem else "0")))
     figures = analyse(read_table(folder / "tone.dat"), updates, cycles, lead)
     figures["cpu_s"] = cpu_seconds()
     return figures
@@ -119,11 +120,12 @@ def main(arguments=None):
     parser.add_argument("--updates", type=int, default=UPDATES)
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--lead", type=int, default=LEAD)
+    parser.add_argument("--dem", action="store_true", help="dem_en high, so that the unary cells rotate")
     options = parser.parse_args(arguments)
     try:
         if np.gcd(options.updates, options.cycles) != 1:
             raise MeasurementError(f"{options.cycles} cycles in {options.updates} updates are not coprime")
-        figures = measure(run_folder(), options.updates, options.cycles, options.lead)
+        figures = measure(run_folder(), options.updates, options.cycles, options.lead, options.dem)
     except MeasurementError as error:
         print(f"tone: {error}", file=sys.stderr)
         return 1

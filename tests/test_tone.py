@@ -145,3 +145,17 @@ def test_codes_out_of_range_fail():
 def test_cycles_sharing_a_factor_with_the_record_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert tone.main(["--updates", "512", "--cycles", "4"]) == 1
+
+
+@pytest.mark.parametrize("arguments, level", [([], "0"), (["--dem"], "{vdd}")])
+def test_dem_option_sets_the_pin(tmp_path, monkeypatch, arguments, level):
+    decks = []
+
+    def stop_at_deck(name, folder, source, tokens):
+        decks.append(dict(tokens))
+        raise MeasurementError("stopped before the simulation")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(tone, "run_deck", stop_at_deck)
+    assert tone.main(arguments) == 1
+    assert decks[0]["$DEM_LEVEL"] == level
