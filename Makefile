@@ -101,7 +101,7 @@ crossings: netlist layout $(ROUTED_BLOCKS)
 		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j $(JOBS) --out build/signoff/crossings_static || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) array_headroom bias_unit --schematic \
 		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j $(JOBS) --out build/signoff/crossings_headroom || status=1; \
-	$(SIGNOFF) sim $(CROSSINGS) decoder_truth driver_setup driver_msb \
+	$(SIGNOFF) sim $(CROSSINGS) decoder_truth driver_setup driver_msb dwa_cells \
 		--corner $(CROSSING_CORNERS) -j $(JOBS) --out build/signoff/crossings_driver || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) pd_sequence pd_first_wake \
 		--corner $(CROSSING_CORNERS),ss_n40C_1v98_rclow -j $(JOBS) --out build/signoff/crossings_pd || status=1; \
