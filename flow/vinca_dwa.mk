@@ -6,6 +6,9 @@ export SDC_FILE = $(VINCA_ROOT)/flow/vinca_dwa.sdc
 export TIMED_OUTPUTS = cells
 export TEST_MODE_SDC = $(VINCA_ROOT)/flow/vinca_dwa_test.sdc
 
+# Synthesis would merge the bypass into the rotation's AND-OR, three gates deep, so it keeps the bypass apart.
+export SYNTH_KEEP_MODULES = vinca_dwa_bypass
+
 # TIMING CORNERS
 # The sequencer's corners and margins, for the same reasons (flow/vinca_testseq.mk).
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

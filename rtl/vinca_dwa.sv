@@ -12,9 +12,12 @@ module vinca_dwa (
 
     logic       enable;                 // dem_en, taken on the falling edge
     logic       active;
-    logic [6:0] pointer;                // one-hot, bit i set when the next code starts at cell i + 1
+    logic [2:0] pointer;                // cell where the next code starts, 0 for t1; 7 acts as 0
+    logic [6:0] start;                  // the pointer one-hot
     logic [6:0] advance;                // one-hot count of cells on, modulo 7
-    logic [6:0] next_pointer;
+    logic [6:0] next_start;
+    logic [2:0] next_pointer;
+    logic [7:1] rotated;
 
     // COUNT OF CELLS ON
     // The decoder gives a true thermometer, so the count modulo 7 is the place of its edge. Seven cells on
@@ -24,23 +27,38 @@ module vinca_dwa (
         assign advance[m] = thermometer[m] & !thermometer[m + 1];
     end
 
+    // POINTER
+    // The register is binary so that every state it can wake up in is a legal one. It is decoded one-hot
+    // right after the clock edge, well ahead of the thermometer.
+    assign start[0] = (pointer == 3'd0) | (pointer == 3'd7);
+    for (genvar i = 1; i < 7; i++) begin : decode
+        assign start[i] = (pointer == 3'(i));
+    end
+
+    assign next_pointer[0] = next_start[1] | next_start[3] | next_start[5];
+    assign next_pointer[1] = next_start[2] | next_start[3] | next_start[6];
+    assign next_pointer[2] = next_start[4] | next_start[5] | next_start[6];
+
     // ROTATION
-    // The pointer is one-hot and the count is decoded from the thermometer's edge, so the rotated cells and
-    // the next pointer are each a single AND-OR of seven terms. The bypass is a term of its own beside them,
-    // so that the thermometer reaches the cells through one gate in test mode, where it arrives latest.
+    // Both the rotated cells and the next pointer are a single AND-OR of seven terms, and the rotated cells
+    // are all low while bypassed.
     assign active = enable & !test_select;
 
     always_comb begin
-        cells        = '0;
-        next_pointer = '0;
+        rotated    = '0;
+        next_start = '0;
         for (int k = 0; k < 7; k++) begin
-            cells[k + 1] = !active & thermometer[k + 1];
             for (int i = 0; i < 7; i++) begin
-                cells[k + 1]    |= active & pointer[i] & thermometer[(k - i + 7) % 7 + 1];
-                next_pointer[k] |= pointer[i] & advance[(k - i + 7) % 7];
+                rotated[k + 1] |= active & start[i] & thermometer[(k - i + 7) % 7 + 1];
+                next_start[k]  |= start[i] & advance[(k - i + 7) % 7];
             end
         end
     end
+
+    // BYPASS
+    // A block of its own, which the flow keeps apart from the rotation, so that in test mode, where the
+    // thermometer arrives latest, it reaches the cells through one gate.
+    vinca_dwa_bypass bypass (.active(active), .thermometer(thermometer), .rotated(rotated), .cells(cells));
 
     // REGISTERS
     // dem_en may change in either phase of clk, so it is taken on the falling edge, half a period ahead of
@@ -52,9 +70,20 @@ module vinca_dwa (
     end
 
     always_ff @(posedge clk or posedge off) begin
-        if (off)         pointer <= 7'b000_0001;
+        if (off)         pointer <= '0;
         else if (active) pointer <= next_pointer;
-        else             pointer <= 7'b000_0001;
+        else             pointer <= '0;
     end
+
+endmodule
+
+module vinca_dwa_bypass (
+    input  logic       active,
+    input  logic [7:1] thermometer,
+    input  logic [7:1] rotated,
+    output logic [7:1] cells
+);
+
+    assign cells = ({7{!active}} & thermometer) | rotated;
 
 endmodule

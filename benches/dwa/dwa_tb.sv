@@ -236,6 +236,17 @@ module dwa_tb;
         random_codes(WINDOW_CAPTURES);
         check_balance("random codes");
 
+        // WAKE-UP STATES
+        // The operating point can leave the pointer register in any state with the rotation already on, so
+        // each of the eight is written into it in the low phase. State 7 must act as cell 1.
+        for (int state = 0; state < 8; state++) begin
+            @(negedge clk);
+            #1 dut.pointer = 3'(state);
+            reference_pointer = (state == 7) ? 0 : state;
+            clear_uses();
+            random_codes(10);
+        end
+
         // TEST SELECT
         // seq_select bypasses the rotation from the capture after it rises and clears the pointer, so the
         // rotation starts again from cell 1 when it falls.
