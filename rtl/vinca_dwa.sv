@@ -12,31 +12,53 @@ module vinca_dwa (
 
     logic       enable;                 // dem_en, taken on the falling edge
     logic       active;
-    logic [2:0] pointer;                // cell index 0 to 6 where the next code starts
-    logic [2:0] count;
-    logic [3:0] sum;
+    logic [2:0] pointer;                // cell where the next code starts, 0 for t1; 7 acts as 0
+    logic [6:0] start;                  // the pointer one-hot
+    logic [6:0] advance;                // one-hot count of cells on, modulo 7
+    logic [6:0] next_start;
     logic [2:0] next_pointer;
-    logic [13:0] doubled;
-    logic [6:0] rotated;
+    logic [7:1] rotated;
 
     // COUNT OF CELLS ON
-    // The decoder gives a true thermometer, so the count is read from its edges.
-    assign count[2] = thermometer[4];
-    assign count[1] = (thermometer[2] & !thermometer[4]) | thermometer[6];
-    assign count[0] = (thermometer[1] & !thermometer[2]) | (thermometer[3] & !thermometer[4])
-                    | (thermometer[5] & !thermometer[6]) | thermometer[7];
-
-    // ROTATION
-    // Cell k is on when (k - pointer) mod 7 is below the count.
-    assign doubled = {thermometer, thermometer};
-    assign rotated = doubled[7 - pointer +: 7];
-
-    assign active = enable & !test_select;
-    assign cells  = active ? rotated : thermometer;
+    // The decoder gives a true thermometer, so the count modulo 7 is the place of its edge. Seven cells on
+    // advance the pointer by a whole turn, as none do.
+    assign advance[0] = !thermometer[1] | thermometer[7];
+    for (genvar m = 1; m < 7; m++) begin : edges
+        assign advance[m] = thermometer[m] & !thermometer[m + 1];
+    end
 
     // POINTER
-    assign sum          = pointer + count;
-    assign next_pointer = (sum >= 4'd7) ? 3'(sum - 4'd7) : sum[2:0];
+    // The register is binary so that every state it can wake up in is a legal one. It is decoded one-hot
+    // right after the clock edge, well ahead of the thermometer.
+    assign start[0] = (pointer == 3'd0) | (pointer == 3'd7);
+    for (genvar i = 1; i < 7; i++) begin : decode
+        assign start[i] = (pointer == 3'(i));
+    end
+
+    assign next_pointer[0] = next_start[1] | next_start[3] | next_start[5];
+    assign next_pointer[1] = next_start[2] | next_start[3] | next_start[6];
+    assign next_pointer[2] = next_start[4] | next_start[5] | next_start[6];
+
+    // ROTATION
+    // Both the rotated cells and the next pointer are a single AND-OR of seven terms, and the rotated cells
+    // are all low while bypassed.
+    assign active = enable & !test_select;
+
+    always_comb begin
+        rotated    = '0;
+        next_start = '0;
+        for (int k = 0; k < 7; k++) begin
+            for (int i = 0; i < 7; i++) begin
+                rotated[k + 1] |= active & start[i] & thermometer[(k - i + 7) % 7 + 1];
+                next_start[k]  |= start[i] & advance[(k - i + 7) % 7];
+            end
+        end
+    end
+
+    // BYPASS
+    // A block of its own, which the flow keeps apart from the rotation, so that in test mode, where the
+    // thermometer arrives latest, it reaches the cells through one gate.
+    vinca_dwa_bypass bypass (.active(active), .thermometer(thermometer), .rotated(rotated), .cells(cells));
 
     // REGISTERS
     // dem_en may change in either phase of clk, so it is taken on the falling edge, half a period ahead of
@@ -52,5 +74,16 @@ module vinca_dwa (
         else if (active) pointer <= next_pointer;
         else             pointer <= '0;
     end
+
+endmodule
+
+module vinca_dwa_bypass (
+    input  logic       active,
+    input  logic [7:1] thermometer,
+    input  logic [7:1] rotated,
+    output logic [7:1] cells
+);
+
+    assign cells = ({7{!active}} & thermometer) | rotated;
 
 endmodule

@@ -17,14 +17,14 @@ vbench vbench 0 {vdd}
 .param period=10n edge=100p
 vclk clk 0 pulse(0 {vdd} {period} {edge} {edge} {period/2-edge} {period})
 vreset reset 0 pwl(0 0 17n 0 {17n+edge} {vdd})
-xpins 0 0 0 0 0 0 0 0 clk 0 vbench
-+ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin tied_reset_pin vbench bench_pins
+xpins 0 0 0 0 0 0 0 0 clk 0 vbench 0
++ d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin tied_reset_pin vbench bench_pins
 xpin_reset reset reset_pin vbench bench_pin
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0
 
 * MACRO
-xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin reset_pin done
+xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin done
 + iref_pin outp outn vdda vddd 0 vinca_dac
 xload outp outn vdda_load 0 vinca_load
 
