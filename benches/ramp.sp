@@ -30,8 +30,9 @@ xpins d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en 0
 + d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin vbench bench_pins
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0
+* dem_en stays low, so the thermometer is wired past vinca_dwa (bench fixture).
 xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin done
-+ iref_pin outp outn vdda vddd 0 macro_without_sequencer
++ iref_pin outp outn vdda vddd 0 macro_without_rotation
 xload outp outn vdda_load 0 vinca_load
 
 .tran 20p 2610n 0 2n

@@ -19,7 +19,7 @@ vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 .include tone_codes.spice
 vpd pd 0 0
 vtest test_en 0 0
-* dem_en is low, or high with --dem, from the operating point on.
+* dem_en is held from the operating point on, at the level that the measurement sets.
 vdem dem_en 0 $DEM_LEVEL
 
 * MACRO
@@ -28,7 +28,7 @@ xpins d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en dem_en
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0
 xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin done
-+ iref_pin outp outn vdda vddd 0 macro_without_sequencer
++ iref_pin outp outn vdda vddd 0 $MACRO
 xload outp outn vdda_load 0 vinca_load
 
 .tran 20p $STOP_TIME 0 1n

@@ -32,12 +32,11 @@ xpins d_low d_low d_low d_low d_low d_low d_low d7 clk pd test_en 0
 + d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin vbench bench_pins
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0
-* The sequencer is held in reset with its clock gated throughout, so the macro runs without it here, and
-* its leakage in that state comes from benches/sequencer_leakage.sp at the same corner.
-* vinca_dwa sits in vinca_core, cleared by off with the decoder's outputs on its inputs, so its
-* leakage is part of this run.
+* The sequencer is held in reset with its clock gated throughout, and dem_en stays low, so the macro runs
+* without the sequencer and with the thermometer wired past vinca_dwa (bench fixture). The leakage of both
+* routed blocks as the macro holds them in power-down comes from benches/logic_leakage.sp at the same corner.
 xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin done
-+ iref_pin outp outn vdda vddd 0 macro_without_sequencer
++ iref_pin outp outn vdda vddd 0 macro_without_rotation
 xload outp outn vdda_load 0 vinca_load
 
 .tran 1n 11.7075u 0 100n

@@ -103,13 +103,19 @@ def analyse(table, updates=UPDATES, cycles=CYCLES, lead=LEAD):
     return figures
 
 
-def measure(folder, updates, cycles, lead, dem=False):
+# With no dem_en level given, dem_en is low and the thermometer is wired past vinca_dwa (bench fixture).
+# A level takes the whole vinca_core, so that a run at each level draws the same mismatch.
+MACROS = {None: ("macro_without_rotation", "0"), "low": ("macro_without_sequencer", "0"),
+          "high": ("macro_without_sequencer", "{vdd}")}
+
+
+def measure(folder, updates, cycles, lead, dem=None):
     codes = played_codes(updates, cycles, lead)
     (folder / "tone_codes.spice").write_text(stimulus(codes))
     stop = (lead + updates + 1) * PERIOD_S
     run_deck("tone", folder, ROOT / "benches" / "tone.sp",
              (("$STOP_TIME", f"{stop:.6g}"), ("$TRUNCATION", str(TRUNCATION)),
-              ("$DEM_LEVEL", "{vdd}" if dem else "0")))
+              ("$MACRO", MACROS[dem][0]), ("$DEM_LEVEL", MACROS[dem][1])))
     figures = analyse(read_table(folder / "tone.dat"), updates, cycles, lead)
     figures["cpu_s"] = cpu_seconds()
     return figures
@@ -120,7 +126,7 @@ def main(arguments=None):
     parser.add_argument("--updates", type=int, default=UPDATES)
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--lead", type=int, default=LEAD)
-    parser.add_argument("--dem", action="store_true", help="dem_en high, so that the unary cells rotate")
+    parser.add_argument("--dem", choices=["low", "high"], help="dem_en level, with vinca_dwa in the macro")
     options = parser.parse_args(arguments)
     try:
         if np.gcd(options.updates, options.cycles) != 1:

@@ -10,7 +10,8 @@ from measure.waveform import (MeasurementError, column, crossing, entry, mean_ov
 # reconnected. While the cells are off the lines sit lower, because the devices out of saturation hold
 # more channel charge, and they come back when the cells restart.
 RESTARTED_S = 50e-9
-LEAKAGE_FROM_S = 100e-9  # the sequencer's current is read over the second half of its run
+LEAKAGE_FROM_S = 100e-9  # the logic's currents are read over the second half of their run
+LOGIC = {"sequencer": "i(vsequencer)", "rotation": "i(vrotation)"}
 
 
 def measure(table, timing):
@@ -53,18 +54,19 @@ def measure(table, timing):
     return figures
 
 
-def sequencer_leakage(table):
-    """Mean current into vddd of the sequencer held in reset, in A."""
+def logic_leakage(table):
+    """Mean current into vddd of each routed block as power-down holds it, in A."""
     time = column(table, "time")
-    return mean_over(time, -column(table, "i(vddd)"), LEAKAGE_FROM_S, time[-1])
+    return {name: mean_over(time, -column(table, vector), LEAKAGE_FROM_S, time[-1]) for name, vector in LOGIC.items()}
 
 
-def with_sequencer(figures, leakage):
-    """The macro's power-down current with the sequencer's leakage added to vddd."""
+def with_logic(figures, leakage):
+    """The macro's power-down current with the leakage of the routed blocks added to vddd."""
     figures = dict(figures)
-    figures["ipd_sequencer_ua"] = leakage * 1e6
-    figures["ipd_vddd_ua"] += leakage * 1e6
-    figures["ipd_ua"] += leakage * 1e6
+    for name, current in leakage.items():
+        figures[f"ipd_{name}_ua"] = current * 1e6
+        figures["ipd_vddd_ua"] += current * 1e6
+        figures["ipd_ua"] += current * 1e6
     return figures
 
 
@@ -75,9 +77,9 @@ def main(arguments=None):
     try:
         folder = run_folder()
         run_deck("wake", folder, ROOT / "benches" / "wake.sp", (("$TRUNCATION", options.trtol),))
-        run_deck("sequencer_leakage", folder, ROOT / "benches" / "sequencer_leakage.sp")
+        run_deck("logic_leakage", folder, ROOT / "benches" / "logic_leakage.sp")
         figures = measure(read_table(folder / "wake.dat"), read_timing(folder / "wake_timing.txt"))
-        figures = with_sequencer(figures, sequencer_leakage(read_table(folder / "sequencer_leakage.dat")))
+        figures = with_logic(figures, logic_leakage(read_table(folder / "logic_leakage.dat")))
     except MeasurementError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1

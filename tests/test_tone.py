@@ -147,8 +147,12 @@ def test_cycles_sharing_a_factor_with_the_record_fail(tmp_path, monkeypatch):
     assert tone.main(["--updates", "512", "--cycles", "4"]) == 1
 
 
-@pytest.mark.parametrize("arguments, level", [([], "0"), (["--dem"], "{vdd}")])
-def test_dem_option_sets_the_pin(tmp_path, monkeypatch, arguments, level):
+@pytest.mark.parametrize("arguments, macro, level", [
+    ([], "macro_without_rotation", "0"),
+    (["--dem", "low"], "macro_without_sequencer", "0"),
+    (["--dem", "high"], "macro_without_sequencer", "{vdd}"),
+])
+def test_dem_option_sets_the_macro_and_the_pin(tmp_path, monkeypatch, arguments, macro, level):
     decks = []
 
     def stop_at_deck(name, folder, source, tokens):
@@ -158,4 +162,5 @@ def test_dem_option_sets_the_pin(tmp_path, monkeypatch, arguments, level):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(tone, "run_deck", stop_at_deck)
     assert tone.main(arguments) == 1
+    assert decks[0]["$MACRO"] == macro
     assert decks[0]["$DEM_LEVEL"] == level

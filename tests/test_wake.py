@@ -74,15 +74,26 @@ def test_missing_timing_fails():
         wake.measure(bench(4.0, 4.0), timing)
 
 
-def test_sequencer_leakage_is_added_to_vddd_and_the_total():
-    figures = wake.with_sequencer(wake.measure(bench(4.0, 4.0), TIMING), 0.02e-6)
+def test_logic_leakage_is_added_to_vddd_and_the_total():
+    leakage = {"sequencer": 0.02e-6, "rotation": 0.01e-6}
+    figures = wake.with_logic(wake.measure(bench(4.0, 4.0), TIMING), leakage)
     assert figures["ipd_sequencer_ua"] == pytest.approx(0.02, rel=1e-9)
-    assert figures["ipd_vddd_ua"] == pytest.approx(0.27, rel=1e-6)
-    assert figures["ipd_ua"] == pytest.approx(1.78, rel=1e-6)
+    assert figures["ipd_rotation_ua"] == pytest.approx(0.01, rel=1e-9)
+    assert figures["ipd_vddd_ua"] == pytest.approx(0.28, rel=1e-6)
+    assert figures["ipd_ua"] == pytest.approx(1.79, rel=1e-6)
     assert figures["ipd_vdda_ua"] == pytest.approx(1.5, rel=1e-6)
 
 
-def test_sequencer_leakage_is_read_after_its_start():
+def test_logic_leakage_is_read_after_its_start():
     time = np.arange(0, 200e-9 + 1e-12, 1e-9)
-    current = np.where(time < 50e-9, -5e-6, -3e-9)
-    assert wake.sequencer_leakage({"time": time, "i(vddd)": current}) == pytest.approx(3e-9, rel=1e-9)
+    sequencer = np.where(time < 50e-9, -5e-6, -3e-9)
+    rotation = np.where(time < 50e-9, -2e-6, -4e-9)
+    leakage = wake.logic_leakage({"time": time, "i(vsequencer)": sequencer, "i(vrotation)": rotation})
+    assert leakage["sequencer"] == pytest.approx(3e-9, rel=1e-9)
+    assert leakage["rotation"] == pytest.approx(4e-9, rel=1e-9)
+
+
+def test_missing_block_current_fails():
+    time = np.arange(0, 200e-9 + 1e-12, 1e-9)
+    with pytest.raises(MeasurementError):
+        wake.logic_leakage({"time": time, "i(vsequencer)": np.full(time.size, -3e-9)})
