@@ -1739,3 +1739,170 @@ Wall time of each run, read from the times of the files in its run folder (the d
      -
 
 The whole signoff run therefore has wake_sequence at ss_n40C_1v62 on its critical path and takes longer than the 30 minutes that CI aims at. One whole ``.ci/run`` on a clean clone of the commit that added this table, with an empty HOME, took 52 minutes on eight cores while one or two other simulations shared the machine, and of that the spec check was 3048 s and the planted fault 23 s. It ended in SIGNOFF OPEN with 9 of 16 rows met and the seven rows of parts not yet built open on the pending list, and exited 0. Its figures equal those in the first table.
+
+Data-weighted averaging
+-----------------------
+
+Runs of vinca_dwa, the rotation of the unary cells, and of the macro with it in vinca_core, started by hand on 2026-12-26 while two to six other runs shared the eight cores. The figures are on the netlists of commit f2bf268, the same for the later commits of this section, unless a run names the one-hot netlist of 2469092, which the first runs took.
+
+Constraints
+~~~~~~~~~~~
+
+The numbers of flow/vinca_dwa.sdc come from copies of two block decks as signoff assembles them, run by hand with ngspice on one thread and the run folder's .spiceinit:
+
+- The pins and decoder of decoder_truth, with the MSB code stepped through 40 codes that hold every transition and the thermometer outputs loaded by 3 fF. From a code pin to the last thermometer edge the decoder took 1.094 ns at most at ss_n40C_1v62, and 0.273 ns at least and 0.445 ns at most at ff_085C_1v98.
+- The driver of driver_setup, with d moved after the clock edge in steps of 20 ps. A d edge 0.23 ns or less before the clock's crossing at the driver was not captured at ss_n40C_1v62, and 0.11 ns or less before it at ff_085C_1v98, so the driver's hold time is negative at both corners. The SDC keeps a hold of zero. driver_setup itself gave 428 ps of setup at ss_n40C_1v62 and 179 ps at ff_085C_1v98.
+
+Flow
+~~~~
+
+``make build/spice/vinca_dwa.spice`` (the flow into build/flow_dwa, then the typed-out SPICE and its check, 1 min 19 s wall, 88 s user) and ``signoff sim signoff/vinca.toml flow_dwa --corner tt_027C_1v80`` (1 min 26 s wall, 97 s user and 10 s system, on two OpenROAD threads) gave the same figures. Timing is by OpenSTA on the final database with the flow's routed parasitics at both corners and the 5% derate, first under the functional constraints and then with test_select held high by case analysis and the thermometer at 7.9 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, ss_n40C_1v60
+     - fast, ff_n40C_1v95
+   * - setup slack, functional (ns)
+     - 0.283
+     - 1.695
+   * - hold slack, functional (ns)
+     - 0.988
+     - 0.459
+   * - setup slack, test mode (ns)
+     - 0.390
+     - 1.073
+   * - hold slack, test mode (ns)
+     - 0.988
+     - 0.480
+   * - cells outputs, setup slack, functional (ns)
+     - 0.283
+     - 1.695
+
+flow_dwa.violations is 0, so the rows dwa_routed, dwa_setup (0.283 ns) and dwa_hold (0.459 ns) are met. The worst functional path runs from thermometer[2] through its port buffer, a mux4_2 of the rotation (1.35 ns) and the bypass's a21o_1 to cells[7]. In test mode the worst runs from thermometer[6] through its buf_4 (0.41 ns) and the a21o_1 (0.54 ns) to cells[6]. The worst hold path is thermometer[7] into pointer[0] at the fast corner.
+
+The routed netlist has 147 cells of the kit (four registers and 13 buf_4 port buffers among them), 1204.9 um2 without the taps, which build/spice/vinca_dwa.spice types out as 1388 transistors. scripts/check_routed_spice.py finds the SPICE subcircuit equal to the Verilog, 147 cells and 157 nets. The sequencer's flow bench, run again after the flow script took the design as an argument, gave the figures of the CI run unchanged in 49 s wall.
+
+Earlier netlists of the same block, each a run of ``flow/run.sh vinca_dwa`` (Design notes, Data-weighted averaging):
+
+.. list-table::
+   :header-rows: 1
+
+   * - RTL and constraints
+     - Worst setup slack (ns)
+     - Cells
+   * - three-bit pointer and adder, every path at 7.9 ns
+     - -2.18
+     - 104
+   * - one-hot pointer, ports unbuffered
+     - -0.92
+     - 111
+   * - one-hot pointer, ports buffered by the default cell
+     - -0.63
+     - 141
+   * - bypass term of its own, test mode timed apart
+     - -0.51
+     - 110
+   * - port buffers buf_4
+     - 0.231
+     - 109
+   * - three-bit pointer decoded one-hot
+     - -0.24
+     - 152
+   * - bypass kept apart in synthesis (this netlist)
+     - 0.283
+     - 147
+
+Logic bench and planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vinca.toml dwa_logic --corner tt_027C_1v80`` gave dwa_logic.errors 0 in 4.2 s wall (4.5 CPU-s), so dwa_bench is met. The testbench checks 1025 captures: every count and 200 random codes with dem_en low, directed and 400 random codes with the rotation, each of the eight pointer states written into the register with the rotation on, test_select raised and dropped, off asserted in both phases with the clock stopped and running, and dem_en dropped again. The reference walks the cells one by one from its own pointer, and the cell uses of every run of captures between two clears of the pointer must lie within one use of each other.
+
+The planted fault tests/faults/dwa_pointer_short.patch, applied with ``patch -p1`` to a copy of the RTL, testbench and measurements made by ``git archive``, gave 1005 errors, so dwa_bench is missed. Four more slips tried the same way were caught as well: the pointer held instead of cleared while bypassed (661 errors), dem_en taken on the rising edge (261), test_select left out of the bypass (31) and state 7 left undecoded (37). ``signoff run signoff/vinca.toml --only faults`` was started once and stopped after seven minutes, because it runs every spec row on a clean copy first.
+
+Rotation on transistors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vinca.toml dwa_cells --corner tt_027C_1v80`` (1 min 24 s wall, cpu_s 78.8) runs the decoder, the routed vinca_dwa and the extracted vinca_driver_row with the array's unary switches as gate load. Eleven codes are captured: one before the enable register has taken dem_en, seven rotated with counts 5, 3, 7, 3, 0, 4 and 6, and three after dem_en has fallen. Every capture gave the reference's cell set, every unary cell was used 4 times in the rotated run, and no pair was left between the rails, so dwa_rotation is met with errors 0. On the one-hot netlist, a first sequence of 19 captures (14 rotated, each cell used 7 times) gave the same result with cpu_s 119.6, and the sequence above cpu_s 74.7.
+
+The same bench at the other corners, not judged, gave errors 0 and four uses of every cell at each of them: ss_n40C_1v62 and ff_085C_1v98 (cpu_s 74.2 and 75.5), and at the crossings of sweeps/vinca_crossings.toml ss_n40C_1v98, ff_085C_1v62, ss_n40C_1v62_rclow and ff_085C_1v98_rchigh (``signoff sim sweeps/vinca_crossings.toml dwa_cells`` with ``-j 2``, 2 min 56 s wall, cpu_s 89.9, 72.0, 87.9 and 82.1).
+
+Macro with the rotation
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With dem_en low the macro is logically the one before, and the drivers retime the later thermometer. ``signoff sim signoff/vinca.toml settle --corner tt_027C_1v80`` gave settle_ns 2.382 (2.37 in the CI run of 9fd5836), idd_ma 2.276 (2.218), settle_differential_ns 1.540 (1.53) and glitch_back_pvs 0.840 (0.91). The 0.06 mA more of supply current is the clock tree and registers of vinca_dwa. The run took 5 min 27 s wall and 327 CPU-s, against 181 s for the same bench before (CPU of the drawn path above). On the one-hot netlist of 1080 transistors it gave settle_ns 2.380 and idd_ma 2.270 in 272 CPU-s.
+
+The wake bench takes macro_without_sequencer, whose vinca_core holds vinca_dwa, so the leakage of vinca_dwa in power-down, with its registers cleared by off and the decoder's outputs on its inputs, is part of the macro that the bench simulates. We have not run the wake bench with vinca_dwa in it.
+
+Spectrum with the rotation
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tone bench's record (256 updates, 3 cycles, 1.172 MHz) under mismatch, with dem_en low and high: ``signoff sim signoff/vinca.toml tone_fixed --corner tt_027C_1v80 --seed 1 --samples 2 -j 1 --out build/signoff/tone_dem_low`` and the same for tone_dem into build/signoff/tone_dem_high, both at once (40 min 51 s wall for the first). The samples are seeds 10001 and 10002. The two benches simulate the same netlist and differ only in the level of dem_en, so each seed is the same mismatch in both. ngspice draws mismatch in netlist order, so a sample of the tone deck is not the realisation of the linearity deck's sample of the same seed, and the new cells of vinca_dwa, which come before the drivers and the array in vinca_core, moved every draw after them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - dem_en low, 10001
+     - dem_en low, 10002
+     - dem_en high, 10001
+     - dem_en high, 10002
+   * - SFDR, settled levels (dBc)
+     - 58.57
+     - 59.91
+     - 58.18
+     - 59.76
+   * - h2 and h3, settled levels (dBc)
+     - -80.41, -69.09
+     - -68.21, -61.45
+     - -81.20, -64.21
+     - -80.59, -64.21
+   * - SFDR, period means (dBc)
+     - 61.83
+     - 57.63
+     - 53.53
+     - 53.41
+   * - h2 and h3, period means (dBc)
+     - -76.98, -62.01
+     - -71.45, -57.63
+     - -78.38, -53.53
+     - -74.97, -53.41
+   * - vbn and vbc excursion (mV)
+     - 0.105, 2.23
+     - 0.103, 2.04
+     - 0.203, 6.74
+     - 0.198, 7.16
+   * - cpu_s
+     - 1306
+     - 1135
+     - 1312
+     - 1309
+
+An exact staircase gives 58.90 dBc, h2 -84.25 and h3 -62.88 dBc on this record. With the rotation the settled h2 and h3 no longer depend on the draw: seed 10002's h2 falls from -68.21 to -80.59 dBc and its h3 from -61.45 to -64.21 dBc, and both seeds give the same h3 within 0.01 dB. The settled SFDR stays at the staircase's own, set by bin 115 or 81. The period means lose 4 to 8 dB of SFDR instead, to an h3 of -53.5 dBc. The rotation moves more cells at each update than the thermometer does, and the switching transients, which the means hold, grow with it; vbc moves three times as far. The tone_sfdr row (50 dBc) would still be met with dem_en high on these draws, with 53.41 dBc.
+
+Before the pointer was made binary, the first run with dem_en high kept every unary cell off (Design notes, Data-weighted averaging), and the first run with dem_en low, the nominal tone bench on the one-hot netlist, gave 58.90 dBc settled and 59.27 dBc from the means, the figures of the CI run, in 961 CPU-s against 614 s before.
+
+
+CPU
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU
+   * - dwa_logic
+     - 4.5 s
+   * - flow_dwa
+     - 107 s
+   * - dwa_cells, tt_027C_1v80
+     - 79 s
+   * - The vinca_dwa flow in ``make flow``
+     - about 100 s
+   * - settle, tt_027C_1v80, with vinca_dwa against without
+     - 327 s against 181 s
+   * - tone at tt_027C_1v80, one mismatch sample with dem_en low, against the nominal run without vinca_dwa
+     - 1135 and 1306 s against 614 s
+
+The new benches of CI, dwa_logic, flow_dwa and dwa_cells at tt_027C_1v80, take about 3.2 CPU-minutes, and the vinca_dwa flow in ``make flow`` about 1.7 more. The whole-macro benches, which simulate vinca_dwa with dem_en low, grow by about 80% (signoff/pending).
