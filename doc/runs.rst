@@ -1833,7 +1833,7 @@ Macro with the rotation
 
 With dem_en low the macro is logically the one before, and the drivers retime the later thermometer. ``signoff sim signoff/vinca.toml settle --corner tt_027C_1v80`` gave settle_ns 2.382 (2.37 in the CI run of 9fd5836), idd_ma 2.276 (2.218), settle_differential_ns 1.540 (1.53) and glitch_back_pvs 0.840 (0.91). The 0.06 mA more of supply current is the clock tree and registers of vinca_dwa. The run took 5 min 27 s wall and 327 CPU-s, against 181 s for the same bench before (CPU of the drawn path above). On the one-hot netlist of 1080 transistors it gave settle_ns 2.380 and idd_ma 2.270 in 272 CPU-s.
 
-The wake bench takes macro_without_sequencer, whose vinca_core holds vinca_dwa, so the leakage of vinca_dwa in power-down, with its registers cleared by off and the decoder's outputs on its inputs, is part of the macro that the bench simulates. We have not run the wake bench with vinca_dwa in it.
+The wake bench takes macro_without_sequencer, whose vinca_core holds vinca_dwa, so the leakage of vinca_dwa in power-down, with its registers cleared by off and the decoder's outputs on its inputs, is part of the macro that the bench simulates. ``signoff sim signoff/vinca.toml wake --corner ff_085C_1v98`` (16 min wall, cpu_s 953, against 483 s in the CI run of 9fd5836) gave wake_ns 16.41 (16.37) and ipd_ua 0.0679 uA (0.0523), of which 0.0659 uA into vddd and 0.0090 uA the sequencer's, so vinca_dwa leaks about 0.016 uA at the corner of the supply_powerdown row (5 uA).
 
 Spectrum with the rotation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1904,5 +1904,7 @@ CPU
      - 327 s against 181 s
    * - tone at tt_027C_1v80, one mismatch sample with dem_en low, against the nominal run without vinca_dwa
      - 1135 and 1306 s against 614 s
+   * - wake, ff_085C_1v98, with vinca_dwa against without
+     - 953 s against 483 s
 
-The new benches of CI, dwa_logic, flow_dwa and dwa_cells at tt_027C_1v80, take about 3.2 CPU-minutes, and the vinca_dwa flow in ``make flow`` about 1.7 more. The whole-macro benches, which simulate vinca_dwa with dem_en low, grow by about 80% (signoff/pending).
+The new benches of CI, dwa_logic, flow_dwa and dwa_cells at tt_027C_1v80, take about 3.2 CPU-minutes, and the vinca_dwa flow in ``make flow`` about 1.7 more. The whole-macro benches, which simulate vinca_dwa with dem_en low, grow by 80 to 100% (signoff/pending).
