@@ -19,7 +19,7 @@ ROUTED_BLOCKS := $(SEQUENCER) $(DWA)
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
 .PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches spectrum tone test pytest signoff clean
-.PHONY: testmode flow testmode-ramp coupling gradient sfdr-seeds dwa dwa-cells
+.PHONY: testmode flow testmode-ramp coupling gradient sfdr-seeds dwa dwa-cells dwa-figures
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -190,6 +190,14 @@ dwa:
 
 dwa-cells: netlist layout $(DWA)
 	$(SIGNOFF) sim $(CONFIG) dwa_cells --corner $(TYPICAL) --out build/signoff/dwa_cells
+
+# The tone under two mismatch draws with dem_en low and high, on the same netlist, so that each draw is the
+# same realisation in both, then the busy supply current at 10 and 100 MHz in both modes. About 45 CPU-min for
+# the tones and 25 for the currents, at two runs at once.
+dwa-figures: netlist layout $(ROUTED_BLOCKS)
+	$(SIGNOFF) sim $(CONFIG) tone_fixed --corner $(TYPICAL) --seed 1 --samples 2 --out build/signoff/tone_dem_low
+	$(SIGNOFF) sim $(CONFIG) tone_dem --corner $(TYPICAL) --seed 1 --samples 2 --out build/signoff/tone_dem_high
+	$(SIGNOFF) sim $(CONFIG) rate_dem_low rate_dem_high --corner $(TYPICAL) -j $(JOBS) --out build/signoff/rate_dem
 
 # The ramp and the first dwell of the test mode through the routed sequencer, mux and decoder as
 # transistors, at the typical corner of the project's row and at the slow one for the seq path's setup.

@@ -30,14 +30,14 @@ The pins select four modes. The supply current is the mean into vdda (with the t
      - Run
    * - Functional
      - pd, test_en and dem_en low
-     - 1.599 mA with busy codes, 1.148 mA with a code held, 2.218 mA with 0 and 255 alternating
+     - 1.627 mA with busy codes (1.599 mA before vinca_dwa entered the macro), 1.148 mA with a code held, 2.218 mA with 0 and 255 alternating
      - extracted
-     - rate_busy on 7435506 and rate_held on 4605a28 (Supply current); settle, CI 9fd5836
+     - rate_dem_low (``make dwa-figures``); rate_busy on 7435506 and rate_held on 4605a28 (Supply current), both before vinca_dwa; settle, CI 9fd5836
    * - Functional with data-weighted averaging
      - dem_en high, pd and test_en low
-     - see Data-weighted averaging
-     -
-     -
+     - 1.816 mA with busy codes, against 1.627 mA with dem_en low on the same netlist (Data-weighted averaging)
+     - extracted, routed vinca_dwa
+     - rate_dem_high and rate_dem_low (``make dwa-figures``)
    * - Test
      - test_en high, rst_n released after entry, pd low. dem_en has no effect, because the rotation is bypassed in test mode
      - 1.352 mA while the ramp steps
@@ -54,7 +54,7 @@ Power-down
 
 At entry vinca_pd forces both switches of every cell off, stops the drivers' clock with a gate that closes only in the low phase of clk, isolates vbn and vbc, and opens the iref path. At release it closes the iref path and releases the drivers, and the clock gate opens after the next falling edge of clk, so the cells restart from the held lines. The held lines are reconnected to the mirror only once its side has settled, 112 to 196 ns after the release, and bias-ready is set again 2.5 to 3.5 us after that (``make wake-supply`` on b1d338b, Recorded runs, Supplies rising under pd). The lines are isolated only when bias-ready is high. A pd that comes earlier, after supply-up or soon after a release, keeps the mirror running with the lines connected and the cells off.
 
-The held lines leak slowly, so a power-down must not last longer than 3 ms at ff_085C_1v98 for a wake within the specification's 200 ns (Retention of the held bias). A longer one still wakes, in about 0.82 us. These two figures come from ``make retention`` on the first drawn array with static clock gates, and have not been repeated on the drawn path.
+The held lines leak slowly, so a power-down must not last longer than 3 ms at ff_085C_1v98 for a wake within the specification's 200 ns (Retention of the held bias). A longer one still wakes, later the longer the hold (238 ns after 5 ms, 433 ns after 30 ms), and in about 0.82 us once the held lines have reached their end state. These figures come from ``make retention`` on the first drawn array with static clock gates, and have not been repeated on the drawn path.
 
 Test mode
 ---------
@@ -69,6 +69,95 @@ The tester must follow this protocol:
 - The converter must see one converter step of dither, peak to peak, spread evenly over each 16-sample dwell, or be finer still. With that dither the self-checking bench reads every carry's DNL within 0.02 LSB of the model's. Without it each dwell average is quantised like a single sample, and the same read-out is off by up to 0.20 LSB (undithered_error_lsb, ``make testmode`` on c2daf5e).
 - done is driven directly by the Q output of a kit flip-flop (sky130_fd_sc_hd__dfrtn_1) on vddd. It rises at the end of the last dwell. The flow timed it into 10 fF only, so a longer wire to the tester needs a buffer.
 - test_en is dropped in either phase to leave the test mode, which takes effect after the next falling edge of clk and puts the sequencer back into reset.
+
+Data-weighted averaging
+-----------------------
+
+With dem_en high the seven unary cells are used in rotation. A pointer marks the cell where the next code starts, and a code that turns n unary cells on takes the n cells from the pointer onward, modulo 7, and moves the pointer past them. Every unary cell is then used equally often over any run of codes, to within one use, so the mismatch of the unary cells leaves the harmonics and becomes noise shaped to high frequencies. The five binary cells are not rotated. With dem_en low the cells follow the thermometer code as in the fixed mode, and the macro is logically the one without the rotation.
+
+vinca_dwa sits between the thermometer outputs of vinca_decoder and the drivers of the unary cells. It is synthesisable SystemVerilog (rtl/vinca_dwa.sv), routed by the kit's stock OpenROAD flow and typed out as 1388 transistors of kit cells in vinca_core.
+
+- Latency: none is added. The drivers capture the rotated cells on the same rising edge of clk as before, and the pointer moves on that edge, so the code captured at an edge takes the pointer that the codes before it left.
+- dem_en is taken on the falling edge of clk, so it may change in either phase. The rotation starts from the second capture after that falling edge has taken dem_en high, and it stops at the first capture after the falling edge that takes it low, after which the pointer is cleared.
+- Reset: the pointer and the registered dem_en are cleared asynchronously by power-down, so the first code after every release is steered as the thermometer gives it, from the first cell. While dem_en is low or test mode is selected the pointer is held cleared.
+- Test mode bypasses the rotation, so the test sequencer reads each carry of the fixed order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - Figure
+     - Value
+     - Run
+   * - Routed block: cells, area without taps
+     - 147 cells, 1204.9 um2
+     - flow_dwa bench, f2bf268 (Recorded runs, Data-weighted averaging)
+   * - Setup slack against the drivers' capture, slow and fast Liberty corners with 5% derate, functional and test mode
+     - 0.283 ns (slow, functional)
+     - same
+   * - Hold slack
+     - 0.459 ns (fast, functional)
+     - same
+   * - Captures whose switch pairs differ from the rotation, decoder, routed vinca_dwa and drawn driver row on transistors
+     - 0 of 11, each unary cell on 4 times over the 7 rotated captures
+     - dwa_rotation row at tt_027C_1v80; 0 at ss, ff and four crossings of the ranges (f2bf268)
+
+Static SFDR of the model on the 8192-update, 83-cycle tone, with the cell currents of each of the 20 linearity samples of the CI run of 1d7ff2c (``make sfdr-seeds``). An exact 8-bit staircase gives 68.22 dBc:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - dem_en
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - low: minimum, median, maximum
+     - 66.03, 68.21, 68.33 dBc
+     - 64.48, 68.19, 68.35 dBc
+     - 67.16, 68.22, 68.32 dBc
+   * - high: minimum, median, maximum
+     - 68.14, 68.22, 68.30 dBc
+     - 68.13, 68.22, 68.32 dBc
+     - 68.15, 68.22, 68.29 dBc
+
+With dem_en low seed 14 is the worst at every corner, with the second harmonic as its spur. With dem_en high no seed falls more than 0.1 dB below the staircase.
+
+The transistor tone of 256 updates and 3 cycles (1.172 MHz) through the whole macro with its drawn blocks extracted, under two mismatch draws (seeds 10001 and 10002), each the same realisation with dem_en low and high (``make dwa-figures``, Recorded runs, Data-weighted averaging). ngspice draws mismatch in the order of the netlist, so these draws are not the linearity bench's samples, and seed 14 of the linearity bench could not be reproduced on the whole macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - low, 10001
+     - low, 10002
+     - high, 10001
+     - high, 10002
+   * - SFDR, settled levels
+     - 58.57 dBc
+     - 59.91 dBc
+     - 58.18 dBc
+     - 59.76 dBc
+   * - h2 and h3, settled levels
+     - -80.41, -69.09 dBc
+     - -68.21, -61.45 dBc
+     - -81.20, -64.21 dBc
+     - -80.59, -64.21 dBc
+   * - SFDR, update-period means
+     - 61.83 dBc
+     - 57.63 dBc
+     - 53.53 dBc
+     - 53.41 dBc
+   * - vbc excursion
+     - 2.23 mV
+     - 2.04 mV
+     - 6.74 mV
+     - 7.16 mV
+
+On the settled levels the rotation does what it is for: the second and third harmonics no longer depend on the draw, and seed 10002's second harmonic falls from -68.21 to -80.59 dBc. On the means of each update period, which hold the switching transients, it costs 4 to 8 dB of SFDR in the third harmonic, because a code change now moves up to seven unary cells where the fixed order moves only the difference, and each moved cell adds its glitch. The datasheet's other dynamic figures are taken with dem_en low.
+
+The rotation costs digital supply current, because the unary drivers switch more often. With the busy code pattern of the supply-current bench at tt_027C_1v80 (``make dwa-figures``, Recorded runs, Integration of the rotation), vddd draws 0.615 mA at 100 MHz with dem_en low and 0.804 mA with it high, 6.15 and 8.04 pC an update, so the whole macro takes 1.627 and 1.816 mA. vdda and iref do not move. At 10 MHz the two modes take 1.073 and 1.092 mA.
 
 Pins
 ----
@@ -92,6 +181,9 @@ Pins
    * - test_en
      - in
      - Selects the sequencer code in place of d[7:0]. Taken on the falling edge of clk, so it may change in either phase
+   * - dem_en
+     - in
+     - Data-weighted averaging of the seven unary cells, high active. Taken on the falling edge of clk, so it may change in either phase. Tie low for the fixed thermometer order
    * - rst_n
      - in
      - Asynchronous reset of the sequencer, low active
@@ -882,7 +974,7 @@ Spectrum
 
 .. image:: plots/spectrum.png
 
-A 1 MHz full-scale tone (83 cycles in 8192 updates at 100 MS/s) through the real-number model, with the twelve cell currents and the load fitted from DC runs of the extracted array under the mismatch of each sample (seeds 1 and 2 of the sfdr row: 68.22 and 68.21 dBc in CI 9fd5836, and the plot from ``make spectrum`` on 9fd5836). Each update is sampled at its end, so the time constant does not enter. Both samples give 68.2 dBc with the largest spur at bin 449, which is the figure of an exact 8-bit staircase on this record, so for these two samples the SFDR is limited by quantisation and not by the mismatch of the array. Other seeds were not taken through the model.
+A 1 MHz full-scale tone (83 cycles in 8192 updates at 100 MS/s) through the real-number model, with the twelve cell currents and the load fitted from DC runs of the extracted array under the mismatch of each sample (seeds 1 and 2 of the sfdr row: 68.22 and 68.21 dBc in CI 9fd5836, and the plot from ``make spectrum`` on 9fd5836). Each update is sampled at its end, so the time constant does not enter. Both samples give 68.2 dBc with the largest spur at bin 449, which is the figure of an exact 8-bit staircase on this record, so for these two samples the SFDR is limited by quantisation and not by the mismatch of the array. Over all 20 linearity samples of the CI run of 1d7ff2c the same static SFDR (``make sfdr-seeds``) has a median of 68.2 dBc at every corner, but seed 14 falls to 66.03, 64.48 and 67.16 dBc at tt, ss and ff, with the second harmonic as its spur. With dem_en high every seed stays within 0.1 dB of the staircase's 68.22 dBc (Data-weighted averaging).
 
 Spectrum on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~

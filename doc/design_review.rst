@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (R1 to R3 below), a review of the first whole-macro circuit added four more (R4 to R7), and a review of the complete macro added R8 to R18. R8 to R13, on the drawn analog path and the clock gates, are answered below; R14 to R18, on the model and the datasheet, are not yet answered. Each row gives the failing case, its severity, what the design does about it and the run or test that covers it.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (R1 to R3 below), a review of the first whole-macro circuit added four more (R4 to R7), and a review of the complete macro added R8 to R18. R8 to R13, on the drawn analog path and the clock gates, and R14 to R18, on the model and the datasheet, are answered below. Each row gives the failing case, its severity, what the design does about it and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,28 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - serious
      - A falling-edge register of the enable ahead of each AND in vinca_pd, so each gate opens and closes only in the low phase. Each half of the register is a set-reset latch whose gates fire only while its data differs from the stored state, so nothing toggles in power-down. The registered test enable also selects the sequencer code and holds the sequencer in reset while it is low
      - release_phases and testmode_phases rows of the project's own at ss_n40C_1v62 (pd released, test_en raised and dropped, at five phases of clk): 0 errors, and 0 at tt and ff. supply_powerdown at ff_085C_1v98 counts the registers: 0.0523 uA against the specification's 5 uA (Recorded runs, Sign-off run in CI)
+   * - R14
+     - model_agreement compared the model with a DC sweep that shares its ideal switch-gate sources and its decoding, so neither the decoder nor the drivers were in it, and the spectrum bench took a written-in time constant of 0.43 ns against the fitted one
+     - serious
+     - The ramp bench's measurement fits the model from the DC decks of the fit in its own run folder, with the reference current that reaches the mirror through vinca_pd's iref switch, and compares it with the ramp's settled levels through the real decoder and drivers (ramp.model_error_lsb). The spectrum bench fits the delay and both time constants from the step deck for each sample. The locked model_agreement row is unchanged
+     - model_ramp, a row of the project's own at tt_027C_1v80, 0.25 LSB at most: 0.072 LSB at code 0 on outn (Recorded runs, Model of the whole macro; the CI run repeats it). 0.076 and 0.202 LSB at ss and ff, not judged, from code 32 on at most 0.031 LSB; the rest is the first codes settling from the first clock edge
+   * - R15
+     - The model had 4 of the macro's 18 pins and one time constant, where the step shows a different one onto each output
+     - minor
+     - vinca_dac_model has every pin of the macro: d, clk, pd with the release toward vdda and the wake and retention of the datasheet, test_en with vinca_testseq inside, rst_n, done, dem_en with vinca_dwa inside, iref scaling the full scale, a clock-to-output delay and separate time constants onto and off each output, all fitted by measure/model.py from block runs at the same corner
+     - model_bench, a row of the project's own: the self-checking Icarus bench drives pd, test mode with rst_n and done, dem_en and reset, and checks the delay, both time constants and the wake against the transistor figures that it names, 0 errors. A slipped copy of the rotation fails it in pytest
+   * - R16
+     - A converter two bits finer reads each carry's DNL within 0.25 LSB only with dither, which the datasheet never stated, nor rst_n on entry, the tie-offs in functional mode or done's drive
+     - minor
+     - The datasheet's test-mode protocol states one converter step of dither over each dwell, rst_n low on each entry, test_en and dem_en tied low (rst_n either way) in functional mode, and done as the Q of a kit flip-flop timed into 10 fF
+     - ``make testmode``: with dither every carry reads within 0.02 LSB of the model, without it undithered_error_lsb 0.20 LSB (Recorded runs, Datasheet figures)
+   * - R17
+     - The datasheet cited runs that Recorded runs lacked, claimed the wake within 10 ns at every corner and 1 mA full scale, and lacked the figures that a DAC user designs with
+     - minor
+     - Every figure of the datasheet names a run that Recorded runs holds, each claim is bounded by its run (the wake after 10 us and after longer holds, full scale as measured at each corner), and the datasheet gained gain error and drift, offset, compliance, output impedance, supply rejection, full-scale settling, the glitch at every carry, clock feedthrough, SFDR against frequency, supply current against rate and a table of modes
+     - ``make datasheet-static``, ``make datasheet-dynamics`` and ``make datasheet-rate`` (Recorded runs, Datasheet figures)
+   * - R18
+     - The static model SFDR over all 20 linearity seeds falls below the 68.2 dBc of the sfdr row's two seeds, so "not limited by mismatch" was false
+     - minor
+     - The datasheet states the spread over 20 seeds. Data-weighted averaging of the unary cells (dem_en) is the second mode aimed at it
+     - ``make sfdr-seeds`` on the linearity samples of a CI run, through the model with the RTL rotation: with dem_en low the worst seed (14) reads 66.03, 64.48 and 67.16 dBc at tt, ss and ff, with dem_en high every seed stays within 0.1 dB of the 68.22 dBc staircase (Recorded runs, Model of the whole macro)

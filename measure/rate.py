@@ -62,7 +62,7 @@ def charge_fit(rates_hz, currents):
     return float(static), float(charge)
 
 
-def measure(folder, truncation, test_truncation, rates_mhz, chosen):
+def measure(folder, truncation, test_truncation, rates_mhz, chosen, dem="low"):
     figures = {}
     for pattern, codes in patterns().items():
         if pattern not in chosen:
@@ -75,7 +75,8 @@ def measure(folder, truncation, test_truncation, rates_mhz, chosen):
             stop = (len(codes) + 1) * period
             run_deck(name, folder, ROOT / "benches" / "datasheet" / "rate.sp",
                      (("$STOP_TIME", f"{stop + RUN_ON_S:.6g}"), ("$PERIOD", f"{period:.6g}"), ("$TRUNCATION", str(truncation)),
-                      ("$CODES", f"{name}_codes.spice"), ("$DATA", f"{name}.dat")))
+                      ("$CODES", f"{name}_codes.spice"), ("$DATA", f"{name}.dat"),
+                      ("$DEM_LEVEL", "{vdd}" if dem == "high" else "0")))
             # code s is captured at edge s + 1, so the measured updates run from edge LEAD + 1 to the end
             means = supply_currents(read_table(folder / f"{name}.dat"), (LEAD + 1) * period, stop)
             for supply, current in means.items():
@@ -115,6 +116,7 @@ def main(arguments=None):
                         help="the truncation allowance of the test-mode run, at which the sequencer counts right")
     parser.add_argument("--patterns", default="busy,held,test", help="any of busy, held and test")
     parser.add_argument("--rates", default=",".join(str(rate) for rate in RATES_MHZ), help="update rates in MHz")
+    parser.add_argument("--dem", choices=["low", "high"], default="low", help="dem_en level of the code patterns")
     options = parser.parse_args(arguments)
     try:
         rates = [float(rate) for rate in options.rates.split(",")]
@@ -124,7 +126,7 @@ def main(arguments=None):
         unknown = [name for name in chosen if name not in ("busy", "held", "test")]
         if unknown or not chosen:
             raise MeasurementError(f"unknown patterns {', '.join(unknown)}")
-        figures = measure(run_folder(), options.trtol, options.test_trtol, rates, chosen)
+        figures = measure(run_folder(), options.trtol, options.test_trtol, rates, chosen, options.dem)
     except (MeasurementError, ValueError) as error:
         print(f"rate: {error}", file=sys.stderr)
         return 1

@@ -19,9 +19,10 @@ vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 .include $CODES
 vpd pd 0 0
 vtest test_en 0 0
+vdem dem_en 0 $DEM_LEVEL
 
 * MACRO
-xpins d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en 0
+xpins d0 d1 d2 d3 d4 d5 d6 d7 clk pd test_en dem_en
 + d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin vbench bench_pins
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0

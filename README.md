@@ -7,12 +7,14 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 ## Block diagram
 
 ```
- d[7:0] ──┐                      t[7:1] ┌──────────────┐ tp/tn[7:1] ┌─────────────────────┐ outp ─┬─ 400 ohm ─ vdda
-          ├─ mux ─ vinca_decoder ───────┤ 12 x         ├────────────┤ vinca_array         │       └─ 1 pF
- seq[7:0]─┘  (test_en)    b[4:0] ───────┤ vinca_driver ├────────────┤ 255 units, dummies  │ outn ─┬─ 400 ohm ─ vdda
- clk ── clock gate (vinca_pd) ──────────┤ retime, off  │ bp/bn[4:0] │ 12 switch pairs     │       └─ 1 pF
-                                        └──────────────┘            └──────────┬──────────┘
- iref ── series switch ── vinca_bias ── vbn_m, vbc_m ── isolation (vinca_pd) ── vbn, vbc
+ d[7:0] ──┐                      t[7:1] ┌───────────┐ u[7:1] ┌──────────────┐ tp/tn[7:1] ┌─────────────────────┐ outp ─┬─ 400 ohm ─ vdda
+          ├─ mux ─ vinca_decoder ───────┤ vinca_dwa ├────────┤ 12 x         ├────────────┤ vinca_array         │       └─ 1 pF
+ seq[7:0]─┘  (test_en)          │       └─────┬─────┘        │ vinca_driver │            │ 255 units, dummies  │ outn ─┬─ 400 ohm ─ vdda
+                                │ b[4:0]   dem_en            │ retime, off  │ bp/bn[4:0] │ 12 switch pairs     │       └─ 1 pF
+                                └────────────────────────────┤              ├────────────┤                     │
+ clk ── clock gate (vinca_pd) ───────────────────────────────┤              │            └──────────┬──────────┘
+                                                             └──────────────┘                       │
+ iref ── series switch ── vinca_bias ── vbn_m, vbc_m ── isolation (vinca_pd) ── vbn, vbc ────────────┘
  pd ──── vinca_pd ── off, clock gate, iref switch, isolation, ready
 ```
 
@@ -25,8 +27,9 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 | vinca_decoder | SPICE of sky130_fd_sc_hd cells | Test mux, 3-to-7 thermometer decoder, delay-matched binary bits |
 | vinca_pd | xschem | iref series switch, isolation of vbn and vbc, force-off, clock gates that open and close only in the low phase of clk, bias-ready timing |
 | vinca_load | SPICE | The specified output load, for benches |
+| vinca_dwa | SystemVerilog, hardened by the kit's stock OpenROAD flow and typed out by scripts/routed_to_spice.py as SPICE of sky130_fd_sc_hd cells | Data-weighted averaging: with dem_en high, rotates which of the seven unary cells a code turns on, between the decoder's thermometer and the drivers |
 | vinca_testseq | SystemVerilog, hardened by the kit's stock OpenROAD flow and typed out by scripts/routed_to_spice.py as SPICE of sky130_fd_sc_hd cells | Test sequencer: the code ramp and the dwells on each major carry |
-| vinca_dac | SPICE, hand-written | The macro: vinca_testseq beside vinca_core, the parent of the other cells. Benches in which test_en stays low, where the sequencer does not act, take vinca_core with seq tied low. The wake bench adds the leakage of the routed sequencer, held in reset with its clock gated as the macro holds it, from a run of its own at the same corner |
+| vinca_dac | SPICE, hand-written | The macro: vinca_testseq beside vinca_core, the parent of the other cells, vinca_dwa among them. Benches in which test_en stays low, where the sequencer does not act, take vinca_core with seq tied low. The ramp, wake, wake_sequence and tone benches, which hold dem_en low and read settled levels, the wake or the power-down current, also wire the thermometer past vinca_dwa (macro_without_rotation in benches/fixture.spice, checked line by line against vinca_core by pytest); settle keeps it, so that supply_active counts it. The wake bench adds the leakage of the routed sequencer and rotation, as the macro holds them in power-down, from a run of their own at the same corner |
 
 ## Ports
 
@@ -36,6 +39,7 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 | clk | in | 100 MHz update clock |
 | pd | in | Power-down, high active, asynchronous |
 | test_en | in | Selects the sequencer code in place of d. Taken on the falling edge of clk, so it may change in either phase |
+| dem_en | in | Rotates the unary cells (data-weighted averaging) when high. Taken on the falling edge of clk, so it may change in either phase; bypassed in test mode and cleared in power-down |
 | rst_n | in | Asynchronous reset of the sequencer |
 | done | out | Sequencer finished, high from the end of the last dwell until rst_n is asserted |
 | iref | in | 31.25 uA into the pin from a PMOS source, opened in power-down |
@@ -210,13 +214,20 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | 30 min at three runs at once, 68 CPU-min, before the routed sequencer entered vinca_dac, which adds about half as much again |
 | `make branches` | every device current of the macro in power-down, at the three corners | 2 min at three runs at once, 6.5 CPU-min, before the routed sequencer entered vinca_dac |
 | `make tone` | the tone bench of the whole macro on transistors at ss_n40C_1v62 and ff_085C_1v98, then at 9.766 MHz at tt_027C_1v80 | about 22 min (the two corners at once, then the 9.766 MHz run), 32 CPU-min |
-| `make spectrum` | the 1.013 MHz tone through the model at tt_027C_1v80, fitted at the sfdr row's seeds 1 and 2, and the plot doc/plots/spectrum.png | 7 s, 9 CPU-s |
+| `make spectrum` | the 1.013 MHz tone through the model at tt_027C_1v80, fitted at the sfdr row's seeds 1 and 2, and the plot doc/plots/spectrum.png | about 1 min, with the step fitted for each sample (1 min 19 s wall on 59b031a beside the ramp) |
+| `make sfdr-seeds SFDR_RUN=folder` | the static model SFDR of the same tone for every linearity sample of a signoff run folder, with dem_en low and high, through the model and its RTL rotation in Icarus | 6 min, 6.1 CPU-min for 60 samples |
 | `make converge` | the loosened benches again at ngspice's default truncation allowance | about two hours, estimated from the CPU times of its benches |
 | `make testmode` | the sequencer RTL with the DAC model and the reset test, in Icarus | 2 s |
-| `make flow` | vinca_testseq through the stock OpenROAD flow into build/flow, with its timing at the slow and fast corners, then build/spice/vinca_testseq.spice, compared with the routed Verilog | 1 min on two threads, 1.0 CPU-min |
+| `make flow` | vinca_testseq and vinca_dwa through the stock OpenROAD flow into build/flow and build/flow_dwa, each with its timing at the slow and fast corners, then build/spice/vinca_testseq.spice and build/spice/vinca_dwa.spice, each compared with its routed Verilog | about 2.5 min on two threads, 2.7 CPU-min |
+| `make dwa` | the self-checking Icarus bench of the rotation RTL | 4 s |
+| `make dwa-cells` | the rotation through the decoder, routed vinca_dwa and drawn driver row on transistors at tt_027C_1v80 | 1.5 min |
+| `make dwa-figures` | the tone bench under two mismatch draws with dem_en low and high, then the busy supply current at 10 and 100 MHz in both modes, at tt_027C_1v80 | about 1.5 hours, 70 CPU-min |
 | `make testmode-ramp` | the ramp and the first dwell of the test mode through the routed sequencer, mux and decoder as transistors, at tt_027C_1v80 and ss_n40C_1v62 | 10 min at two runs at once, 19 CPU-min |
 | `make noise` | the output-noise estimate from .noise at the three corners | 9 s at three runs at once, 19 CPU-s |
-| `make datasheet-plots` | the datasheet's curves in doc/plots from the run folders of a whole `signoff run` and of `make noise` | seconds |
+| `make datasheet-static` | full scale, offset, compliance, output impedance and supply rejection at the three corners, the drift of full scale at tt over -40 to 85 C, and the model SFDR against frequency | 1 min 44 s, 2.8 CPU-min |
+| `make datasheet-dynamics` | full-scale steps, the glitch at every major carry and the clock feedthrough through the whole macro at tt_027C_1v80 and ss_n40C_1v62 | 5 min 39 s at two runs at once, 10.8 CPU-min |
+| `make datasheet-rate` | supply current against update rate, with a held code and in test mode, and the tone at 24.61 MHz, at tt_027C_1v80 | 19 min at two runs at once, 31 CPU-min |
+| `make datasheet-plots` | the datasheet's curves in doc/plots from the run folders of a whole `signoff run`, `make noise` and the datasheet targets | seconds |
 | `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml, signoff/vinca_bias.toml and signoff/vinca.toml | 18.5 to 19.5 min on eight cores, 99.2 to 101.4 CPU-min for the whole `.ci/run` (CI of 9fd5836 and 1d7ff2c) |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
@@ -226,13 +237,13 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | Folder | Contents |
 |---|---|
 | xschem | Leaf schematics, netlisted into build/spice by `make netlist` |
-| rtl | The test sequencer vinca_testseq and vinca_dac_model, the real-number model, in SystemVerilog |
-| flow | The OpenROAD flow script of vinca_testseq, its configuration, constraints and timing script |
+| rtl | The test sequencer vinca_testseq, the rotation vinca_dwa and vinca_dac_model, the real-number model, in SystemVerilog |
+| flow | The OpenROAD flow script, which takes the design, the configurations and constraints of vinca_testseq and vinca_dwa, and the timing script |
 | spice | SPICE cells and the parent vinca_dac |
 | layout | The Magic scripts of vinca_array, vinca_driver_row and vinca_bias |
 | scripts | Generators of typed-out netlists (the array, and the routed sequencer's SPICE with its check), the area estimate, and the layout, spectrum and datasheet plots |
-| benches | Plain ngspice decks of the signoff benches, block benches in benches/blocks, the decks and Icarus testbench of the model and spectrum commands in benches/model, and the sequencer's Icarus testbenches in benches/testmode |
-| measure | Python measurements run after the decks (linearity, ramp, settling with the glitch impulse, wake, sequence, retention, branches, noise, test-mode ramp, the two clock-gate phase benches), and the model, spectrum, tone, gradient, coupling, testmode and flow commands |
+| benches | Plain ngspice decks of the signoff benches, block benches in benches/blocks, the datasheet's benches in benches/datasheet, the decks and Icarus testbenches of the model and spectrum commands in benches/model, the sequencer's Icarus testbenches in benches/testmode, and the rotation's Icarus testbench and transistor deck in benches/dwa |
+| measure | Python measurements run after the decks (linearity, ramp with the model beside it, settling with the glitch impulse, wake, sequence, retention, branches, noise, test-mode ramp, the two clock-gate phase benches), the commands of the model, its own bench, spectrum, the SFDR over seeds, tone, gradient, coupling, testmode, flow and the rotation, and the datasheet's measurements |
 | tests | pytest cases, test inputs in tests/cases, planted faults in tests/faults |
 | signoff | The configurations, the locked limits and the pending list |
 | sweeps | Configurations of the long runs outside CI: crossings and mismatch |
