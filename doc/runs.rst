@@ -2290,4 +2290,35 @@ CPU
    * - wake, ff_085C_1v98, with vinca_dwa against without
      - 953 s against 483 s
 
-The new benches of CI, dwa_logic, flow_dwa and dwa_cells at tt_027C_1v80, take about 3.2 CPU-minutes, and the vinca_dwa flow in ``make flow`` about 1.7 more. The whole-macro benches, which simulate vinca_dwa with dem_en low, grow by 80 to 100% (signoff/pending).
+The new benches of CI, dwa_logic, flow_dwa and dwa_cells at tt_027C_1v80, take about 3.2 CPU-minutes, and the vinca_dwa flow in ``make flow`` about 1.7 more. With vinca_dwa in every whole-macro bench, those benches grow by 80 to 100%, so the benches that hold dem_en low and read settled levels, the wake or the power-down current now wire the thermometer past it (Integration of the rotation).
+
+Integration of the rotation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With vinca_dwa in every whole-macro bench the CI run was estimated at 165 to 185 CPU-minutes. The ramp, wake, wake_sequence and tone benches now take macro_without_rotation of the bench fixture, whose core is vinca_core less its xdwa line with the drivers on t1 to t7 (a pytest case compares the two line by line), and the wake bench adds vinca_dwa's leakage in power-down from benches/logic_leakage.sp, beside the sequencer's (Design notes, Simulation time). settle keeps vinca_dwa. Runs by hand on the netlists of f09b966 and 06d2e2c (the same netlists), each ``signoff sim signoff/vinca.toml BENCH --corner tt_027C_1v80`` while two to four other runs shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Netlist
+     - Figures
+     - Wall, CPU
+   * - wake
+     - macro_without_rotation, leakage of both routed blocks from their own run
+     - wake_ns 16.817 (16.82 in the CI run of 1d7ff2c), ipd_ua 0.00319, of which ipd_sequencer_ua 0.00089 and ipd_rotation_ua 0.00130
+     - 9 min 0 s, 540 CPU-s (cpu_s 531)
+   * - settle
+     - vinca_core with vinca_dwa
+     - settle_ns 2.382, idd_ma 2.276, settle_differential_ns 1.540, glitch_back_pvs 0.840, 22380 iterations (20003 in the CI run of 1d7ff2c)
+     - 5 min 44 s, 345 CPU-s
+   * - rate_dem_low (``make dwa-figures``)
+     - vinca_core with vinca_dwa, busy codes, dem_en low
+     - total 1.0734 mA at 10 MHz and 1.6272 mA at 100 MHz (vdda 0.98118, vddd 0.61523 mA, iref 30.775 uA), vddd 6.152 pC an update
+     - cpu_s 777
+   * - rate_dem_high (``make dwa-figures``)
+     - the same, dem_en high
+     - total 1.0923 mA at 10 MHz and 1.8160 mA at 100 MHz (vdda 0.98118, vddd 0.80408 mA), vddd 8.041 pC an update
+     - cpu_s 818
+
+The two rate benches ran at once on 06d2e2c. The busy pattern at 100 MHz took 1.599 mA on ea67d9d, before vinca_dwa entered the macro (Datasheet figures), so its bypass and clock add 0.028 mA with dem_en low, and the rotation 0.189 mA more with it high. The tone runs of ``make dwa-figures`` are those of Spectrum with the rotation above, made by the same commands.
