@@ -1,6 +1,9 @@
 vinca settle: whole macro, codes alternating 0 and 255, then 127 and 128
-.include benches/fixture.spice
-.include spice/vinca_dac.spice
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/spice/vinca_dac.spice
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -33,15 +36,17 @@ xpins d_low d_low d_low d_low d_low d_low d_low d7 clk pd test_en 0
 + d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin vbench bench_pins
 xiref iref_source vbench bench_iref
 viref iref_source iref_pin 0
+* The measurement picks the macro: with vinca_dwa where supply_active is judged, wired past it elsewhere.
 xdut d0_pin d1_pin d2_pin d3_pin d4_pin d5_pin d6_pin d7_pin clk_pin pd_pin test_pin dem_pin reset_pin done
-+ iref_pin outp outn vdda vddd 0 macro_without_sequencer
++ iref_pin outp outn vdda vddd 0 $MACRO
 xload outp outn vdda_load 0 vinca_load
 
 * The 200 ps step limit holds through every settling window.
 .tran 10p 255n 0 200p
 .control
+set num_threads=1
 * The truncation allowance comes from trtol of the configuration. Newton keeps the plan's reltol.
-option trtol = $transient_trtol
+option trtol = $TRUNCATION
 save v(clk_pin) v(outp) v(outn) v(xdut.xcore.xarray.common_t4) i(vdda) i(vload) i(vddd) i(viref)
 run
 rusage traniter tranpoints

@@ -1,10 +1,12 @@
+import argparse
 import sys
 
 import numpy as np
 
+from measure.decks import ROOT, cpu_seconds, run_deck, setting
 from measure.glitch import glitch_impulse, worst
-from measure.waveform import (MeasurementError, column, crossing, entry, mean_over, run,
-                              settling_time, value_at)
+from measure.waveform import (MeasurementError, column, crossing, entry, mean_over, read_table, read_timing,
+                              report, run_folder, settling_time, value_at)
 
 FINAL_NS = 0.5  # final value: mean of the last 0.5 ns before the next clock edge
 
@@ -97,5 +99,29 @@ def measure(table, timing):
     }
 
 
+def macro(corner, rotation_corners):
+    """The whole vinca_core at the corners named, the macro wired past vinca_dwa elsewhere."""
+    return "macro_without_sequencer" if corner in rotation_corners else "macro_without_rotation"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.settle")
+    parser.add_argument("--trtol", required=True, help="ngspice truncation allowance of the run")
+    parser.add_argument("--rotation-at", default="", help="corners, with commas, that keep vinca_dwa in place")
+    options = parser.parse_args(arguments)
+    try:
+        folder = run_folder()
+        chosen = macro(setting("SIGNOFF_CORNER"), [name for name in options.rotation_at.split(",") if name])
+        run_deck("settle", folder, ROOT / "benches" / "settle.sp", (("$TRUNCATION", options.trtol), ("$MACRO", chosen)))
+        figures = measure(read_table(folder / "settle.dat"), read_timing(folder / "settle_timing.txt"))
+    except MeasurementError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    figures["rotation_in_place"] = int(chosen == "macro_without_sequencer")
+    figures["cpu_s"] = cpu_seconds()
+    report(figures)
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(run(measure, "settle.dat", "settle_timing.txt"))
+    sys.exit(main())

@@ -105,3 +105,23 @@ def test_common_mode_glitch_leaves_the_differential():
     figures = settle.measure(bench(6.0, 6.0), TIMING)
     assert figures["glitch_pvs"] == pytest.approx(0.0, abs=1e-3)
     assert figures["glitch_outp_pvs"] == pytest.approx(6 * LSB * TAU * 1e12, rel=0.01)
+
+
+def test_rotation_kept_only_at_the_named_corners():
+    assert settle.macro("tt_027C_1v80", ["tt_027C_1v80"]) == "macro_without_sequencer"
+    assert settle.macro("ss_n40C_1v62", ["tt_027C_1v80"]) == "macro_without_rotation"
+    assert settle.macro("tt_027C_1v80", []) == "macro_without_rotation"
+
+
+def test_settle_command_passes_the_macro_and_truncation(tmp_path, monkeypatch):
+    decks = []
+
+    def stop_at_deck(name, folder, source, tokens):
+        decks.append(dict(tokens))
+        raise settle.MeasurementError("stopped before the simulation")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_027C_1v80")
+    monkeypatch.setattr(settle, "run_deck", stop_at_deck)
+    assert settle.main(["--trtol", "20", "--rotation-at", "tt_027C_1v80"]) == 1
+    assert decks[0] == {"$TRUNCATION": "20", "$MACRO": "macro_without_sequencer"}

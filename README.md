@@ -29,7 +29,7 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 | vinca_load | SPICE | The specified output load, for benches |
 | vinca_dwa | SystemVerilog, hardened by the kit's stock OpenROAD flow and typed out by scripts/routed_to_spice.py as SPICE of sky130_fd_sc_hd cells | Data-weighted averaging: with dem_en high, rotates which of the seven unary cells a code turns on, between the decoder's thermometer and the drivers |
 | vinca_testseq | SystemVerilog, hardened by the kit's stock OpenROAD flow and typed out by scripts/routed_to_spice.py as SPICE of sky130_fd_sc_hd cells | Test sequencer: the code ramp and the dwells on each major carry |
-| vinca_dac | SPICE, hand-written | The macro: vinca_testseq beside vinca_core, the parent of the other cells, vinca_dwa among them. Benches in which test_en stays low, where the sequencer does not act, take vinca_core with seq tied low. The ramp, wake, wake_sequence and tone benches, which hold dem_en low and read settled levels, the wake or the power-down current, also wire the thermometer past vinca_dwa (macro_without_rotation in benches/fixture.spice, checked line by line against vinca_core by pytest); settle keeps it, so that supply_active counts it. The wake bench adds the leakage of the routed sequencer and rotation, as the macro holds them in power-down, from a run of their own at the same corner |
+| vinca_dac | SPICE, hand-written | The macro: vinca_testseq beside vinca_core, the parent of the other cells, vinca_dwa among them. Benches in which test_en stays low, where the sequencer does not act, take vinca_core with seq tied low. The ramp, wake, wake_sequence and tone benches, which hold dem_en low and read settled levels, the wake or the power-down current, also wire the thermometer past vinca_dwa (macro_without_rotation in benches/fixture.spice, checked line by line against vinca_core by pytest), and so does settle at ss_n40C_1v62 and ff_085C_1v98; settle keeps it at tt_027C_1v80, so that supply_active counts it. The wake bench adds the leakage of the routed sequencer and rotation, as the macro holds them in power-down, from a run of their own at the same corner |
 
 ## Ports
 
