@@ -6,6 +6,10 @@ Each figure below names the command that made it and the commit it ran on. Unles
 Sign-off run in CI
 ------------------
 
+A clean-clone ``.ci/run`` of 8a9fb70, the first with vinca_dwa, the model of the whole macro and the datasheet benches, made as below (``git clone`` into a ``mktemp -d`` folder, ../shared copied beside it, an empty HOME and ``env -i`` with PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), from 10:35 UTC with nothing else running: SIGNOFF PASS on all four configurations, every planted fault caught (3, 1, 1 and 2, the last the rotation's pointer slip by dwa_bench), 387 pytest passed, every row met, but 24 min 55 s wall and 119 min 47 s user plus 2 min 44 s system, 122.5 CPU-minutes, over the budget of 120. settle, which then kept vinca_dwa at every corner, took 345, 353 and 338 s against 186, 178 and 178 s in the CI run of 1d7ff2c. Row figures that moved from 1d7ff2c's: settling 2.382, 3.068 and 2.288 ns; supply_active 2.276 mA; supply_powerdown 0.0677 uA at ff_085C_1v98 (with ipd_rotation_ua); the new rows model_ramp 0.0722 LSB, model_bench 0, dwa_bench 0, dwa_routed 0, dwa_setup 0.283 ns, dwa_hold 0.459 ns and dwa_rotation 0. The other figures of spec/values.csv were equal. settle then wired the thermometer past vinca_dwa at ss_n40C_1v62 and ff_085C_1v98 (Integration of the rotation).
+
+The runs before the rotation:
+
 One whole ``.ci/run`` on a clean clone of commit 9fd5836 with ../shared beside it, an empty HOME and ``env -i`` (PATH, PDK_ROOT, PDK, HOME, RUSTUP_HOME only, so FLOW_HOME took its default), timed with ``time``, on 2026-12-26 from 06:48 UTC. No other simulation shared the machine.
 
 - Build: xschem netlists, the three layouts, and ``make flow`` (the sequencer routed and typed out as 58 kit cells and 859 transistors).
@@ -2322,3 +2326,5 @@ With vinca_dwa in every whole-macro bench the CI run was estimated at 165 to 185
      - cpu_s 818
 
 The two rate benches ran at once on 06d2e2c. The busy pattern at 100 MHz took 1.599 mA on ea67d9d, before vinca_dwa entered the macro (Datasheet figures), so its bypass and clock add 0.028 mA with dem_en low, and the rotation 0.189 mA more with it high. The tone runs of ``make dwa-figures`` are those of Spectrum with the rotation above, made by the same commands.
+
+``signoff sim signoff/vinca.toml settle --corner tt_027C_1v80,ss_n40C_1v62 -j 2`` on 8e6aef6, settle as a command that keeps vinca_dwa at tt_027C_1v80 only: at tt settle_ns 2.3816, idd_ma 2.2761 and glitch_back_pvs 0.840, equal to the run with vinca_dwa above (cpu_s 287, beside one other run); at ss settle_ns 3.0695, idd_ma 2.042 without vinca_dwa, glitch_back_pvs 1.912, cpu_s 142, against settle_ns 3.0685 with vinca_dwa in 353 s in the CI run of 8a9fb70.
