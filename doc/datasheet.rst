@@ -5,7 +5,7 @@ vinca-steer is an 8-bit segmented current-steering DAC hard macro for SKY130. It
 
 In power-down the cells are forced off, the reference pin is opened and the bias mirror stops, while the gates of the whole array are held on isolation switches. On release the array restarts from its held bias, so the outputs are back within 0.5 LSB about 16 to 18 ns after a power-down of 10 us at every corner, most of it the wait for a whole clock pulse. A test mode lets a production tester step every code and dwell on each major carry with its own clock.
 
-Every figure below names the run that made it. "Extracted" means that the three drawn blocks, vinca_array, vinca_driver_row and vinca_bias, are their layouts drawn by Magic and extracted with capacitance only, while vinca_pd, vinca_decoder and the loads are schematic netlists with junction areas, and vinca_testseq, where a bench holds it, is the routed netlist typed out as kit-cell transistors. Figures from before the driver row and the mirror were drawn say "first drawn array", where only the array was extracted. signoff's own tables (spec/values.csv) label the whole-macro runs schematic, although the netlist that they simulate holds the extracted blocks. "CI 9fd5836" is the clean-clone ``.ci/run`` of commit 9fd5836 in Recorded runs (Sign-off run in CI), and CI 1d7ff2c the one after it, whose figures were all equal. The datasheet benches, from Static transfer to Supply current, were run on the netlists and layouts of ea67d9d, before the dem_en pin was added, and name their make target and commit (Recorded runs, Datasheet figures).
+Every figure below names the run that made it. "Extracted" means that the three drawn blocks, vinca_array, vinca_driver_row and vinca_bias, are their layouts drawn by Magic and extracted with capacitance only, while vinca_pd, vinca_decoder and the loads are schematic netlists with junction areas, and vinca_testseq, where a bench holds it, is the routed netlist typed out as kit-cell transistors. Figures from before the driver row and the mirror were drawn say "first drawn array", where only the array was extracted. signoff's own tables (spec/values.csv) label the whole-macro runs schematic, although the netlist that they simulate holds the extracted blocks. "CI 9fd5836" is the clean-clone ``.ci/run`` of commit 9fd5836 in Recorded runs (Sign-off run in CI), CI 1d7ff2c the one after it, whose figures were all equal, and CI 1546815 the run with vinca_dwa, the model of the whole macro and the datasheet benches. The datasheet benches, from Static transfer to Supply current, were run on the netlists and layouts of ea67d9d, before the dem_en pin was added, and name their make target and commit (Recorded runs, Datasheet figures).
 
 Normal operation
 ----------------
@@ -45,9 +45,9 @@ The pins select four modes. The supply current is the mean into vdda (with the t
      - rate_held on 4605a28 (Supply current)
    * - Power-down
      - pd high, any other pin
-     - 1.9 nA (52.3 nA at ff_085C_1v98)
-     - extracted, routed sequencer's leakage
-     - wake, CI 9fd5836
+     - 3.2 nA (67.7 nA at ff_085C_1v98)
+     - extracted, leakage of the routed sequencer and vinca_dwa
+     - wake, CI 1546815
 
 Power-down
 ----------
@@ -568,7 +568,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.229
      - 0.171
      - extracted array and mirror
-     - CI 9fd5836
+     - CI 1546815
      - met
    * - inl, linearity bench, worst of 20 seeds
      - 1 LSB
@@ -576,39 +576,39 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.197
      - 0.148
      - extracted array and mirror
-     - CI 9fd5836
+     - CI 1546815
      - met
    * - settling, worse output, major carry (settle)
      - 5 ns
-     - 2.37
+     - 2.38
      - 3.07
      - 2.29
-     - extracted
-     - CI 9fd5836
+     - extracted, vinca_dwa at tt only
+     - CI 1546815
      - met
    * - wake, after 10 us of power-down (wake)
      - 200 ns
      - 16.82
      - 18.17
      - 16.37
-     - extracted, with the routed sequencer's leakage
-     - CI 9fd5836
+     - extracted, with the leakage of the routed sequencer and vinca_dwa
+     - CI 1546815
      - met
    * - supply_active (settle)
      - 3 mA
-     - 2.218
-     - 2.042 (not judged)
-     - 2.613 (not judged)
-     - extracted
-     - CI 9fd5836
+     - 2.276
+     - 2.042 (not judged, without vinca_dwa)
+     - 2.613 (not judged, without vinca_dwa)
+     - extracted, vinca_dwa at tt
+     - CI 1546815
      - met
    * - supply_powerdown (wake)
      - 5 uA
-     - 0.0019 (not judged)
-     - 0.0125 (not judged)
-     - 0.0523
-     - extracted, with the routed sequencer's leakage
-     - CI 9fd5836
+     - 0.0032 (not judged)
+     - 0.0134 (not judged)
+     - 0.0677
+     - extracted, with the leakage of the routed sequencer and vinca_dwa
+     - CI 1546815
      - met
    * - function_typical, ramp INL
      - 1 LSB
@@ -616,7 +616,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - extracted
-     - CI 9fd5836
+     - CI 1546815
      - met
    * - function, ramp INL
      - 1 LSB
@@ -624,7 +624,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.030
      - 0.091
      - extracted
-     - CI 9fd5836
+     - CI 1546815
      - met
    * - model_agreement, model against a transistor code sweep of all 256 codes
      - 0.25 LSB
@@ -632,7 +632,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.0025 (not judged)
      - 0.0033 (not judged)
      - model, fitted from the extracted array and mirror
-     - CI 9fd5836 (ss, ff: model bench on c9b6623, before the drawn path)
+     - CI 1546815 (ss, ff: model bench on c9b6623, before the drawn path)
      - met
    * - sfdr, 1 MHz tone through the model, worse of seeds 1 and 2
      - 50 dBc
@@ -640,7 +640,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - model, fitted from the extracted array and mirror
-     - CI 9fd5836
+     - CI 1546815
      - met
    * - testmode_bench, failures of the sequencer's bench
      - 0
@@ -648,7 +648,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - RTL with the model
-     - CI 9fd5836
+     - CI 1546815
      - met
    * - testmode_reset, unknown outputs after reset
      - 0
@@ -656,7 +656,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - RTL
-     - CI 9fd5836
+     - CI 1546815
      - met
    * - flow_routed, routing DRC, antenna, slew, capacitance, fanout and pulse-width violations
      - 0
@@ -664,7 +664,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - routed layout
-     - CI 9fd5836
+     - CI 1546815
      - met
    * - flow_setup, worst setup slack at slow and fast
      - 0 ns
@@ -672,7 +672,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - routed layout
-     - CI 9fd5836
+     - CI 1546815
      - met
    * - flow_hold, worst hold slack at slow and fast
      - 0 ns
@@ -680,7 +680,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - routed layout
-     - CI 9fd5836
+     - CI 1546815
      - met
 
 Stretch rows, printed and gating nothing:
@@ -702,8 +702,8 @@ Stretch rows, printed and gating nothing:
      - 16.82
      - 18.17
      - 16.37
-     - extracted, with the routed sequencer's leakage
-     - CI 9fd5836
+     - extracted, with the leakage of the routed sequencer and vinca_dwa
+     - CI 1546815
      - met
    * - sfdr_high, 1 MHz tone through the model
      - 56 dBc
@@ -711,7 +711,7 @@ Stretch rows, printed and gating nothing:
      -
      -
      - model, fitted from the extracted array and mirror
-     - CI 9fd5836
+     - CI 1546815
      - met
 
 The extracted linearity does not include the vss drop across the array, since extraction is capacitance only. The layout script bounds the drop of the drawn vss plates in closed form at full scale instead, with exactly the two labelled metal4 bars held at 0 V, and the worst difference between two unit sources is 0.0074 mV at typical and 0.0103 mV at high resistance, against a budget of 0.15 mV (``make layout``).
@@ -719,7 +719,7 @@ The extracted linearity does not include the vss drop across the array, since ex
 Project rows
 ------------
 
-The rows that the project holds itself, beside the locked ones. wake_sequence, tone_sfdr, testmode_ramp, release_phases and testmode_phases are in the sign-off configuration and run in CI, and driver_skew and unit_current are the rows of the driver row's and the mirror's own configurations. The mismatch and crossing rows are in sweeps/ and run by make targets outside CI, and were last run on the first drawn array, with the other blocks as schematics.
+The rows that the project holds itself, beside the locked ones. wake_sequence, tone_sfdr, testmode_ramp, release_phases, testmode_phases, model_ramp, model_bench and the dwa rows are in the sign-off configuration and run in CI, and driver_skew and unit_current are the rows of the driver row's and the mirror's own configurations. The mismatch and crossing rows are in sweeps/ and run by make targets outside CI, and were last run on the first drawn array, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -733,38 +733,63 @@ The rows that the project holds itself, beside the locked ones. wake_sequence, t
    * - wake_sequence, wake after the supplies rose under pd
      - 200 ns
      - 18.14 ns
-     - extracted
-     - ss_n40C_1v62, CI 9fd5836 (6.32 ns at tt and 5.71 ns at ff with the static clock gates, ``make wake-supply`` on b1d338b)
+     - extracted, thermometer wired past vinca_dwa
+     - ss_n40C_1v62, CI 1546815 (6.32 ns at tt and 5.71 ns at ff with the static clock gates, ``make wake-supply`` on b1d338b)
    * - tone_sfdr, transistor spectrum of a 1.172 MHz tone, worse of settled levels and period means
      - at least 50 dBc
      - 58.90 dBc (an exact staircase: 58.90 dBc)
-     - extracted
-     - tt_027C_1v80, CI 9fd5836; 58.90 and 58.91 dBc at ss and ff (the commands of ``make tone`` on c9dc017)
+     - extracted, thermometer wired past vinca_dwa
+     - tt_027C_1v80, CI 1546815; 58.90 and 58.91 dBc at ss and ff (the commands of ``make tone`` on c9dc017)
    * - release_phases, errors with pd released at five phases of clk
      - 0
      - 0
      - schematic pd, decoder and drivers
-     - ss_n40C_1v62, CI 9fd5836; 0 at tt and ff (f226bcc)
+     - ss_n40C_1v62, CI 1546815; 0 at tt and ff (f226bcc)
    * - testmode_phases, errors with test_en raised and dropped at five phases of clk
      - 0
      - 0
      - schematic pd, decoder and drivers, routed sequencer
-     - ss_n40C_1v62, CI 9fd5836; 0 at tt and ff (f226bcc)
+     - ss_n40C_1v62, CI 1546815; 0 at tt and ff (f226bcc)
    * - driver_skew, spread of the twelve switch-gate crossings of the drawn row
      - 30 ps
      - 11.82 ps
      - extracted row
-     - ss_n40C_1v62, CI 9fd5836 (8.42 ps at tt, 8.07 ps at ff)
+     - ss_n40C_1v62, CI 1546815 (8.42 ps at tt, 8.07 ps at ff)
    * - unit_current, unit current that the drawn mirror sets against 3.906 uA
      - 0.5%
      - 0.018%
      - extracted mirror
-     - ff_085C_1v98, CI 9fd5836
+     - ff_085C_1v98, CI 1546815
    * - testmode_ramp, codes of the ramp and the first dwell that the decoder outputs miss, routed sequencer, mux and decoder as transistors
      - 0
      - 0 (decoder settled 4.15 ns before the drivers' clock)
      - schematic, routed sequencer
-     - tt_027C_1v80, CI 9fd5836; 0 and 3.65 ns at ss_n40C_1v62 (f226bcc's netlists at testmode_trtol 50)
+     - tt_027C_1v80, CI 1546815; 0 and 3.65 ns at ss_n40C_1v62 (f226bcc's netlists at testmode_trtol 50)
+   * - model_ramp, model against the ramp's settled levels through the real decoder and drivers
+     - 0.25 LSB
+     - 0.072 LSB (0.076 and 0.202 at ss and ff, not judged)
+     - model fitted from the extracted array and mirror, extracted ramp
+     - tt_027C_1v80, CI 1546815
+   * - model_bench, errors of the model's self-checking Icarus bench
+     - 0
+     - 0
+     - model with the sequencer and rotation RTL
+     - CI 1546815
+   * - dwa_bench, errors of the rotation RTL's self-checking Icarus bench
+     - 0
+     - 0
+     - RTL
+     - CI 1546815
+   * - dwa_routed, dwa_setup, dwa_hold, routed vinca_dwa at the slow and fast Liberty corners
+     - 0, 0 ns, 0 ns
+     - 0, 0.283 ns, 0.459 ns
+     - routed
+     - CI 1546815
+   * - dwa_rotation, captures whose switch pairs differ from the rotation
+     - 0
+     - 0
+     - schematic decoder, routed vinca_dwa, extracted driver row
+     - tt_027C_1v80, CI 1546815; 0 at ss, ff and four crossings (f2bf268)
    * - function_mismatch, ramp INL, 2 samples of seed 7
      - 1 LSB
      - 0.189
@@ -942,7 +967,7 @@ Power-down current
 
 .. image:: plots/powerdown.png
 
-Mean current in power-down by supply, with the clock running at 100 MHz and the codes held, from the wake bench at each corner in CI 9fd5836. The routed sequencer, held in reset with its clock gated, adds 0.9, 0.6 and 9.0 nA into vddd at tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, from its own run in the same bench. These currents are a few nA against the specification's 5 uA, and the integration of the supply currents over the steps at each clock edge leaves a few tens of nA of error in them at looser truncation allowances (Recorded runs, CPU of the drawn path).
+Mean current in power-down by supply, with the clock running at 100 MHz and the codes held, from the wake bench at each corner in CI 1546815. The routed sequencer, held in reset with its clock gated, and the routed vinca_dwa, cleared by off with its clock gated, add 0.9 and 1.3 nA into vddd at tt_027C_1v80, 0.6 and 0.9 nA at ss_n40C_1v62 and 9.0 and 15.4 nA at ff_085C_1v98, from their own run in the same bench. These currents are a few nA against the specification's 5 uA, and the integration of the supply currents over the steps at each clock edge leaves a few tens of nA of error in them at looser truncation allowances (Recorded runs, CPU of the drawn path). The plot is from CI 9fd5836, before vinca_dwa.
 
 .. list-table::
    :header-rows: 1
@@ -957,17 +982,17 @@ Mean current in power-down by supply, with the clock running at 100 MHz and the 
      - 0.15 nA
      - 2.01 nA
    * - vddd (ipd_vddd_ua)
-     - 1.69 nA
-     - 12.31 nA
-     - 50.24 nA
+     - 2.99 nA
+     - 13.24 nA
+     - 65.60 nA
    * - iref (ipd_iref_ua)
      - 0.00 nA
      - 0.00 nA
      - 0.05 nA
    * - Total (ipd_ua)
-     - 1.89 nA
-     - 12.46 nA
-     - 52.30 nA
+     - 3.19 nA
+     - 13.39 nA
+     - 67.67 nA
 
 Spectrum
 ~~~~~~~~

@@ -6,6 +6,14 @@ Each figure below names the command that made it and the commit it ran on. Unles
 Sign-off run in CI
 ------------------
 
+The last one, a clean-clone ``.ci/run`` of 1546815 made as below, from 11:12 UTC with nothing else running:
+
+- Build: xschem netlists, the three layouts, and ``make flow`` (the sequencer routed and typed out as 58 kit cells and 859 transistors, vinca_dwa as 147 kit cells and 1388 transistors).
+- pytest: 389 passed.
+- ``signoff run`` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml and signoff/vinca_bias.toml: SIGNOFF PASS each, every figure of their spec/values.csv equal to those of 8a9fb70 and 1d7ff2c, 3, 1 and 1 planted faults caught.
+- ``signoff run signoff/vinca.toml``: SIGNOFF PASS, every row met, both planted faults caught (carry side by testmode_bench, pointer slip by dwa_bench). Every figure of spec/values.csv equal to 8a9fb70's except settling at ss_n40C_1v62 and ff_085C_1v98, 3.069 and 2.291 ns with the thermometer wired past vinca_dwa (3.068 and 2.288 with it). New rows: model_ramp 0.0722 LSB, model_bench 0, dwa_bench 0, dwa_routed 0, dwa_setup 0.283 ns, dwa_hold 0.459 ns, dwa_rotation 0. supply_active 2.276 mA, supply_powerdown 0.0677 uA at ff_085C_1v98 (ipd_sequencer_ua 0.0090 and ipd_rotation_ua 0.0154 in it). Exit 0.
+- Time: 22 min 19 s wall, 105 min 26 s user and 2 min 30 s system, so 107.9 CPU-minutes against the 120 of the budget. settle took cpu_s 322, 173 and 165 at tt, ss and ff, wake 494, 563 and 499, the tone 611, dwa_cells 82 and the spectrum samples 31 each.
+
 A clean-clone ``.ci/run`` of 8a9fb70, the first with vinca_dwa, the model of the whole macro and the datasheet benches, made as below (``git clone`` into a ``mktemp -d`` folder, ../shared copied beside it, an empty HOME and ``env -i`` with PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), from 10:35 UTC with nothing else running: SIGNOFF PASS on all four configurations, every planted fault caught (3, 1, 1 and 2, the last the rotation's pointer slip by dwa_bench), 387 pytest passed, every row met, but 24 min 55 s wall and 119 min 47 s user plus 2 min 44 s system, 122.5 CPU-minutes, over the budget of 120. settle, which then kept vinca_dwa at every corner, took 345, 353 and 338 s against 186, 178 and 178 s in the CI run of 1d7ff2c. Row figures that moved from 1d7ff2c's: settling 2.382, 3.068 and 2.288 ns; supply_active 2.276 mA; supply_powerdown 0.0677 uA at ff_085C_1v98 (with ipd_rotation_ua); the new rows model_ramp 0.0722 LSB, model_bench 0, dwa_bench 0, dwa_routed 0, dwa_setup 0.283 ns, dwa_hold 0.459 ns and dwa_rotation 0. The other figures of spec/values.csv were equal. settle then wired the thermometer past vinca_dwa at ss_n40C_1v62 and ff_085C_1v98 (Integration of the rotation).
 
 The runs before the rotation:

@@ -48,7 +48,7 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 9fd5836 (the CI run) unless the Run column names another. Every whole-macro bench simulates the three drawn blocks (vinca_array, vinca_driver_row and vinca_bias) as drawn and extracted by Magic (capacitance only), which the Netlist column calls extracted; vinca_pd, vinca_decoder and the loads are schematic netlists, and the wake bench holds the routed sequencer as kit-cell transistors. The linearity bench takes the extracted array and mirror. Where a row holds one corner, the other corners come from the same runs and are marked (not judged). Recorded runs (in doc) has every run in full, and the datasheet (doc) gives the curves.
+Figures from the clean-clone `.ci/run` of commit 1546815 (the CI run) unless the Run column names another. Every whole-macro bench simulates the three drawn blocks (vinca_array, vinca_driver_row and vinca_bias) as drawn and extracted by Magic (capacitance only), which the Netlist column calls extracted; vinca_pd, vinca_decoder and the loads are schematic netlists, and the wake bench holds the routed sequencer as kit-cell transistors. The linearity bench takes the extracted array and mirror. Where a row holds one corner, the other corners come from the same runs and are marked (not judged). Recorded runs (in doc) has every run in full, and the datasheet (doc) gives the curves.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,11 +57,11 @@ Figures from the clean-clone `.ci/run` of commit 9fd5836 (the CI run) unless the
 | dnl of signoff/vinca_array.toml, 20 seeds | 0.5 LSB | 0.184 | 0.219 | 0.165 | extracted array, schematic mirror | CI | met |
 | driver_skew of signoff/vinca_driver_row.toml | 30 ps | 8.42 | 11.82 | 8.07 | extracted row | CI | met |
 | unit_current of signoff/vinca_bias.toml | 0.5% | 0.013 | 0.010 | 0.018 | extracted mirror | CI | met |
-| settling, worse output, major carry (settle) | 5 ns | 2.37 | 3.07 | 2.29 | extracted | CI | met |
-| wake into mid-scale after 10 us of pd (wake) | 200 ns | 16.82 | 18.17 | 16.37 | extracted, routed sequencer | CI | met |
-| wake_fast, stretch | 100 ns | 16.82 | 18.17 | 16.37 | extracted, routed sequencer | CI | met |
-| supply_active (settle) | 3 mA | 2.218 | 2.042 (not judged) | 2.613 (not judged) | extracted | CI | met |
-| supply_powerdown (wake) | 5 uA | 0.0019 (not judged) | 0.0125 (not judged) | 0.0523 | extracted, routed sequencer | CI | met |
+| settling, worse output, major carry (settle) | 5 ns | 2.38 | 3.07 | 2.29 | extracted, vinca_dwa at tt only | CI | met |
+| wake into mid-scale after 10 us of pd (wake) | 200 ns | 16.82 | 18.17 | 16.37 | extracted, leakage of the routed sequencer and vinca_dwa | CI | met |
+| wake_fast, stretch | 100 ns | 16.82 | 18.17 | 16.37 | extracted, leakage of the routed sequencer and vinca_dwa | CI | met |
+| supply_active (settle) | 3 mA | 2.276 | 2.042 (not judged, without vinca_dwa) | 2.613 (not judged, without vinca_dwa) | extracted, vinca_dwa at tt | CI | met |
+| supply_powerdown (wake) | 5 uA | 0.0032 (not judged) | 0.0134 (not judged) | 0.0677 | extracted, leakage of the routed sequencer and vinca_dwa | CI | met |
 | function_typical, ramp INL | 1 LSB | 0.035 | | | extracted | CI | met |
 | function, ramp INL | 1 LSB | 0.035 | 0.030 | 0.091 | extracted | CI | met |
 | model_agreement, model bench | 0.25 LSB | 0.0023 | | | model fitted from the extracted array and mirror | CI | met |
@@ -70,35 +70,41 @@ Figures from the clean-clone `.ci/run` of commit 9fd5836 (the CI run) unless the
 | testmode_bench, testmode_reset | 0, 0 | 0, 0 | | | RTL in Icarus | CI | met |
 | flow_routed, flow_setup, flow_hold (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.195, 0.156 | | | routed | CI | met |
 | wake_sequence, project row | 200 ns | | 18.14 | | extracted | CI | met |
-| tone_sfdr, project row, transistor spectrum at 1.172 MHz | 50 dBc | 58.90 | 58.90 (not judged) | 58.91 (not judged) | extracted | tt: CI; ss, ff: the commands of `make tone`, c9dc017 | met |
+| tone_sfdr, project row, transistor spectrum at 1.172 MHz | 50 dBc | 58.90 | 58.90 (not judged) | 58.91 (not judged) | extracted, thermometer wired past vinca_dwa | tt: CI; ss, ff: the commands of `make tone`, c9dc017 | met |
 | testmode_ramp, project row, decoder codes missed | 0 | 0 | 0 | | routed sequencer, schematic decoder | tt: CI; ss: f226bcc at testmode_trtol 50 | met |
 | release_phases, project row, errors with pd released at five phases of clk | 0 | 0 (not judged) | 0 | 0 (not judged) | schematic pd, decoder and drivers | ss: CI; tt, ff: f226bcc | met |
 | testmode_phases, project row, errors with test_en moved at five phases of clk | 0 | 0 (not judged) | 0 | 0 (not judged) | schematic pd, decoder and drivers, routed sequencer | ss: CI; tt, ff: f226bcc | met |
+| model_ramp, project row, model against the ramp's settled levels | 0.25 LSB | 0.072 | 0.076 (not judged) | 0.202 (not judged) | model fitted from the extracted array and mirror, extracted ramp | CI | met |
+| model_bench, project row, errors of the model's own Icarus bench | 0 | 0 | | | model with the sequencer and rotation RTL | CI | met |
+| dwa_bench, project row, errors of the rotation RTL's Icarus bench | 0 | 0 | | | RTL in Icarus | CI | met |
+| dwa_routed, dwa_setup, dwa_hold, project rows (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.283, 0.459 | | | routed | CI | met |
+| dwa_rotation, project row, captures off the rotation | 0 | 0 | 0 (not judged) | 0 (not judged) | schematic decoder, routed vinca_dwa, extracted driver row | tt: CI; ss, ff: f2bf268 | met |
 | function_mismatch, ramp INL, 2 samples of seed 7 | 1 LSB | | 0.189 | 0.148 | first drawn array, others schematic | `make mismatch`, b1d338b | met |
 | ramp_dnl_mismatch, 2 samples of seed 7 | 0.5 LSB | | 0.143 | 0.107 | first drawn array, others schematic | `make mismatch`, b1d338b | met |
 | settling_mismatch, 2 samples of seed 7 | 5 ns | | 3.18 | 2.17 | first drawn array, others schematic | `make mismatch`, b1d338b | met |
 
-Every configuration ends in SIGNOFF PASS in the CI run, and every planted fault is caught: three of the array's, one of the driver row's, one of the mirror's and the sequencer's. signoff/pending holds the make_mismatch row, a limit of the sign-off tool that no CI check reads, and tone_harmonics, an aim of the transistor spectrum that is not met. The mismatch rows were not run again on the drawn path.
+Every configuration ends in SIGNOFF PASS in the CI run, and every planted fault is caught: three of the array's, one of the driver row's, one of the mirror's, the sequencer's and the rotation's. signoff/pending holds the make_mismatch row, a limit of the sign-off tool that no CI check reads, and tone_harmonics, an aim of the transistor spectrum that is not met. The mismatch rows were not run again on the drawn path.
 
 Other figures of the CI run, not judged by a row:
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 |
 |---|---|---|---|
-| Differential settling, settle_differential_ns | 1.53 ns | 2.09 ns | 1.48 ns |
+| Differential settling, settle_differential_ns | 1.54 ns | 2.09 ns | 1.48 ns |
 | Output time constant, tau_ns | 0.49 ns | 0.61 ns | 0.38 ns |
-| Glitch impulse at 127 to 128 and back, differential, glitch_pvs and glitch_back_pvs | -0.27, 0.91 pV s | 0.64, 1.91 pV s | -0.69, 0.55 pV s |
+| Glitch impulse at 127 to 128 and back, differential, glitch_pvs and glitch_back_pvs | -0.28, 0.84 pV s | 0.64, 1.91 pV s | -0.69, 0.55 pV s |
 | MSB common node, lowest through the major carry | 0.946 V | 0.707 V | 1.189 V |
 | Ramp DNL, dnl_lsb | 0.003 | 0.004 | 0.010 |
 | Full-scale output current (ramp) | 0.981 mA | 0.951 mA | 0.988 mA |
 | Full-scale gain error against the mirror's input, sigma over 20 seeds (linearity) | 0.28% | 0.33% | 0.25% |
-| Power-down current into vdda, vddd and iref (wake, routed sequencer) | 0.0002, 0.0017, 0.0000 uA | 0.0002, 0.0123, 0.0000 uA | 0.0020, 0.0502, 0.0001 uA |
+| Power-down current into vdda, vddd and iref (wake, with the leakage of the routed sequencer and vinca_dwa) | 0.0002, 0.0030, 0.0000 uA | 0.0002, 0.0132, 0.0000 uA | 0.0020, 0.0656, 0.0001 uA |
+| Leakage of the routed sequencer and vinca_dwa in power-down, ipd_sequencer_ua and ipd_rotation_ua | 0.0009, 0.0013 uA | 0.0006, 0.0009 uA | 0.0090, 0.0154 uA |
 | Held vbn, 50 ns after release, against its final value | 0.06 mV | 0.04 mV | 0.03 mV |
 | Held vbc, 50 ns after release, against its final value | 4.5 mV | 3.5 mV | 5.7 mV |
 | Tone bench: SFDR of the update-period means, h3 settled and of the means, vbn and vbc excursion | 59.27 dBc, -64.11 and -59.27 dBc, 0.10 and 2.00 mV | | |
-| Model tau (onto, off) and fitted load (model bench, through the drawn driver row) | 0.510 ns (0.490, 0.530), 400.15 ohm | | |
+| Model delay, time constants onto and off, and fitted load (model bench, through the drawn driver row) | 0.689 ns, 0.490 and 0.530 ns, 400.15 ohm | | |
 | Tester clock allowed by the seq path (flow bench) | 104.1 MHz at 50% duty, or 51.9% duty at 100 MHz | | |
 
-The wake is measured from the falling edge of pd, and the clock gate opens only after the next falling edge of clk, so about 10 ns of the wake is the wait for a whole clock pulse. The glitch impulse grew with the drawn blocks and the new clock gates (0.11 pV s back from 128 at tt_027C_1v80 before, 0.52 pV s with every block a schematic and 0.91 pV s extracted, settle runs on f226bcc in Recorded runs); we have not traced which timing moved it. The crossings of the ranges, the retention of the held bias and the mismatch runs are in Recorded runs and predate the drawn path. At ff_085C_1v98 the macro woke within 200 ns after up to 3 ms of power-down, and in about 0.82 us after a longer one (b1d338b).
+The wake is measured from the falling edge of pd, and the clock gate opens only after the next falling edge of clk, so about 10 ns of the wake is the wait for a whole clock pulse. The glitch impulse grew with the drawn blocks and the new clock gates (0.11 pV s back from 128 at tt_027C_1v80 before, 0.52 pV s with every block a schematic and 0.91 pV s extracted, settle runs on f226bcc in Recorded runs, and 0.84 pV s with vinca_dwa in the thermometer path in the CI run); we have not traced which timing moved it. At the outer carries it reaches 6 to 9 pV s (datasheet, Dynamic performance). The crossings of the ranges, the retention of the held bias and the mismatch runs are in Recorded runs and predate the drawn path. At ff_085C_1v98 the macro woke within 200 ns after up to 3 ms of power-down, and in about 0.82 us after a longer one (b1d338b).
 
 ## Drawn blocks
 
@@ -158,26 +164,42 @@ A converter two bits finer than the DAC averages each 16-clock dwell, and the di
 
 seq leaves a falling-edge register and must reach the drivers 3 ns before the next rising edge, the share of the mux and decoder. In the routed block at ss_n40C_1v60 with the 5% derate and 0.2 ns of clock uncertainty it needs a low phase of at least 4.80 ns (flow bench in the CI run of 9fd5836, routed netlist timed by OpenSTA), so the tester clock may run up to 104.1 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 51.9%. In the transistor run of testmode_ramp the decoder outputs settle 4.15 ns (tt_027C_1v80, CI) and 3.65 ns (ss_n40C_1v62, the slow corner of `make testmode-ramp` run alone on f226bcc's netlists at testmode_trtol 50) before the clock at the drivers.
 
+## Data-weighted averaging
+
+With dem_en high, vinca_dwa rotates which of the seven unary cells a code turns on: a code of n unary cells takes the n cells from a pointer onward, modulo 7, and moves the pointer past them, so every unary cell is used equally often. It adds no pipeline stage, since the pointer moves on the same rising edge of clk_cells at which the drivers capture. dem_en is taken on the falling edge of clk, test mode bypasses the rotation, and power-down clears the pointer, so the first code after a release starts from t1. With dem_en low the thermometer passes through a bypass term of its own, and the macro is logically the one without the rotation.
+
+The RTL (rtl/vinca_dwa.sv) goes through the stock OpenROAD flow by the same script as the sequencer (flow/run.sh vinca_dwa), timed against the drivers' capture with the thermometer arriving after the mux and decoder: 6.1 ns into the 10 ns period in functional mode and 7.9 ns in test mode (flow/vinca_dwa.sdc and flow/vinca_dwa_test.sdc). The routed block is 147 kit cells, 1204.9 um2 without taps, typed out as 1388 transistors in vinca_core.
+
+| Row (project's own) | Figure | Limit | Value (CI) |
+|---|---|---|---|
+| dwa_bench | errors of the self-checking Icarus bench of the RTL, 1025 captures | 0 | 0 |
+| dwa_routed, dwa_setup, dwa_hold | violations and worst slack of the routed block, slow and fast corners, functional and test mode | 0, 0 ns, 0 ns | 0, 0.283, 0.459 |
+| dwa_rotation | captures whose switch pairs differ from the rotation, decoder, routed vinca_dwa and drawn driver row on transistors at tt_027C_1v80 | 0 | 0, each unary cell on 4 times |
+
+The planted fault dwa_pointer_short (the pointer advancing by one cell too few) is caught by dwa_bench. On the model, the rotation lifts the worst of 20 seeds from 64.48 to 68.13 dBc at ss_n40C_1v62. On transistors, under two mismatch draws at tt_027C_1v80, the settled levels' harmonics no longer depend on the draw, but the update-period means lose 4 to 8 dB of SFDR (53.4 to 53.5 dBc), because more cells switch each update, and the busy supply current rises from 1.627 to 1.816 mA (``make dwa-figures``; datasheet, Data-weighted averaging).
+
 ## Model
 
-vinca_dac_model (rtl/vinca_dac_model.sv) is the real-number model of the macro, for Icarus. Each rising edge of clk takes the code, and each output then moves exponentially from its present level toward vdda less the load resistance times the current steered to it. Unary cell k is on when the three MSBs are at least k, as the thermometer decoder drives it.
+vinca_dac_model (rtl/vinca_dac_model.sv) is the real-number model of the macro, for Icarus, with every pin of vinca_dac. Each rising edge of clk takes the code, a clock-to-output delay later each output moves exponentially toward vdda less the load resistance times the current steered to it, with one time constant for the output that the cells turn onto and another for the one that they leave. The cell currents scale with iref against the reference at which they were fitted. The sequencer (rtl/vinca_testseq.sv) and the rotation (rtl/vinca_dwa.sv) are instances of their own RTL, with test_en and dem_en taken on the falling edge of clk as vinca_pd and vinca_dwa take them. In power-down the cells are off, so both outputs rise to vdda, and after the release the first edge is taken once the clock gate has opened; a power-down longer than the retention time holds the cells off for the recharge time after it.
 
 | Port | Direction | Description |
 |---|---|---|
-| clk | in | Update clock, code taken on the rising edge |
-| code[7:0] | in | Offset binary code. An unknown bit is reported and the outputs keep their course |
+| d[7:0], clk, pd, test_en, dem_en, rst_n | in | As the macro's pins |
+| done | out | As the macro's pin, from the sequencer RTL |
+| iref | in, real | Reference current in A |
 | outp, outn | out, real | Output voltages in V |
+| vdda, vddd, vss | in, real | Supplies in V; the loads return to vdda |
 
-| Parameter | Default | Fitted at tt_027C_1v80 from the extracted array (model bench in the CI run of 9fd5836; the currents and load the same as on c9b6623) |
+| Parameter | Default | Fitted at tt_027C_1v80 (model bench, Recorded runs, Model of the whole macro) |
 |---|---|---|
-| current_t1 to current_t7 | 125 uA | 123.245 uA each |
-| current_b0 to current_b4 | 3.906, 7.813, 15.625, 31.25, 62.5 uA | 3.851, 7.703, 15.405, 30.811, 61.623 uA |
-| time_constant | 0.43 ns | 0.510 ns through the drawn driver row (0.473 ns through twelve schematic drivers on c9b6623) |
+| current_t1 to current_t7, current_b0 to current_b4 | the fit at tt_027C_1v80 | from DC runs of vinca_bias and the extracted vinca_array |
+| reference | 31.25 uA | 30.810 uA, the current at which the cell currents were taken |
 | load_resistance | 400 ohm | 400.15 ohm |
-| supply | 1.8 V | 1.8 V, the corner's |
-| time_step, settled | 0.01 ns, 1 nV | the defaults |
+| delay | 0.689 ns | from the driver row's clock pin, the 50% point less tau ln 2, mean of four steps |
+| time_constant_on, time_constant_off | 0.490, 0.530 ns | the step through the drawn driver row into the loads |
+| retention_time, recharge_time | 3 ms, 806 ns | ``make retention`` at ff_085C_1v98 on b1d338b (wake within 200 ns up to 3 ms, 823 ns from the end state) |
 
-The model bench fits the cell currents from DC runs of vinca_bias and the extracted vinca_array with both outputs held at the mid-scale level (vdda - 0.2 V), and the load from a copy of vinca_load that sinks 0.5 mA on each side. The time constant comes from a full-scale step and back through the drawn vinca_driver_row into the loads, as the mean of the output that the cells turn onto (0.490 ns) and the one that they leave (0.530 ns). The bench then compares the model with a DC sweep of all 256 codes of the array and its loads, each output in LSB of its own transistor endpoints. The spectrum bench fits the currents and the load in the same way under the mismatch of each sample, plays 8192 updates of the tone round(127.5 + 127.5 sin(2 pi 83 n / 8192)) at 100 MS/s, and takes the differential output at the end of each update. Both samples are limited by quantisation, since an exact 8-bit staircase gives 68.2 dBc on this record.
+The model bench fits the cell currents from DC runs of vinca_bias and the extracted vinca_array with both outputs held at the mid-scale level (vdda - 0.2 V), with the reference current that they were taken at, and the load from a copy of vinca_load that sinks 0.5 mA on each side. The delay and the two time constants come from full-scale steps and back through the drawn vinca_driver_row into the loads. The bench then compares the model with a DC sweep of all 256 codes of the array and its loads (the locked model_agreement row). Because that sweep shares the model's ideal switch-gate levels and decoding, the ramp bench also compares the model, fitted from the DC decks in its own run folder and driven with the reference current that reaches the mirror through vinca_pd, with the ramp's settled levels through the real decoder and drivers (model_ramp, 0.25 LSB at most at tt_027C_1v80). The model's own Icarus bench (model_check, row model_bench) drives pd, test mode with rst_n and done, dem_en and reset, and checks the delay, both time constants and the wake against the transistor figures that it names, within 5%. The spectrum bench fits the currents, the load and the step under the mismatch of each sample, plays 8192 updates of the tone round(127.5 + 127.5 sin(2 pi 83 n / 8192)) at 100 MS/s, and takes the differential output at the end of each update. Both samples are limited by quantisation, since an exact 8-bit staircase gives 68.2 dBc on this record. Over the 20 linearity samples of a CI run (``make sfdr-seeds``) the worst seed reads 66.03, 64.48 and 67.16 dBc at tt, ss and ff with dem_en low, and every seed lies within 0.1 dB of 68.22 dBc with it high (CI run of 1d7ff2c).
 
 ![Spectrum of make spectrum](doc/plots/spectrum.png)
 
@@ -194,7 +216,7 @@ The row tone_sfdr holds the worse of the two SFDR figures to the specification's
 
 ## Running it
 
-The design needs ngspice, xschem, Magic, netgen, KLayout, OpenROAD with its flow scripts under FLOW_HOME (by default /opt/orfs/flow), Yosys, Icarus Verilog, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The plots of `make spectrum` and `make datasheet-plots` need matplotlib 3.11.2 from PyPI, which CI does not install. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the packages, builds the netlists, the three layouts and the routed sequencer, prints signoff/pending and runs `make test`.
+The design needs ngspice, xschem, Magic, netgen, KLayout, OpenROAD with its flow scripts under FLOW_HOME (by default /opt/orfs/flow), Yosys, Icarus Verilog, the sky130A kit under PDK_ROOT, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The plots of `make spectrum` and `make datasheet-plots` need matplotlib 3.11.2 from PyPI, which CI does not install. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the packages, builds the netlists, the three layouts and the two routed blocks, prints signoff/pending and runs `make test`.
 
 A transistor run prints nothing until it ends, so the table gives the time of each target, from the runs in Recorded runs (wall time, and CPU time where several runs share the cores).
 
@@ -228,7 +250,7 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make datasheet-dynamics` | full-scale steps, the glitch at every major carry and the clock feedthrough through the whole macro at tt_027C_1v80 and ss_n40C_1v62 | 5 min 39 s at two runs at once, 10.8 CPU-min |
 | `make datasheet-rate` | supply current against update rate, with a held code and in test mode, and the tone at 24.61 MHz, at tt_027C_1v80 | 19 min at two runs at once, 31 CPU-min |
 | `make datasheet-plots` | the datasheet's curves in doc/plots from the run folders of a whole `signoff run`, `make noise` and the datasheet targets | seconds |
-| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml, signoff/vinca_bias.toml and signoff/vinca.toml | 18.5 to 19.5 min on eight cores, 99.2 to 101.4 CPU-min for the whole `.ci/run` (CI of 9fd5836 and 1d7ff2c) |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml, signoff/vinca_bias.toml and signoff/vinca.toml | 22 min 19 s on eight cores, 107.9 CPU-min for the whole `.ci/run` (CI of 1546815) |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
 
