@@ -8,11 +8,11 @@ from measure.waveform import MeasurementError, read_table, read_timing, read_val
 REFERENCE_UA = 31.25
 
 
-def reference_current(path):
-    """The mirror's input current in A, as the DC decks print it."""
-    current = read_values(path, ["iin"])["iin"]
+def reference_current(path, name="iin"):
+    """A reference current in A as a DC deck prints it, by default the mirror's input."""
+    current = read_values(path, [name])[name]
     if not 0.5 * REFERENCE_UA * 1e-6 < current < 2 * REFERENCE_UA * 1e-6:
-        raise MeasurementError(f"{path}: a reference of {current:.4g} A is not near {REFERENCE_UA} uA")
+        raise MeasurementError(f"{path}: a reference of {current:.4g} A into {name} is not near {REFERENCE_UA} uA")
     return current
 
 

@@ -6,9 +6,9 @@ import numpy as np
 
 from measure import dac_model, fit
 from measure.decks import cpu_seconds, run_deck, setting
-from measure.model import REFERENCE_UA, fit_static
+from measure.model import fit_static, reference_current
 from measure.waveform import (MeasurementError, column, endpoint_linearity, entry, read_table, read_timing,
-                              read_values, report, run_folder, value_at)
+                              report, run_folder, value_at)
 
 HEADER = "ramp_header.spice"
 
@@ -50,13 +50,6 @@ def deck_header(deck, netlist_name="cells.spice"):
     return "\n".join(header) + "\n"
 
 
-def iref_current(path):
-    current = read_values(path, ["iref"])["iref"]
-    if not 0.5 * REFERENCE_UA * 1e-6 < current < 2 * REFERENCE_UA * 1e-6:
-        raise MeasurementError(f"{path}: {current:.4g} A into iref is not near {REFERENCE_UA} uA")
-    return current
-
-
 def model_agreement(folder, outp, outn):
     """The model against the ramp's settled levels, fitted from the DC decks in the ramp's own folder.
 
@@ -69,7 +62,7 @@ def model_agreement(folder, outp, outn):
     tokens = (("$SIGNOFF_HEADER", str(header)),)
     cells, reference, load = fit_static(folder, tokens)
     run_deck("reference", folder, tokens=tokens)
-    iref = iref_current(folder / "iref_current.txt")
+    iref = reference_current(folder / "iref_current.txt", "iref")
 
     values = dac_model.parameters(cells, load, float(setting("SIGNOFF_VDD")), reference)
     values["reference_in"] = iref

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import ramp
+from measure import model, ramp
 from measure.waveform import MeasurementError
 from tests.synthetic import LSB, VDD
 
@@ -90,19 +90,19 @@ def test_levels_code_by_code():
 def test_iref_current(tmp_path):
     path = tmp_path / "iref_current.txt"
     path.write_text("iref = 3.077735967783e-05\n")
-    assert ramp.iref_current(path) == pytest.approx(30.77735967783e-6, rel=1e-12)
+    assert model.reference_current(path, "iref") == pytest.approx(30.77735967783e-6, rel=1e-12)
 
 
 def test_iref_current_out_of_range_garbled_or_missing(tmp_path):
     path = tmp_path / "iref_current.txt"
     path.write_text("iref = 3.08e-08\n")
     with pytest.raises(MeasurementError):
-        ramp.iref_current(path)
+        model.reference_current(path, "iref")
     path.write_text("iin = 3.08e-05\n")
     with pytest.raises(MeasurementError):
-        ramp.iref_current(path)
+        model.reference_current(path, "iref")
     with pytest.raises(MeasurementError):
-        ramp.iref_current(tmp_path / "absent.txt")
+        model.reference_current(tmp_path / "absent.txt", "iref")
 
 
 def test_model_compared_only_without_a_mismatch_sample():
