@@ -157,7 +157,7 @@ The transistor tone of 256 updates and 3 cycles (1.172 MHz) through the whole ma
 
 On the settled levels the rotation does what it is for: the second and third harmonics no longer depend on the draw, and seed 10002's second harmonic falls from -68.21 to -80.59 dBc. On the means of each update period, which hold the switching transients, it costs 4 to 8 dB of SFDR in the third harmonic, because a code change now moves up to seven unary cells where the fixed order moves only the difference, and each moved cell adds its glitch. The datasheet's other dynamic figures are taken with dem_en low.
 
-The rotation costs digital supply current, because the unary drivers switch more often. With the busy code pattern of the supply-current bench at tt_027C_1v80 (``make dwa-figures``, Recorded runs, Integration of the rotation), vddd draws 0.615 mA at 100 MHz with dem_en low and 0.804 mA with it high, 6.15 and 8.04 pC an update, so the whole macro takes 1.627 and 1.816 mA. vdda and iref do not move. At 10 MHz the two modes take 1.073 and 1.092 mA.
+The rotation costs digital supply current, because the unary drivers switch more often. With the busy code pattern of the supply-current bench at tt_027C_1v80, on the whole macro with its drawn blocks extracted and vinca_dwa routed (``make dwa-figures``, Recorded runs, Integration of the rotation), vddd draws 0.615 mA at 100 MHz with dem_en low and 0.804 mA with it high, 6.15 and 8.04 pC an update, so the whole macro takes 1.627 and 1.816 mA. vdda and iref do not move. At 10 MHz the two modes take 1.073 and 1.092 mA.
 
 Pins
 ----

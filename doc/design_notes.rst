@@ -55,7 +55,7 @@ Simulation time
 
 - **The sequencer in every whole-macro run.** The routed sequencer adds 859 transistors to vinca_dac. It is static in the functional benches, but ngspice evaluates every device at every iteration, so the settle bench took 238 s against 165 s at tt_027C_1v80 with a synthesised first cut of 1036 transistors, at the same 22,400 iterations, and the wake bench 864 s against 655 s at ff_085C_1v98 with the routed one. ``bypass=1`` brought that settle run to 191 s but moved settle_ns from 2.241 to 2.313 ns, so it stays off. With the sequencer in every whole-macro bench, a clean-clone CI run of 78a4e06 took 138.6 CPU-minutes against the budget of 120 (Recorded runs, Sign-off run in CI). vinca_dac is now the sequencer beside vinca_core, the rest of the macro. The ramp, settle and wake_sequence benches, in which test_en stays low and the sequencer's gated clock never moves, take vinca_core with seq and done on kit tie cells (macro_without_sequencer in the bench fixture), as the specification asks only for the logic that acts during the run. The wake bench, which the power-down row reads, the retention bench and make branches took vinca_dac with the routed sequencer; the retention bench and make branches still do.
 - **Drawn blocks in every transient.** With the driver row and the bias mirror extracted beside the array, a whole-macro run costs more per iteration (the ramp 9 min 10 s at tt_027C_1v80, against 6 min 40 s with every block a schematic, at about the same number of iterations), and with the tone bench and the two phase benches the CI run was estimated at 127 CPU-minutes. Two levers were tried and dropped. wake_trtol 100 took 11 min 9 s against 12 min 31 s for the wake at tt_027C_1v80, but ipd_ua read -0.021 uA there and 0.031 against 0.0087 uA in wake_sequence at ss_n40C_1v62, since steps too coarse at the clock edges leave charge error in the integral of i(vddd). Sources with 1 ns ramps in place of 100 ps throughout the wake bench took 10 min 19 s, with ipd_ua 0.072 uA for the same reason. What was kept: the ramp's sources and the wake benches' clock after the release ramp over 1 ns, which the bench's pin buffers sharpen to their own edge, so ngspice takes fewer steps after each breakpoint; the reading of ipd keeps 100 ps ramps (Recorded runs, The drawn analog path). With these alone a clean-clone CI run still took 123.1 CPU-minutes, since eight runs at once each take 10 to 20% longer than one alone. The sequencer, which since R13 sits in reset with its clock gated whenever test_en is low, then left the wake bench: the bench runs the macro without it, as the other functional benches do, and adds the leakage of the routed sequencer in that state from a short run of its own at the same corner. testmode_ramp went to a truncation allowance of 50 (its codes and setup margin hold at tt_027C_1v80 and ss_n40C_1v62), the ramp's step limit to 2 ns, and the tone record from 302 to 256 updates. A first try at 201 updates and 2 cycles (0.995 MHz) was refused by the measurement, whose spectrum needs a record of even length; with an even record the cycle count must be odd to stay coprime, so the tone moved to 1.172 MHz. wake_trtol 70 was tried too and moved ipd_ua to 0.037 uA at tt_027C_1v80.
-- **The rotation in every whole-macro run.** vinca_dwa adds 1388 transistors to vinca_core, and it sits in the unary path even with dem_en low, where it passes the thermometer through its bypass term. The settle bench took 327 CPU-s at tt_027C_1v80 with it against 181 s before, at the same figures within 0.02 ns, and a mismatch sample of the tone bench 1135 to 1306 CPU-s against 614 s for the nominal run before (Recorded runs, Data-weighted averaging). With it in every bench that takes the macro, CI was estimated at 165 to 185 CPU-minutes against the 120 of the budget. The fix follows the sequencer's: the benches that hold dem_en low and read only settled levels, the wake or the power-down current (ramp, wake, wake_sequence and the tone row) take macro_without_rotation of the bench fixture, whose core is vinca_core less its xdwa line with the drivers on the thermometer, and a pytest case holds the two equal line by line. The wake bench adds the leakage of vinca_dwa as power-down holds it (clk_cells low, off high, thermometer low) from the same short run as the sequencer's (benches/logic_leakage.sp), 1.3 nA at tt_027C_1v80. settle keeps vinca_dwa in place at tt_027C_1v80, because supply_active is judged there and must count the current of its bypass gates and clock, and so do the dwa_cells row and the benches run with dem_en high. The first clean-clone CI run with this split, which kept vinca_dwa in settle at every corner, passed every row but took 122.5 CPU-minutes (Recorded runs, Sign-off run in CI), so settle now wires it past at ss_n40C_1v62 and ff_085C_1v98, where only the settling is judged: settle_ns 3.0695 ns at ss_n40C_1v62 against 3.0685 ns with vinca_dwa, in 142 CPU-s against 353 s, and idd_ma there leaves out its 0.06 mA. The wake bench at tt_027C_1v80 gave the same wake_ns, 16.817 ns, in 531 CPU-s.
+- **The rotation in every whole-macro run.** vinca_dwa adds 1388 transistors to vinca_core, and it sits in the unary path even with dem_en low, where it passes the thermometer through its bypass term. The settle bench took 327 CPU-s at tt_027C_1v80 with it against 181 s before, at the same figures within 0.02 ns, and a mismatch sample of the tone bench 1135 to 1306 CPU-s against 614 s for the nominal run before (Recorded runs, Data-weighted averaging). With it in every bench that takes the macro, CI was estimated at 165 to 185 CPU-minutes against the 120 of the budget. The fix follows the sequencer's: the benches that hold dem_en low and read only settled levels, the wake or the power-down current (ramp, wake, wake_sequence and the tone row) take macro_without_rotation of the bench fixture, whose core is vinca_core less its xdwa line with the drivers on the thermometer, and a pytest case holds the two equal line by line. The wake bench adds the leakage of vinca_dwa as power-down holds it (clk_cells low, off high, thermometer low) from the same short run as the sequencer's (benches/logic_leakage.sp), 1.3 nA at tt_027C_1v80. settle keeps vinca_dwa in place at tt_027C_1v80, because supply_active is judged there and must count the current of its bypass gates and clock, and so do the dwa_cells row and the benches run with dem_en high. The first clean-clone CI run with this split, which kept vinca_dwa in settle at every corner, passed every row but took 122.5 CPU-minutes (Recorded runs, Sign-off run in CI), so settle now wires it past at ss_n40C_1v62 and ff_085C_1v98, where only the settling is judged: settle_ns 3.0695 ns at ss_n40C_1v62 against 3.0685 ns with vinca_dwa, in 142 CPU-s against 353 s, and idd_ma there leaves out its 0.06 mA. The wake bench at tt_027C_1v80 gave the same wake_ns, 16.817 ns, in 531 CPU-s. With settle wired past vinca_dwa at ss and ff a clean-clone CI run of 1546815 took 107.9 CPU-minutes, but a repeat of the same tree on 83c993b took 125.6, every bench slower on the host, so the budget holds with no margin for that spread; no further lever has been tried.
 
 Benches
 -------
@@ -64,6 +64,8 @@ Benches
 - **Compatibility mode in hand runs.** A deck copied out of a run folder and run by hand stopped with a fatal BSIM4 parameter check on the hvt keepers at ss_n40C_1v62. signoff runs ngspice with ``set ngbehavior=hsa``, and the kit needs it. Hand runs now use the same .spiceinit lines.
 - **A setup search that took a failed measure.** At ss_n40C_1v62_rclow the driver_setup bench printed a setup of 253.8 ps with a delay of -15.3 ns (``make crossings`` on b1d338b). Near the setup edge sp had passed half the supply at the end of the window while sn was still high, so the pair had not crossed, the crossing measure failed, and the deck took its zero as the crossing time. The deck now accepts a step only when the crossing falls after the clock edge.
 - **Operating point of the rejection deck.** With KLU the operating point of the static macro with its loads on vdda failed gmin and source stepping and fell back to a transient one, which ngspice reports with an exit status of 0. With the Sparse solver it converges directly and gives the same levels, so that deck takes Sparse like the noise deck, and the posts of the static datasheet benches fail on any such fallback in the run log.
+- **Supply current that depends on the truncation allowance.** The first runs of the supply-current bench at the ramp's trtol of 1000 read vddd 4.7% lower at 100 MHz than at the settle bench's trtol of 20, because steps too coarse at the clock edges lose charge in the integral of i(vddd). The rate benches take the settle bench's allowance; trtol 7 was not tried.
+- **A mean window past the last time point.** rate_held stopped at its test-mode run on 7435506, since the simulator's final time point fell just short of the end of the window over which the mean is taken. The rate decks now run 1 ns past the last edge (RUN_ON_S), and rate_held passed on 4605a28.
 - **Clock feedthrough read through the trapezoidal rule.** The first reading of the ripple at 100 MHz integrated v(t) e^(-j w t) by the trapezoidal rule on the simulator's uneven steps. The output's DC level, about 1.6 V against a ripple of microvolts, then leaked into the result and gave 15 uV at code 128 at tt_027C_1v80, where the exact integral of the piecewise-linear output gives 0.3 uV. The slow settling of the bias lines adds 2k/w for a drift of k V/s as well, so a line through the period means is taken off first, and the peak to peak is taken within each period.
 
 Model
