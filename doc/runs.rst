@@ -6,6 +6,8 @@ Each figure below names the command that made it and the commit it ran on. Unles
 Sign-off run in CI
 ------------------
 
+The last one, on a clean clone of a5a0a13 (the ramp's model comparison through the model's reference-current reader, docs), from 12:07 UTC under the same conditions with none of our runs beside it: SIGNOFF PASS on all four configurations, every fault caught, 389 pytest passed, every figure of spec/values.csv equal to 1546815's, exit 0, in 27 min 1 s wall and 129 min 8 s user plus 2 min 53 s system, 132.0 CPU-minutes, over the budget of 120. The benches ran slower still (cpu_s of the model bench 116, settle at tt 369, the tone 732, against 62, 322 and 611 in the run of 1546815). Three runs of trees that simulate the same netlists took 107.9, 125.6 and 132.0 CPU-minutes.
+
 The same ``.ci/run`` on a clean clone of 83c993b, whose tree differs from 1546815's only in README, doc/datasheet.rst and doc/runs.rst, from 11:39 UTC under the same conditions with none of our runs beside it: SIGNOFF PASS on all four configurations, every fault caught, 389 pytest passed, every figure of the four spec/values.csv equal to 1546815's, exit 0, but 26 min 5 s wall and 122 min 48 s user plus 2 min 50 s system, 125.6 CPU-minutes, over the budget of 120. Every bench took longer than in the run of 1546815 on the same netlists (cpu_s of settle 339 and 191 against 322 and 173 at tt and ss, wake 566 and 562 against 494 and 499 at tt and ff, the tone 680 against 611, the model bench 106 against 62), so the host ran slower; the two runs of one tree differ by 17.7 CPU-minutes, and the budget holds in one and not in the other.
 
 The last one, a clean-clone ``.ci/run`` of 1546815 made as below, from 11:12 UTC with nothing else running:

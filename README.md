@@ -250,7 +250,7 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make datasheet-dynamics` | full-scale steps, the glitch at every major carry and the clock feedthrough through the whole macro at tt_027C_1v80 and ss_n40C_1v62 | 5 min 39 s at two runs at once, 10.8 CPU-min |
 | `make datasheet-rate` | supply current against update rate, with a held code and in test mode, and the tone at 24.61 MHz, at tt_027C_1v80 | 19 min at two runs at once, 31 CPU-min |
 | `make datasheet-plots` | the datasheet's curves in doc/plots from the run folders of a whole `signoff run`, `make noise` and the datasheet targets | seconds |
-| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml, signoff/vinca_bias.toml and signoff/vinca.toml | 22 to 26 min on eight cores, 107.9 and 125.6 CPU-min for the whole `.ci/run` in two runs of the same tree (CI of 1546815 and 83c993b), against a budget of 120 |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml, signoff/vinca_bias.toml and signoff/vinca.toml | 22 to 27 min on eight cores, 107.9, 125.6 and 132.0 CPU-min for the whole `.ci/run` in three runs that simulate the same netlists (CI of 1546815, 83c993b and a5a0a13), against a budget of 120 |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
 
