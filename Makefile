@@ -19,7 +19,7 @@ ROUTED_BLOCKS := $(SEQUENCER) $(DWA)
 NETLISTS := $(XSCHEM_CELLS:%=build/spice/%.spice)
 
 .PHONY: all netlist array layout plot typ corners mismatch crossings wake wake-supply converge retention branches spectrum tone test pytest signoff clean
-.PHONY: testmode flow testmode-ramp coupling gradient sfdr-seeds dwa dwa-cells dwa-figures
+.PHONY: testmode flow testmode-ramp input-window coupling gradient sfdr-seeds dwa dwa-cells dwa-figures
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -101,7 +101,7 @@ crossings: netlist layout $(ROUTED_BLOCKS)
 		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j $(JOBS) --out build/signoff/crossings_static || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) array_headroom bias_unit --schematic \
 		--corner $(CROSSING_CORNERS),ff_085C_1v62_rchigh -j $(JOBS) --out build/signoff/crossings_headroom || status=1; \
-	$(SIGNOFF) sim $(CROSSINGS) decoder_truth driver_setup driver_msb dwa_cells \
+	$(SIGNOFF) sim $(CROSSINGS) decoder_truth driver_setup driver_msb dwa_cells testmode_cells \
 		--corner $(CROSSING_CORNERS) -j $(JOBS) --out build/signoff/crossings_driver || status=1; \
 	$(SIGNOFF) sim $(CROSSINGS) pd_sequence pd_first_wake \
 		--corner $(CROSSING_CORNERS),ss_n40C_1v98_rclow -j $(JOBS) --out build/signoff/crossings_pd || status=1; \
@@ -203,6 +203,12 @@ dwa-figures: netlist layout $(ROUTED_BLOCKS)
 # transistors, at the typical corner of the project's row and at the slow one for the seq path's setup.
 testmode-ramp: netlist $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) testmode_ramp --corner $(TYPICAL),$(SLOW) -j $(JOBS) --out build/signoff/testmode_ramp
+
+# d changed on the pins 1 and 5 ns after the rising edge of clk, with dem_en high and then low, through the
+# clock gates, decoder, routed vinca_dwa and drawn driver row, at the three corners.
+input-window: netlist layout $(DWA)
+	$(SIGNOFF) sim $(CONFIG) input_window_early input_window_late --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) \
+		--out build/signoff/input_window
 
 # TESTS
 test: pytest signoff
