@@ -33,10 +33,11 @@ xdecoder data_pin data_pin data_pin data_pin data_pin data_pin data_pin data_pin
 + t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 vddd 0 vinca_decoder
 
 * DRIVER INPUTS
-* Each decoder output drives the input inverter of its vinca_driver (W 1 um and 0.5 um at L 0.15 um,
-* about 3 fF), and clk_cells the twelve clock inverters (W 3 um and 1.5 um, about 8 fF each). The
-* drivers are left out to keep the run short, so their capture is judged by the margin from the last
-* decoder edge to the gated clock at the drivers.
+* The thermometer outputs drive the port buffers of vinca_dwa (buf_4, 2.2 fF, and their wire, 3 fF in all),
+* each binary output the input inverter of its vinca_driver (W 3 um and 1.5 um at L 0.15 um, 9 fF with its
+* lane in the extracted row), and clk_cells the twelve clock inverters (W 3 um and 1.5 um, about 8 fF each).
+* vinca_dwa and the drivers are left out to keep the run short, so this bench judges the margin from the
+* last decoder edge to the gated clock at the drivers; testmode_cells judges the capture itself.
 cdriver_t1 t1 0 3f
 cdriver_t2 t2 0 3f
 cdriver_t3 t3 0 3f
@@ -44,11 +45,11 @@ cdriver_t4 t4 0 3f
 cdriver_t5 t5 0 3f
 cdriver_t6 t6 0 3f
 cdriver_t7 t7 0 3f
-cdriver_b0 b0 0 3f
-cdriver_b1 b1 0 3f
-cdriver_b2 b2 0 3f
-cdriver_b3 b3 0 3f
-cdriver_b4 b4 0 3f
+cdriver_b0 b0 0 9f
+cdriver_b1 b1 0 9f
+cdriver_b2 b2 0 9f
+cdriver_b3 b3 0 9f
+cdriver_b4 b4 0 9f
 cdriver_clock clk_cells 0 100f
 
 * RAMP AND FIRST DWELL

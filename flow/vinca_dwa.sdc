@@ -11,11 +11,12 @@ set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
 # clk_cells leaves the clkbuf_16 of vinca_pd, and test_select and off its buf_2 cells. The thermometer bits
-# leave single-strength decoder gates. Each cells bit runs to the input inverter of its driver in the row.
+# leave single-strength decoder gates. Each cells bit runs to the input inverter of its driver in the row,
+# 9 fF with its lane in the extracted row, and the wire to the row.
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_16 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {thermometer[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {test_select off dem_en}]
-set_load 0.02 [all_outputs]
+set_load 0.025 [all_outputs]
 
 # THERMOMETER
 # The decoder takes 1.09 ns at most from a code pin to its last thermometer edge at ss_n40C_1v62, and
@@ -39,8 +40,8 @@ set_input_delay -clock clk -min 4.0 [get_ports test_select]
 set_false_path -from [get_ports {dem_en off}]
 
 # CELLS TO THE DRIVERS
-# The driver latch needs 0.43 ns of setup at ss_n40C_1v62 (driver_setup block bench), taken as 0.5 ns
-# with the wire to the row. Its capture window closes 0.23 ns (ss) and 0.11 ns (ff) before the clock
-# edge, so a hold of zero is kept as margin.
+# The driver latch needs 0.22 ns of setup for a falling d and 0.18 ns for a rising one at ss_n40C_1v62
+# (driver_setup block bench), taken as 0.5 ns with the wire to the row. Its capture window closes 0.11 ns
+# (ss) and 0.04 ns (ff) before the clock edge, so a hold of zero is kept as margin.
 set_output_delay -clock clk -max 0.5 [get_ports {cells[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {cells[*]}]

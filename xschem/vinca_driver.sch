@@ -37,25 +37,25 @@ C {devices/lab_pin.sym} 180 -300 0 0 {name=l14 sig_type=std_logic lab=clk_n}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {INPUT BUFFER} 0 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=Mdata_n_up L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=Mdata_n_up L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=pfet_01v8_hvt spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l17 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l18 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l19 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l20 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mdata_n_down L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mdata_n_down L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 model=nfet_01v8 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l21 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l22 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -100 0 0 {name=Mdata_p_up L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -100 0 0 {name=Mdata_p_up L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 model=pfet_01v8_hvt spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l25 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l26 sig_type=std_logic lab=data_n}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l27 sig_type=std_logic lab=data_p}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l28 sig_type=std_logic lab=vddd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mdata_p_down L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mdata_p_down L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 model=nfet_01v8 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps"}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l29 sig_type=std_logic lab=data_p}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l30 sig_type=std_logic lab=data_n}
@@ -372,7 +372,8 @@ T {every PMOS is hvt, because the standard pfet at L=0.15 leaks about 50 nA/um a
 T {every device repeats the LVS format with ad, as, pd and ps, because the kit} 0 700 0 0 0.3 0.3 {}
 T {symbol drops them there and ngspice would take zero junctions} 0 730 0 0 0.3 0.3 {}
 T {4.5 um of gate on clk} 0 -450 0 0 0.25 0.25 {}
-T {minimum, not on the clock path} 0 -150 0 0 0.25 0.25 {}
+T {3/1.5 um: a falling d writes master_b high through data_n against the keeper nfet, which sinks} 0 -240 0 0 0.25 0.25 {}
+T {about 50 uA at ss, so the pull-up must give several times that} 0 -220 0 0 0.25 0.25 {}
 T {keepers at L=0.6 so that the pass gates overwrite them at ss} 500 -450 0 0 0.25 0.25 {}
 T {not L=0.5: the kit bin of pfet_01v8_hvt for L 0.25 to 0.5 and W 0.42 to 0.55 leaks 18 nA to 6 uA off at ss} 500 -430 0 0 0.25 0.25 {}
 T {2/4 um drive the slave pass gates} 500 60 0 0 0.25 0.25 {}
