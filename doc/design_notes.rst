@@ -73,7 +73,7 @@ Model
 -----
 
 - **Stale levels after a failed operating point.** When an ``op`` of the code sweep fails, ngspice keeps the previous plot current, so ``print v(outp)`` would give the last code's level again and the comparison would pass on copied numbers. ngspice prints each vector with its plot, and the sweep reader checks that code n comes from plot op(n+1). The command also fails on a fallback to a transient operating point, which ngspice reports with an exit status of 0.
-- **Two time constants.** In the step through the drivers, the output that the cells turn onto falls with 0.434 ns and the one that they leave rises with 0.512 ns at tt_027C_1v80 (0.490 and 0.530 ns through the drawn driver row). The model first had one time constant, the mean of the two. It now keeps both: current that arrives on an output decays in with the first and current that leaves it with the second, after a delay fitted so that the model crosses 50% where the step does (0.689 ns from the driver row's clock pin). The settle bench's tau_ns is the falling outp alone.
+- **Two time constants.** In the step through the drivers, the output that the cells turn onto falls with 0.434 ns and the one that they leave rises with 0.512 ns at tt_027C_1v80 (0.490 and 0.530 ns through the drawn driver row). The model first had one time constant, the mean of the two. It now keeps both: current that arrives on an output decays in with the first and current that leaves it with the second, after a delay fitted so that the model crosses 50% where the step does (0.685 ns from the driver row's clock pin). The settle bench's tau_ns is the falling outp alone.
 - **Load resistance.** The nominal 400 ohm is 0.04% below the kit's res_high_po at tt_027C_1v80, which alone would leave the model 0.09 LSB off at the end codes. The load is fitted from its own DC run at the mid-scale drop, after which the largest difference is 0.0023 LSB at code 255. That rest holds the output resistance of the cells and the voltage coefficient of the load together, so the model has no terms for them.
 - **Reference current through vinca_pd.** The model fitted from the DC decks stood 0.34 LSB off the ramp's settled levels at code 0 on outn at tt_027C_1v80, and 0.30 LSB at code 255 on outp. The bench source gives 30.810 uA straight into vinca_bias but 30.777 uA through the iref switch of vinca_pd, whose 24 mV drop moves the source along its output resistance, and the full scale follows. The model now takes iref as an input, the cell-current deck prints the current it was taken at, and the ramp's post drives the model with the current of a DC deck of the iref path through vinca_pd (benches/model/reference.sp). What is left, 0.072 LSB at code 0 on outn, is the settling of the first codes after the first clock edge (Known behaviour). From code 32 on the largest difference is 0.025, 0.031 and 0.029 LSB at tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98.
 - **No header file in a deck bench's post.** signoff sets SIGNOFF_HEADER for the post of a deck bench but writes header.spice only for command benches, so the ramp's post cannot include it. The post takes the lines ahead of ``.include cells.spice`` in the deck that signoff ran (run.sp), which hold the same models, options and corner, and fails if it does not find them.

@@ -17,7 +17,7 @@ module vinca_dac_model #(
     parameter real reference = 31.25e-6,        // A into iref at which the cell currents hold
     parameter real load_resistance = 400.0,     // ohm, each output to vdda
     // Timing as the model bench fits it at tt_027C_1v80 from the step through the drawn driver row
-    parameter real delay = 0.689,               // ns, clock edge to the start of the output step
+    parameter real delay = 0.685,               // ns, clock edge to the start of the output step
     parameter real time_constant_on = 0.490,    // ns, output that the cells turn onto (falling)
     parameter real time_constant_off = 0.530,   // ns, output that the cells leave (rising)
     // Held bias: a power-down up to retention_time wakes from the held lines. After a longer one the model

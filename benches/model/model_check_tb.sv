@@ -4,7 +4,7 @@
 module model_check_tb #(
     // Load, delay and time constants as the model bench fits them at tt_027C_1v80
     parameter real LOAD = 400.15,
-    parameter real DELAY = 0.689,
+    parameter real DELAY = 0.685,
     parameter real TAU_ON = 0.490,
     parameter real TAU_OFF = 0.530
 );
