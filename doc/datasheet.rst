@@ -5,7 +5,7 @@ vinca-steer is an 8-bit segmented current-steering DAC hard macro for SKY130. It
 
 In power-down the cells are forced off, the reference pin is opened and the bias mirror stops, while the gates of the whole array are held on isolation switches. On release the array restarts from its held bias, so the outputs are back within 0.5 LSB about 16 to 18 ns after a power-down of 10 us at every corner, most of it the wait for a whole clock pulse. A test mode lets a production tester step every code and dwell on each major carry with its own clock.
 
-Every figure below names the run that made it. "Extracted" means that the three drawn blocks, vinca_array, vinca_driver_row and vinca_bias, are their layouts drawn by Magic and extracted with capacitance only, while vinca_pd, vinca_decoder and the loads are schematic netlists with junction areas, and vinca_testseq, where a bench holds it, is the routed netlist typed out as kit-cell transistors. Figures from before the driver row and the mirror were drawn say "first drawn array", where only the array was extracted. signoff's own tables (spec/values.csv) label the whole-macro runs schematic, although the netlist that they simulate holds the extracted blocks. "CI 9fd5836" is the clean-clone ``.ci/run`` of commit 9fd5836 in Recorded runs (Sign-off run in CI), CI 1d7ff2c the one after it, whose figures were all equal, and CI 1546815 the run with vinca_dwa, the model of the whole macro and the datasheet benches. The datasheet benches, from Static transfer to Supply current, were run on the netlists and layouts of ea67d9d, before the dem_en pin was added, and name their make target and commit (Recorded runs, Datasheet figures).
+Every figure below names the run that made it. "Extracted" means that the three drawn blocks, vinca_array, vinca_driver_row and vinca_bias, are their layouts drawn by Magic and extracted with capacitance only, while vinca_pd, vinca_decoder and the loads are schematic netlists with junction areas, and vinca_testseq, where a bench holds it, is the routed netlist typed out as kit-cell transistors. Figures from before the driver row and the mirror were drawn say "first drawn array", where only the array was extracted. signoff's own tables (spec/values.csv) label the whole-macro runs schematic, although the netlist that they simulate holds the extracted blocks. "CI 9fd5836" is the clean-clone ``.ci/run`` of commit 9fd5836 in Recorded runs (Sign-off run in CI), CI 1d7ff2c the one after it, whose figures were all equal, CI 1546815 the run with vinca_dwa, the model of the whole macro and the datasheet benches, and CI 89f2dd3 the run with the driver's input inverters at 3 and 1.5 um and the testmode_capture row. The datasheet benches, from Static transfer to Supply current, were run on the netlists and layouts of ea67d9d, before the dem_en pin was added, and name their make target and commit (Recorded runs, Datasheet figures).
 
 Normal operation
 ----------------
@@ -45,9 +45,9 @@ The pins select four modes. The supply current is the mean into vdda (with the t
      - rate_held on 4605a28 (Supply current)
    * - Power-down
      - pd high, any other pin
-     - 3.2 nA (67.7 nA at ff_085C_1v98)
+     - 3.0 nA (66.0 nA at ff_085C_1v98)
      - extracted, leakage of the routed sequencer and vinca_dwa
-     - wake, CI 1546815
+     - wake, CI 89f2dd3
 
 Power-down
 ----------
@@ -75,7 +75,7 @@ Data-weighted averaging
 
 With dem_en high the seven unary cells are used in rotation. A pointer marks the cell where the next code starts, and a code that turns n unary cells on takes the n cells from the pointer onward, modulo 7, and moves the pointer past them. Every unary cell is then used equally often over any run of codes, to within one use, so the mismatch of the unary cells leaves the harmonics and becomes noise shaped to high frequencies. The five binary cells are not rotated. With dem_en low the cells follow the thermometer code as in the fixed mode, and the macro is logically the one without the rotation.
 
-vinca_dwa sits between the thermometer outputs of vinca_decoder and the drivers of the unary cells. It is synthesisable SystemVerilog (rtl/vinca_dwa.sv), routed by the kit's stock OpenROAD flow and typed out as 1388 transistors of kit cells in vinca_core.
+vinca_dwa sits between the thermometer outputs of vinca_decoder and the drivers of the unary cells. It is synthesisable SystemVerilog (rtl/vinca_dwa.sv), routed by the kit's stock OpenROAD flow and typed out as 1402 transistors of kit cells in vinca_core. Each of its outputs drives the input of a driver, 9 fF with its lane in the drawn row, and is timed into 25 fF.
 
 - Latency: none is added. The drivers capture the rotated cells on the same rising edge of clk as before, and the pointer moves on that edge, so the code captured at an edge takes the pointer that the codes before it left.
 - dem_en is taken on the falling edge of clk, so it may change in either phase. The rotation starts from the second capture after that falling edge has taken dem_en high, and it stops at the first capture after the falling edge that takes it low, after which the pointer is cleared.
@@ -90,13 +90,13 @@ vinca_dwa sits between the thermometer outputs of vinca_decoder and the drivers 
      - Value
      - Run
    * - Routed block: cells, area without taps
-     - 147 cells, 1204.9 um2
-     - flow_dwa bench, f2bf268 (Recorded runs, Data-weighted averaging)
+     - 147 cells, 1211.2 um2
+     - flow_dwa bench, CI 89f2dd3 (Recorded runs, Falling code at the driver)
    * - Setup slack against the drivers' capture, slow and fast Liberty corners with 5% derate, functional and test mode
-     - 0.283 ns (slow, functional)
+     - 0.237 ns (slow, functional), 0.347 ns in test mode
      - same
    * - Hold slack
-     - 0.459 ns (fast, functional)
+     - 0.452 ns (fast, functional)
      - same
    * - Captures whose switch pairs differ from the rotation, decoder, routed vinca_dwa and drawn driver row on transistors
      - 0 of 11, each unary cell on 4 times over the 7 rotated captures
@@ -216,17 +216,17 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
      - 10 ns, 50% duty
      - every whole-macro bench
    * - d[7:0] change after the rising edge of clk
-     - 2 ns in every run, so 2 ns of hold and 8 ns of setup are shown. The design allows 1 to 5 ns, which no bench has tried at its ends
-     - settle, ramp and wake benches
+     - 1 to 5 ns. With d at either end, and dem_en low, then high, then low again, every capture is right at the three corners. With d at 5 ns the last driver input settles 3.40 ns or more before the gated clock at the drivers (ss_n40C_1v62), and with d at 1 ns the first one moves 0.61 ns or more after it (ff_085C_1v98). The other whole-macro benches change d at 2 ns
+     - input_window_early and input_window_late, ``make input-window`` on 89f2dd3 (Recorded runs, Falling code at the driver); settle, ramp and wake benches
    * - Driver setup, d of one driver to clk
-     - 0.43 ns at ss_n40C_1v62, 0.18 ns at ff_085C_1v98, on a schematic driver
-     - driver_setup block bench at the crossings on b1d338b (Recorded runs, Crossings)
+     - 0.18 ns for a rising d and 0.22 ns for a falling one at ss_n40C_1v62, 0.10 and 0.14 ns at tt_027C_1v80, 0.09 and 0.12 ns at ff_085C_1v98, and at most 0.22 ns at the crossings, on a schematic driver. The capture window closes 0.04 to 0.17 ns before the clock edge, so d may change from the edge on
+     - driver_setup block bench at the three corners and the crossings on 89f2dd3 (Recorded runs, Falling code at the driver)
    * - clk to switch-gate crossing, MSB cell
-     - at most 0.65 ns at the crossings (schematic drivers, b1d338b); skew between the twelve pairs of the drawn row at most 11.8 ps
-     - driver_msb block bench at the crossings; driver_skew row of the drawn row in CI 9fd5836
+     - at most 0.65 ns at the crossings (schematic drivers, b1d338b); skew between the twelve pairs of the drawn row at most 11.9 ps
+     - driver_msb block bench at the crossings; driver_skew row of the drawn row in CI 89f2dd3
    * - Output settled to 0.5 LSB after the capturing edge, major carry 127 to 128 and back
-     - at most 3.07 ns (single-ended), 2.09 ns (differential)
-     - settle bench, CI 9fd5836
+     - at most 3.07 ns (single-ended), 2.06 ns (differential)
+     - settle bench, CI 89f2dd3
    * - Output settled after a full-scale step, 0 to 255 and back
      - at most 4.14 ns to 0.5 LSB and 4.52 ns to 0.1% at tt_027C_1v80, 5.28 ns and 5.77 ns at ss_n40C_1v62 (single-ended)
      - dynamics bench, ``make datasheet-dynamics`` on 374c335
@@ -234,8 +234,8 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
      - asynchronous. The clock gate opens only after the next falling edge of clk, so a release in either phase gives whole clock pulses, the first of them 12.8 to 16.6 ns after the release
      - release_phases bench at the three corners (Recorded runs, The drawn analog path)
    * - Wake-up after 10 us of power-down
-     - at most 18.17 ns
-     - wake bench, CI 9fd5836
+     - at most 18.15 ns
+     - wake bench, CI 89f2dd3
    * - Longest power-down that still wakes within the specification's 200 ns
      - 3 ms at ff_085C_1v98
      - ``make retention`` on b1d338b (Retention below)
@@ -249,8 +249,8 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
      - asynchronous, low active. Released 1 to 3 ns after a rising edge of clk
      - the flow's constraints (flow/vinca_testseq.sdc). The reset test in Icarus checks that every output is known with the clock running or stopped
    * - Tester clock in test mode, highest rate and duty
-     - up to 104 MHz at 50% duty, and a high time of at most 51.9% at 100 MHz, from a low phase of at least 4.80 ns for seq. The sequencer's own paths need a period of at least 6.29 ns and a high phase of at least 0.94 ns
-     - seq from the flow bench in CI 9fd5836 (setup slack 0.195 ns at ss_n40C_1v60 with the 5% derate and clk driven by a clkbuf_2). The register paths from ``make flow`` on f163c12 (Recorded runs, Test sequencer)
+     - up to 104 MHz at 50% duty, and a high time of at most 51.9% at 100 MHz, from a low phase of at least 4.80 ns for seq. The sequencer's own paths need a period of at least 6.29 ns and a high phase of at least 0.94 ns. At 100 MHz with the 51.9% high time every step of the sequence is captured by the drivers at ss_n40C_1v62, the last driver input settling 2.84 ns before the gated clock, against 0.22 ns of driver setup
+     - seq from the flow bench in CI 9fd5836 (setup slack 0.195 ns at ss_n40C_1v60 with the 5% derate and clk driven by a clkbuf_2). The register paths from ``make flow`` on f163c12 (Recorded runs, Test sequencer). The capture from the testmode_capture row in CI 89f2dd3
 
 Static transfer
 ---------------
@@ -568,7 +568,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.229
      - 0.171
      - extracted array and mirror
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - inl, linearity bench, worst of 20 seeds
      - 1 LSB
@@ -576,55 +576,55 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.197
      - 0.148
      - extracted array and mirror
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - settling, worse output, major carry (settle)
      - 5 ns
-     - 2.38
+     - 2.37
      - 3.07
      - 2.29
      - extracted, vinca_dwa at tt only
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - wake, after 10 us of power-down (wake)
      - 200 ns
-     - 16.82
-     - 18.17
-     - 16.37
+     - 16.81
+     - 18.15
+     - 16.35
      - extracted, with the leakage of the routed sequencer and vinca_dwa
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - supply_active (settle)
      - 3 mA
-     - 2.276
-     - 2.042 (not judged, without vinca_dwa)
-     - 2.613 (not judged, without vinca_dwa)
+     - 2.289
+     - 2.052 (not judged, without vinca_dwa)
+     - 2.619 (not judged, without vinca_dwa)
      - extracted, vinca_dwa at tt
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - supply_powerdown (wake)
      - 5 uA
-     - 0.0032 (not judged)
-     - 0.0134 (not judged)
-     - 0.0677
+     - 0.0030 (not judged)
+     - 0.0133 (not judged)
+     - 0.0660
      - extracted, with the leakage of the routed sequencer and vinca_dwa
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - function_typical, ramp INL
      - 1 LSB
-     - 0.035
+     - 0.023
      -
      -
      - extracted
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - function, ramp INL
      - 1 LSB
-     - 0.035
-     - 0.030
-     - 0.091
+     - 0.023
+     - 0.006
+     - 0.051
      - extracted
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - model_agreement, model against a transistor code sweep of all 256 codes
      - 0.25 LSB
@@ -632,7 +632,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      - 0.0025 (not judged)
      - 0.0033 (not judged)
      - model, fitted from the extracted array and mirror
-     - CI 1546815 (ss, ff: model bench on c9b6623, before the drawn path)
+     - CI 89f2dd3 (ss, ff: model bench on c9b6623, before the drawn path)
      - met
    * - sfdr, 1 MHz tone through the model, worse of seeds 1 and 2
      - 50 dBc
@@ -640,7 +640,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - model, fitted from the extracted array and mirror
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - testmode_bench, failures of the sequencer's bench
      - 0
@@ -648,7 +648,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - RTL with the model
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - testmode_reset, unknown outputs after reset
      - 0
@@ -656,7 +656,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - RTL
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - flow_routed, routing DRC, antenna, slew, capacitance, fanout and pulse-width violations
      - 0
@@ -664,7 +664,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - routed layout
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - flow_setup, worst setup slack at slow and fast
      - 0 ns
@@ -672,7 +672,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - routed layout
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - flow_hold, worst hold slack at slow and fast
      - 0 ns
@@ -680,7 +680,7 @@ Every row of the locked limits, with its worst figure at each corner. A cell is 
      -
      -
      - routed layout
-     - CI 1546815
+     - CI 89f2dd3
      - met
 
 Stretch rows, printed and gating nothing:
@@ -699,11 +699,11 @@ Stretch rows, printed and gating nothing:
      - Status
    * - wake_fast (wake)
      - 100 ns
-     - 16.82
-     - 18.17
-     - 16.37
+     - 16.81
+     - 18.15
+     - 16.35
      - extracted, with the leakage of the routed sequencer and vinca_dwa
-     - CI 1546815
+     - CI 89f2dd3
      - met
    * - sfdr_high, 1 MHz tone through the model
      - 56 dBc
@@ -711,7 +711,7 @@ Stretch rows, printed and gating nothing:
      -
      -
      - model, fitted from the extracted array and mirror
-     - CI 1546815
+     - CI 89f2dd3
      - met
 
 The extracted linearity does not include the vss drop across the array, since extraction is capacitance only. The layout script bounds the drop of the drawn vss plates in closed form at full scale instead, with exactly the two labelled metal4 bars held at 0 V, and the worst difference between two unit sources is 0.0074 mV at typical and 0.0103 mV at high resistance, against a budget of 0.15 mV (``make layout``).
@@ -719,7 +719,7 @@ The extracted linearity does not include the vss drop across the array, since ex
 Project rows
 ------------
 
-The rows that the project holds itself, beside the locked ones. wake_sequence, tone_sfdr, testmode_ramp, release_phases, testmode_phases, model_ramp, model_bench and the dwa rows are in the sign-off configuration and run in CI, and driver_skew and unit_current are the rows of the driver row's and the mirror's own configurations. The mismatch and crossing rows are in sweeps/ and run by make targets outside CI, and were last run on the first drawn array, with the other blocks as schematics.
+The rows that the project holds itself, beside the locked ones. wake_sequence, tone_sfdr, testmode_ramp, release_phases, testmode_phases, testmode_capture, model_ramp, model_bench and the dwa rows are in the sign-off configuration and run in CI, and driver_skew and unit_current are the rows of the driver row's and the mirror's own configurations. The mismatch and crossing rows are in sweeps/ and run by make targets outside CI, and were last run on the first drawn array, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -732,64 +732,69 @@ The rows that the project holds itself, beside the locked ones. wake_sequence, t
      - Where and run
    * - wake_sequence, wake after the supplies rose under pd
      - 200 ns
-     - 18.14 ns
+     - 18.11 ns
      - extracted, thermometer wired past vinca_dwa
-     - ss_n40C_1v62, CI 1546815 (6.32 ns at tt and 5.71 ns at ff with the static clock gates, ``make wake-supply`` on b1d338b)
+     - ss_n40C_1v62, CI 89f2dd3 (6.32 ns at tt and 5.71 ns at ff with the static clock gates, ``make wake-supply`` on b1d338b)
    * - tone_sfdr, transistor spectrum of a 1.172 MHz tone, worse of settled levels and period means
      - at least 50 dBc
      - 58.90 dBc (an exact staircase: 58.90 dBc)
      - extracted, thermometer wired past vinca_dwa
-     - tt_027C_1v80, CI 1546815; 58.90 and 58.91 dBc at ss and ff (the commands of ``make tone`` on c9dc017)
+     - tt_027C_1v80, CI 89f2dd3; 58.90 and 58.91 dBc at ss and ff (the commands of ``make tone`` on c9dc017)
    * - release_phases, errors with pd released at five phases of clk
      - 0
      - 0
      - schematic pd, decoder and drivers
-     - ss_n40C_1v62, CI 1546815; 0 at tt and ff (f226bcc)
+     - ss_n40C_1v62, CI 89f2dd3; 0 at tt and ff (f226bcc)
    * - testmode_phases, errors with test_en raised and dropped at five phases of clk
      - 0
      - 0
      - schematic pd, decoder and drivers, routed sequencer
-     - ss_n40C_1v62, CI 1546815; 0 at tt and ff (f226bcc)
+     - ss_n40C_1v62, CI 89f2dd3; 0 at tt and ff (f226bcc)
+   * - testmode_capture, test-mode captures whose switch pairs differ from the sequencer's code, tester clock 100 MHz with a 5.19 ns high time
+     - 0
+     - 0 (last driver input 2.84 ns before the drivers' clock)
+     - registers of the sequencer's cells, schematic pd and decoder, routed vinca_dwa, extracted driver row
+     - ss_n40C_1v62, CI 89f2dd3; 0 at tt, ff and four crossings (89f2dd3)
    * - driver_skew, spread of the twelve switch-gate crossings of the drawn row
      - 30 ps
-     - 11.82 ps
+     - 11.91 ps
      - extracted row
-     - ss_n40C_1v62, CI 1546815 (8.42 ps at tt, 8.07 ps at ff)
+     - ss_n40C_1v62, CI 89f2dd3 (8.42 ps at tt, 8.10 ps at ff)
    * - unit_current, unit current that the drawn mirror sets against 3.906 uA
      - 0.5%
      - 0.018%
      - extracted mirror
-     - ff_085C_1v98, CI 1546815
+     - ff_085C_1v98, CI 89f2dd3
    * - testmode_ramp, codes of the ramp and the first dwell that the decoder outputs miss, routed sequencer, mux and decoder as transistors
      - 0
      - 0 (decoder settled 4.15 ns before the drivers' clock)
      - schematic, routed sequencer
-     - tt_027C_1v80, CI 1546815; 0 and 3.65 ns at ss_n40C_1v62 (f226bcc's netlists at testmode_trtol 50)
+     - tt_027C_1v80, CI 89f2dd3; 0 and 3.65 ns at ss_n40C_1v62 (``make testmode-ramp`` on 89f2dd3)
    * - model_ramp, model against the ramp's settled levels through the real decoder and drivers
      - 0.25 LSB
-     - 0.072 LSB (0.076 and 0.202 at ss and ff, not judged)
+     - 0.045 LSB (0.031 and 0.105 at ss and ff, not judged)
      - model fitted from the extracted array and mirror, extracted ramp
-     - tt_027C_1v80, CI 1546815
+     - tt_027C_1v80, CI 89f2dd3
    * - model_bench, errors of the model's self-checking Icarus bench
      - 0
      - 0
      - model with the sequencer and rotation RTL
-     - CI 1546815
+     - CI 89f2dd3
    * - dwa_bench, errors of the rotation RTL's self-checking Icarus bench
      - 0
      - 0
      - RTL
-     - CI 1546815
+     - CI 89f2dd3
    * - dwa_routed, dwa_setup, dwa_hold, routed vinca_dwa at the slow and fast Liberty corners
      - 0, 0 ns, 0 ns
-     - 0, 0.283 ns, 0.459 ns
+     - 0, 0.237 ns, 0.452 ns
      - routed
-     - CI 1546815
+     - CI 89f2dd3
    * - dwa_rotation, captures whose switch pairs differ from the rotation
      - 0
      - 0
      - schematic decoder, routed vinca_dwa, extracted driver row
-     - tt_027C_1v80, CI 1546815; 0 at ss, ff and four crossings (f2bf268)
+     - tt_027C_1v80, CI 89f2dd3; 0 at ss, ff and four crossings (f2bf268)
    * - function_mismatch, ramp INL, 2 samples of seed 7
      - 1 LSB
      - 0.189
@@ -967,7 +972,7 @@ Power-down current
 
 .. image:: plots/powerdown.png
 
-Mean current in power-down by supply, with the clock running at 100 MHz and the codes held, from the wake bench at each corner in CI 1546815. The routed sequencer, held in reset with its clock gated, and the routed vinca_dwa, cleared by off with its clock gated, add 0.9 and 1.3 nA into vddd at tt_027C_1v80, 0.6 and 0.9 nA at ss_n40C_1v62 and 9.0 and 15.4 nA at ff_085C_1v98, from their own run in the same bench. These currents are a few nA against the specification's 5 uA, and the integration of the supply currents over the steps at each clock edge leaves a few tens of nA of error in them at looser truncation allowances (Recorded runs, CPU of the drawn path). The plot is from CI 9fd5836, before vinca_dwa.
+Mean current in power-down by supply, with the clock running at 100 MHz and the codes held, from the wake bench at each corner in CI 89f2dd3. The routed sequencer, held in reset with its clock gated, and the routed vinca_dwa, cleared by off with its clock gated, add 0.9 and 1.3 nA into vddd at tt_027C_1v80, 0.6 and 0.9 nA at ss_n40C_1v62 and 9.0 and 15.8 nA at ff_085C_1v98, from their own run in the same bench. These currents are a few nA against the specification's 5 uA, and the integration of the supply currents over the steps at each clock edge leaves a few tens of nA of error in them at looser truncation allowances (Recorded runs, CPU of the drawn path). The plot is from CI 9fd5836, before vinca_dwa.
 
 .. list-table::
    :header-rows: 1
@@ -982,17 +987,17 @@ Mean current in power-down by supply, with the clock running at 100 MHz and the 
      - 0.15 nA
      - 2.01 nA
    * - vddd (ipd_vddd_ua)
-     - 2.99 nA
-     - 13.24 nA
-     - 65.60 nA
+     - 2.83 nA
+     - 13.16 nA
+     - 63.91 nA
    * - iref (ipd_iref_ua)
      - 0.00 nA
      - 0.00 nA
      - 0.05 nA
    * - Total (ipd_ua)
-     - 3.19 nA
-     - 13.39 nA
-     - 67.67 nA
+     - 3.03 nA
+     - 13.31 nA
+     - 65.97 nA
 
 Spectrum
 ~~~~~~~~
@@ -1104,5 +1109,6 @@ Runs of this datasheet
 - ``make flow`` on f163c12 and the model bench at ss and ff on c9b6623 (Recorded runs, Test sequencer and Model and spectrum), before the drawn path.
 - ``make retention``, ``make wake-supply``, ``make crossings`` and ``make mismatch SEED=7`` on b1d338b (Recorded runs, their sections), on the first drawn array with static clock gates.
 - ``make datasheet-static`` and ``make datasheet-dynamics`` on 374c335, ``make datasheet-rate`` on 7435506, rate_held on 4605a28 and ``make testmode`` on c2daf5e (Recorded runs, Datasheet figures): static transfer, compliance, impedance, supply rejection, the model's SFDR against frequency, full-scale steps, the glitch at every carry, clock feedthrough, the tone at 24.61 MHz, the supply current of the modes and against rate, and the test-mode read-out without dither. The compliance, impedance, SFDR and supply-current plots are from the same runs (``make datasheet-plots``, with the tone of CI 1d7ff2c and the tone_10mhz run of ``make tone`` on c9dc017).
+- CI 89f2dd3, and on its tree ``make input-window``, ``make testmode-ramp``, driver_setup and testmode_cells at the three corners and the four crossings (Recorded runs, Sign-off run in CI and Falling code at the driver): the rows of the locked limits and the project's, the power-down current, the window of d, the driver setup, the test-mode capture and the figures of the routed vinca_dwa.
 
 Recorded runs gives each run in full, with its time.

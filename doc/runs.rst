@@ -6,11 +6,21 @@ Each figure below names the command that made it and the commit it ran on. Unles
 Sign-off run in CI
 ------------------
 
-The last one, on a clean clone of a5a0a13 (the ramp's model comparison through the model's reference-current reader, docs), from 12:07 UTC under the same conditions with none of our runs beside it: SIGNOFF PASS on all four configurations, every fault caught, 389 pytest passed, every figure of spec/values.csv equal to 1546815's, exit 0, in 27 min 1 s wall and 129 min 8 s user plus 2 min 53 s system, 132.0 CPU-minutes, over the budget of 120. The benches ran slower still (cpu_s of the model bench 116, settle at tt 369, the tone 732, against 62, 322 and 611 in the run of 1546815). Three runs of trees that simulate the same netlists took 107.9, 125.6 and 132.0 CPU-minutes.
+The last one, a clean-clone ``.ci/run`` of 89f2dd3 (git clone into a mktemp -d folder, ../shared copied beside it, an empty HOME, ``env -i`` with PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), from 04:02 UTC with nothing else running:
+
+- Build: xschem netlists, the three layouts, and ``make flow``: the sequencer 58 kit cells and 859 transistors as before, vinca_dwa 147 kit cells and 1402 transistors with its outputs timed into 25 fF.
+- pytest: 408 passed.
+- ``signoff run`` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml and signoff/vinca_bias.toml: SIGNOFF PASS each, 3, 1 and 1 planted faults caught. The array's and the mirror's figures equal 1546815's; driver_skew 8.42, 11.91 and 8.10 ps at tt, ss and ff (8.42, 11.82 and 8.07 before the driver change).
+- ``signoff run signoff/vinca.toml``: SIGNOFF PASS, every row met, both planted faults caught. The new row testmode_capture: 0 wrong captures at ss_n40C_1v62, input_margin_ns 2.837, input_hold_ns 6.152. Figures that moved against 1546815: settling 2.366, 3.069 and 2.291 ns; wake 16.81, 18.15 and 16.35 ns; supply_active 2.289 mA; supply_powerdown 0.0660 uA at ff_085C_1v98 (ipd_rotation_ua 0.0158); function 0.023, 0.006 and 0.051 LSB; model_ramp 0.045 LSB (0.031 and 0.105 at ss and ff, not judged); wake_sequence 18.11 ns; dwa_setup 0.237 ns and dwa_hold 0.452 ns; the model bench's delay 0.685 ns (0.689 before). dnl, inl, model_agreement, sfdr, tone_sfdr (58.90 dBc), the flow rows, testmode_ramp, the two phase rows and dwa_rotation did not move. The ramp's error sits in its first codes, which depend on the state that the operating point leaves in the drivers (Design notes, Known behaviour). Exit 0.
+- Time: 14 min 7 s wall, 68 min 4 s user and 1 min 0 s system, so 69.1 CPU-minutes against the budget of 120. cpu_s of settle 212, 101 and 100 at tt, ss and ff, wake 282, 348 and 320, the tone 339, testmode_cells 91, dwa_cells 52, the model bench 56, against 322, 173 and 165, 494, 563 and 499, 611, none, 82 and 62 in the run of 1546815. The host ran the same benches 10 to 45% faster than the hosts of the runs below, so this total is not comparable with theirs; the new bench adds about 1.5 CPU-minutes.
+
+After this run the model's default delay (rtl/vinca_dac_model.sv) and the delay of its self-checking bench moved from 0.689 to the 0.685 ns that the model bench now fits, and ``signoff sim signoff/vinca.toml model_check --corner tt_027C_1v80`` gave 0 errors.
+
+The one before, on a clean clone of a5a0a13 (the ramp's model comparison through the model's reference-current reader, docs), from 12:07 UTC under the same conditions with none of our runs beside it: SIGNOFF PASS on all four configurations, every fault caught, 389 pytest passed, every figure of spec/values.csv equal to 1546815's, exit 0, in 27 min 1 s wall and 129 min 8 s user plus 2 min 53 s system, 132.0 CPU-minutes, over the budget of 120. The benches ran slower still (cpu_s of the model bench 116, settle at tt 369, the tone 732, against 62, 322 and 611 in the run of 1546815). Three runs of trees that simulate the same netlists took 107.9, 125.6 and 132.0 CPU-minutes.
 
 The same ``.ci/run`` on a clean clone of 83c993b, whose tree differs from 1546815's only in README, doc/datasheet.rst and doc/runs.rst, from 11:39 UTC under the same conditions with none of our runs beside it: SIGNOFF PASS on all four configurations, every fault caught, 389 pytest passed, every figure of the four spec/values.csv equal to 1546815's, exit 0, but 26 min 5 s wall and 122 min 48 s user plus 2 min 50 s system, 125.6 CPU-minutes, over the budget of 120. Every bench took longer than in the run of 1546815 on the same netlists (cpu_s of settle 339 and 191 against 322 and 173 at tt and ss, wake 566 and 562 against 494 and 499 at tt and ff, the tone 680 against 611, the model bench 106 against 62), so the host ran slower; the two runs of one tree differ by 17.7 CPU-minutes, and the budget holds in one and not in the other.
 
-The last one, a clean-clone ``.ci/run`` of 1546815 made as below, from 11:12 UTC with nothing else running:
+The run of 1546815, a clean-clone ``.ci/run`` made as below, from 11:12 UTC with nothing else running:
 
 - Build: xschem netlists, the three layouts, and ``make flow`` (the sequencer routed and typed out as 58 kit cells and 859 transistors, vinca_dwa as 147 kit cells and 1388 transistors).
 - pytest: 389 passed.
@@ -2340,3 +2350,116 @@ With vinca_dwa in every whole-macro bench the CI run was estimated at 165 to 185
 The two rate benches ran at once on 06d2e2c. The busy pattern at 100 MHz took 1.599 mA on ea67d9d, before vinca_dwa entered the macro (Datasheet figures), so its bypass and clock add 0.028 mA with dem_en low, and the rotation 0.189 mA more with it high. The tone runs of ``make dwa-figures`` are those of Spectrum with the rotation above, made by the same commands.
 
 ``signoff sim signoff/vinca.toml settle --corner tt_027C_1v80,ss_n40C_1v62 -j 2`` on 8e6aef6, settle as a command that keeps vinca_dwa at tt_027C_1v80 only: at tt settle_ns 2.3816, idd_ma 2.2761 and glitch_back_pvs 0.840, equal to the run with vinca_dwa above (cpu_s 287, beside one other run); at ss settle_ns 3.0695, idd_ma 2.042 without vinca_dwa, glitch_back_pvs 1.912, cpu_s 142, against settle_ns 3.0685 with vinca_dwa in 353 s in the CI run of 8a9fb70.
+
+Falling code at the driver
+--------------------------
+
+The runs that found and mended the slow write of a falling d into the driver's master latch (Design notes, Driver and decoder). "Before" is the driver of fbcb1b8 with the benches of 133caad, "after" the tree of 89f2dd3. Each is ``signoff sim`` with one ngspice thread a run, several runs sharing the machine.
+
+Driver setup
+~~~~~~~~~~~~
+
+``signoff sim signoff/vinca.toml driver_setup --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 -j 3``, the schematic driver with d from a buf_2 and clk from a clkbuf_4 into an MSB pair's gates. Setup is the least d-to-clk time at which the clock-to-crossing delay stays within 10% of its value with 2.5 ns of lead, for each edge of d; the window closes at the largest d-to-clk time whose edge the pair does not take at that clock edge. Before, the deck stepped 96 leads down to 0.125 ns and printed no closing figure; each setup below lies inside that search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before: setup, rising and falling d (ps)
+     - After: setup, rising and falling d (ps)
+     - After: window closes before the edge, rising and falling d (ps)
+     - Clock to crossing (ns)
+   * - tt_027C_1v80
+     - 235, 396
+     - 97, 141
+     - 72, 90
+     - 0.350
+   * - ss_n40C_1v62
+     - 428, 1526
+     - 182, 219
+     - 108, 169
+     - 0.575
+   * - ff_085C_1v98
+     - 179, 326
+     - 92, 121
+     - 42, 71
+     - 0.292
+
+At the crossings, after (``signoff sim sweeps/vinca_crossings.toml driver_setup testmode_cells --corner ss_n40C_1v98,ff_085C_1v62,ss_n40C_1v62_rclow,ff_085C_1v98_rchigh -j 4``, 3 min 17 s wall, 12.4 CPU-min for the eight runs): 97 and 136 ps at ss_n40C_1v98, 121 and 172 ps at ff_085C_1v62, 182 and 219 ps at ss_n40C_1v62_rclow, 92 and 121 ps at ff_085C_1v98_rchigh, the window closing 42 to 169 ps before the edge. The four driver_setup runs took about 1.6 CPU-min each, the total less the cpu_s of testmode_cells.
+
+At ss_n40C_1v62, with d falling 1.5 ns before the clock (a copy of the deck run by hand), the old driver's data_n crossed half the supply 0.86 ns after d, while the keeper's nfet sank 53 uA of the pull-up's 57 uA, and master_a fell 0.05 ns before the clock edge. With the new inverters the pull-up gave 180 to 190 uA, and data_n crossed 0.13 ns and master_a 0.23 ns after d.
+
+Test-mode capture
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vinca.toml testmode_cells --corner ss_n40C_1v62``: the sequencer's codes 0, 254, 255, 31, 31, 32, 31, 255, 31, 31, 224, 0, 0 from dfrtn_1 registers on the routed sequencer's clock tree, vinca_pd's clock gates, the test mux and decoder, the routed vinca_dwa and the extracted driver row into the switch gates, tester clock 100 MHz with a high time of 5.19 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wrong captures
+     - Last driver input before clk_cells (ns)
+     - CPU
+   * - before, ss_n40C_1v62
+     - 4: 255 to 31 and 32 to 31 read 63 (twice and once), 224 to 0 read 32, t1 one update late
+     - 2.83
+     - 81 s
+   * - before, ss_n40C_1v62, 50% duty (a copy of the run folder with the clock's high time at 5 ns, by hand)
+     - 0; u1 fell 3.00 ns before clk_cells, data_n of t1 crossed 1.71 ns after it and master_a 56 ps before the edge
+     - 3.00
+     -
+   * - before, ss_n40C_1v62, the same stimulus through the whole vinca_core with the extracted array and vinca_load (by hand)
+     - 4, the same captures
+     - 2.83
+     -
+   * - after, ss_n40C_1v62
+     - 0
+     - 2.84
+     - 99 s
+   * - after, tt_027C_1v80 and ff_085C_1v98 (``--corner tt_027C_1v80,ff_085C_1v98 -j 2``)
+     - 0, 0
+     - 3.58, 3.93
+     - 73, 69 s
+   * - after, the four crossings above
+     - 0 at each
+     - 3.60 (ss_n40C_1v98), 3.64 (ff_085C_1v62), 2.84 (ss_n40C_1v62_rclow), 3.93 (ff_085C_1v98_rchigh)
+     - 77 to 97 s
+
+The first driver input moves at least 5.6 ns after each capture edge, because seq leaves falling-edge registers. From seq to the last driver input the path took 1.65 ns at ss_n40C_1v62 (seq7 to u1 at the step 255 to 31, before), so with 0.22 ns of driver setup the share of 3 ns that flow/vinca_testseq.sdc gives the mux and decoder holds with about 1.1 ns to spare.
+
+``make testmode-ramp`` on 89f2dd3 (``signoff sim signoff/vinca.toml testmode_ramp --corner tt_027C_1v80,ss_n40C_1v62 -j 2``, 4 min 29 s wall, 8.7 CPU-min), with 9 fF on the binary decoder outputs: 0 errors at both corners, setup_margin_ns 4.151 and 3.654, the 4.15 and 3.65 ns recorded before.
+
+Input window
+~~~~~~~~~~~~
+
+``make input-window`` on 89f2dd3 (5 min 16 s wall, 14.6 CPU-min at three runs at once): d on the pins 1 ns (early) and 5 ns (late) after the rising edge of clk, 24 captures, dem_en low, then high from the third capture to the sixteenth, then low. All seven cells fall to none with the pointer at 0, 1, 3, 6 and 4, and three times in the fixed order. The first capture is not judged. Setup is the least time from the last driver input crossing to the capture edge after it, hold the least time from a capture edge to the first crossing after it; with the rotation the pointer moves on the capture edge, so the cells move then too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+   * - early: wrong captures, setup, hold (ns)
+     - 0, 8.08, 0.85
+     - 0, 7.43, 0.84
+     - 0, 8.37, 0.61
+   * - late: wrong captures, setup, hold (ns)
+     - 0, 4.06, 0.83
+     - 0, 3.40, 1.40
+     - 0, 4.37, 0.65
+   * - CPU (cpu_s), early and late
+     - 145, 148
+     - 154, 163
+     - 134, 129
+
+Before, the late bench with a shorter sequence (the pointer at 0 and 1 only when all cells fall) gave 0 wrong captures and 3.48 ns at ss_n40C_1v62, and the same stimulus through the whole vinca_core gave the same; the old driver needed about 1.7 ns there.
+
+Driver row and vinca_dwa
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- ``make layout`` and ``signoff run signoff/vinca_driver_row.toml`` on 89f2dd3's driver: the row is still 111.40 x 67.08 um, since the wider inverters fit their rows, DRC and LVS pass, driver_skew 8.42, 11.91 and 8.10 ps at tt, ss and ff, the planted via fault caught (SIGNOFF PASS, 50 s wall).
+- Input of one driver of the extracted row, the charge into t1 and b0 for a 1.8 V step at tt_027C_1v80 with clk low, by hand: 8.8 and 9.3 fF.
+- ``make flow`` on 89f2dd3, vinca_dwa with its outputs timed into 25 fF: 147 cells, 1211.2 um2 without taps, 1402 transistors, 0 violations, setup slack 0.237 ns (slow, functional), hold slack 0.452 ns (fast, functional), test-mode setup slack 0.347 ns (slow). The sequencer's netlist and figures did not change.

@@ -48,36 +48,37 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 1546815 (the CI run) unless the Run column names another. Every whole-macro bench simulates the three drawn blocks (vinca_array, vinca_driver_row and vinca_bias) as drawn and extracted by Magic (capacitance only), which the Netlist column calls extracted; vinca_pd, vinca_decoder and the loads are schematic netlists, and the wake bench holds the routed sequencer as kit-cell transistors. The linearity bench takes the extracted array and mirror. Where a row holds one corner, the other corners come from the same runs and are marked (not judged). Recorded runs (in doc) has every run in full, and the datasheet (doc) gives the curves.
+Figures from the clean-clone `.ci/run` of commit 89f2dd3 (the CI run) unless the Run column names another. Every whole-macro bench simulates the three drawn blocks (vinca_array, vinca_driver_row and vinca_bias) as drawn and extracted by Magic (capacitance only), which the Netlist column calls extracted; vinca_pd, vinca_decoder and the loads are schematic netlists, and the wake bench holds the routed sequencer as kit-cell transistors. The linearity bench takes the extracted array and mirror. Where a row holds one corner, the other corners come from the same runs and are marked (not judged). Recorded runs (in doc) has every run in full, and the datasheet (doc) gives the curves.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
 | dnl, linearity bench, worst of 20 seeds | 0.5 LSB | 0.192 | 0.229 | 0.171 | extracted array and mirror | CI | met |
 | inl, linearity bench, worst of 20 seeds | 1 LSB | 0.165 | 0.197 | 0.148 | extracted array and mirror | CI | met |
 | dnl of signoff/vinca_array.toml, 20 seeds | 0.5 LSB | 0.184 | 0.219 | 0.165 | extracted array, schematic mirror | CI | met |
-| driver_skew of signoff/vinca_driver_row.toml | 30 ps | 8.42 | 11.82 | 8.07 | extracted row | CI | met |
+| driver_skew of signoff/vinca_driver_row.toml | 30 ps | 8.42 | 11.91 | 8.10 | extracted row | CI | met |
 | unit_current of signoff/vinca_bias.toml | 0.5% | 0.013 | 0.010 | 0.018 | extracted mirror | CI | met |
-| settling, worse output, major carry (settle) | 5 ns | 2.38 | 3.07 | 2.29 | extracted, vinca_dwa at tt only | CI | met |
-| wake into mid-scale after 10 us of pd (wake) | 200 ns | 16.82 | 18.17 | 16.37 | extracted, leakage of the routed sequencer and vinca_dwa | CI | met |
-| wake_fast, stretch | 100 ns | 16.82 | 18.17 | 16.37 | extracted, leakage of the routed sequencer and vinca_dwa | CI | met |
-| supply_active (settle) | 3 mA | 2.276 | 2.042 (not judged, without vinca_dwa) | 2.613 (not judged, without vinca_dwa) | extracted, vinca_dwa at tt | CI | met |
-| supply_powerdown (wake) | 5 uA | 0.0032 (not judged) | 0.0134 (not judged) | 0.0677 | extracted, leakage of the routed sequencer and vinca_dwa | CI | met |
-| function_typical, ramp INL | 1 LSB | 0.035 | | | extracted | CI | met |
-| function, ramp INL | 1 LSB | 0.035 | 0.030 | 0.091 | extracted | CI | met |
+| settling, worse output, major carry (settle) | 5 ns | 2.37 | 3.07 | 2.29 | extracted, vinca_dwa at tt only | CI | met |
+| wake into mid-scale after 10 us of pd (wake) | 200 ns | 16.81 | 18.15 | 16.35 | extracted, leakage of the routed sequencer and vinca_dwa | CI | met |
+| wake_fast, stretch | 100 ns | 16.81 | 18.15 | 16.35 | extracted, leakage of the routed sequencer and vinca_dwa | CI | met |
+| supply_active (settle) | 3 mA | 2.289 | 2.052 (not judged, without vinca_dwa) | 2.619 (not judged, without vinca_dwa) | extracted, vinca_dwa at tt | CI | met |
+| supply_powerdown (wake) | 5 uA | 0.0030 (not judged) | 0.0133 (not judged) | 0.0660 | extracted, leakage of the routed sequencer and vinca_dwa | CI | met |
+| function_typical, ramp INL | 1 LSB | 0.023 | | | extracted | CI | met |
+| function, ramp INL | 1 LSB | 0.023 | 0.006 | 0.051 | extracted | CI | met |
 | model_agreement, model bench | 0.25 LSB | 0.0023 | | | model fitted from the extracted array and mirror | CI | met |
 | sfdr, model, worse of seeds 1 and 2 | 50 dBc | 68.21 | | | model fitted from the extracted array and mirror | CI | met |
 | sfdr_high, stretch | 56 dBc | 68.21 | | | model fitted from the extracted array and mirror | CI | met |
 | testmode_bench, testmode_reset | 0, 0 | 0, 0 | | | RTL in Icarus | CI | met |
 | flow_routed, flow_setup, flow_hold (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.195, 0.156 | | | routed | CI | met |
-| wake_sequence, project row | 200 ns | | 18.14 | | extracted | CI | met |
+| wake_sequence, project row | 200 ns | | 18.11 | | extracted | CI | met |
 | tone_sfdr, project row, transistor spectrum at 1.172 MHz | 50 dBc | 58.90 | 58.90 (not judged) | 58.91 (not judged) | extracted, thermometer wired past vinca_dwa | tt: CI; ss, ff: the commands of `make tone`, c9dc017 | met |
-| testmode_ramp, project row, decoder codes missed | 0 | 0 | 0 | | routed sequencer, schematic decoder | tt: CI; ss: f226bcc at testmode_trtol 50 | met |
+| testmode_ramp, project row, decoder codes missed | 0 | 0 | 0 | | routed sequencer, schematic decoder | tt: CI; ss: `make testmode-ramp` on 89f2dd3 | met |
 | release_phases, project row, errors with pd released at five phases of clk | 0 | 0 (not judged) | 0 | 0 (not judged) | schematic pd, decoder and drivers | ss: CI; tt, ff: f226bcc | met |
 | testmode_phases, project row, errors with test_en moved at five phases of clk | 0 | 0 (not judged) | 0 | 0 (not judged) | schematic pd, decoder and drivers, routed sequencer | ss: CI; tt, ff: f226bcc | met |
-| model_ramp, project row, model against the ramp's settled levels | 0.25 LSB | 0.072 | 0.076 (not judged) | 0.202 (not judged) | model fitted from the extracted array and mirror, extracted ramp | CI | met |
+| testmode_capture, project row, test-mode captures off the sequencer's code, tester high time 5.19 ns at 100 MHz | 0 | 0 (not judged) | 0 | 0 (not judged) | registers of the sequencer's cells, schematic pd and decoder, routed vinca_dwa, extracted driver row | ss: CI; tt, ff: 89f2dd3 | met |
+| model_ramp, project row, model against the ramp's settled levels | 0.25 LSB | 0.045 | 0.031 (not judged) | 0.105 (not judged) | model fitted from the extracted array and mirror, extracted ramp | CI | met |
 | model_bench, project row, errors of the model's own Icarus bench | 0 | 0 | | | model with the sequencer and rotation RTL | CI | met |
 | dwa_bench, project row, errors of the rotation RTL's Icarus bench | 0 | 0 | | | RTL in Icarus | CI | met |
-| dwa_routed, dwa_setup, dwa_hold, project rows (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.283, 0.459 | | | routed | CI | met |
+| dwa_routed, dwa_setup, dwa_hold, project rows (worst of the slow and fast Liberty corners) | 0, 0 ns, 0 ns | 0, 0.237, 0.452 | | | routed | CI | met |
 | dwa_rotation, project row, captures off the rotation | 0 | 0 | 0 (not judged) | 0 (not judged) | schematic decoder, routed vinca_dwa, extracted driver row | tt: CI; ss, ff: f2bf268 | met |
 | function_mismatch, ramp INL, 2 samples of seed 7 | 1 LSB | | 0.189 | 0.148 | first drawn array, others schematic | `make mismatch`, b1d338b | met |
 | ramp_dnl_mismatch, 2 samples of seed 7 | 0.5 LSB | | 0.143 | 0.107 | first drawn array, others schematic | `make mismatch`, b1d338b | met |
@@ -89,22 +90,22 @@ Other figures of the CI run, not judged by a row:
 
 | Figure | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 |
 |---|---|---|---|
-| Differential settling, settle_differential_ns | 1.54 ns | 2.09 ns | 1.48 ns |
+| Differential settling, settle_differential_ns | 1.52 ns | 2.06 ns | 1.48 ns |
 | Output time constant, tau_ns | 0.49 ns | 0.61 ns | 0.38 ns |
-| Glitch impulse at 127 to 128 and back, differential, glitch_pvs and glitch_back_pvs | -0.28, 0.84 pV s | 0.64, 1.91 pV s | -0.69, 0.55 pV s |
+| Glitch impulse at 127 to 128 and back, differential, glitch_pvs and glitch_back_pvs | -0.22, 0.85 pV s | 0.79, 1.73 pV s | -0.65, 0.54 pV s |
 | MSB common node, lowest through the major carry | 0.946 V | 0.707 V | 1.189 V |
-| Ramp DNL, dnl_lsb | 0.003 | 0.004 | 0.010 |
+| Ramp DNL, dnl_lsb | 0.003 | 0.002 | 0.006 |
 | Full-scale output current (ramp) | 0.981 mA | 0.951 mA | 0.988 mA |
 | Full-scale gain error against the mirror's input, sigma over 20 seeds (linearity) | 0.28% | 0.33% | 0.25% |
-| Power-down current into vdda, vddd and iref (wake, with the leakage of the routed sequencer and vinca_dwa) | 0.0002, 0.0030, 0.0000 uA | 0.0002, 0.0132, 0.0000 uA | 0.0020, 0.0656, 0.0001 uA |
-| Leakage of the routed sequencer and vinca_dwa in power-down, ipd_sequencer_ua and ipd_rotation_ua | 0.0009, 0.0013 uA | 0.0006, 0.0009 uA | 0.0090, 0.0154 uA |
-| Held vbn, 50 ns after release, against its final value | 0.06 mV | 0.04 mV | 0.03 mV |
+| Power-down current into vdda, vddd and iref (wake, with the leakage of the routed sequencer and vinca_dwa) | 0.0002, 0.0028, 0.0000 uA | 0.0002, 0.0132, 0.0000 uA | 0.0020, 0.0639, 0.0001 uA |
+| Leakage of the routed sequencer and vinca_dwa in power-down, ipd_sequencer_ua and ipd_rotation_ua | 0.0009, 0.0013 uA | 0.0006, 0.0009 uA | 0.0090, 0.0158 uA |
+| Held vbn, 50 ns after release, against its final value | 0.04 mV | 0.04 mV | 0.06 mV |
 | Held vbc, 50 ns after release, against its final value | 4.5 mV | 3.5 mV | 5.7 mV |
-| Tone bench: SFDR of the update-period means, h3 settled and of the means, vbn and vbc excursion | 59.27 dBc, -64.11 and -59.27 dBc, 0.10 and 2.00 mV | | |
-| Model delay, time constants onto and off, and fitted load (model bench, through the drawn driver row) | 0.689 ns, 0.490 and 0.530 ns, 400.15 ohm | | |
+| Tone bench: SFDR of the update-period means, h3 settled and of the means, vbn and vbc excursion | 59.23 dBc, -64.11 and -59.23 dBc, 0.10 and 1.99 mV | | |
+| Model delay, time constants onto and off, and fitted load (model bench, through the drawn driver row) | 0.685 ns, 0.490 and 0.530 ns, 400.15 ohm | | |
 | Tester clock allowed by the seq path (flow bench) | 104.1 MHz at 50% duty, or 51.9% duty at 100 MHz | | |
 
-The wake is measured from the falling edge of pd, and the clock gate opens only after the next falling edge of clk, so about 10 ns of the wake is the wait for a whole clock pulse. The glitch impulse grew with the drawn blocks and the new clock gates (0.11 pV s back from 128 at tt_027C_1v80 before, 0.52 pV s with every block a schematic and 0.91 pV s extracted, settle runs on f226bcc in Recorded runs, and 0.84 pV s with vinca_dwa in the thermometer path in the CI run); we have not traced which timing moved it. At the outer carries it reaches 6 to 9 pV s (datasheet, Dynamic performance). The crossings of the ranges, the retention of the held bias and the mismatch runs are in Recorded runs and predate the drawn path. At ff_085C_1v98 the macro woke within 200 ns after up to 3 ms of power-down, and in about 0.82 us after a longer one (b1d338b).
+The wake is measured from the falling edge of pd, and the clock gate opens only after the next falling edge of clk, so about 10 ns of the wake is the wait for a whole clock pulse. The glitch impulse grew with the drawn blocks and the new clock gates (0.11 pV s back from 128 at tt_027C_1v80 before, 0.52 pV s with every block a schematic and 0.91 pV s extracted, settle runs on f226bcc in Recorded runs, and 0.84 to 0.85 pV s with vinca_dwa in the thermometer path in the CI runs of 1546815 and 89f2dd3); we have not traced which timing moved it. At the outer carries it reaches 6 to 9 pV s (datasheet, Dynamic performance). The crossings of the ranges, the retention of the held bias and the mismatch runs are in Recorded runs and predate the drawn path. At ff_085C_1v98 the macro woke within 200 ns after up to 3 ms of power-down, and in about 0.82 us after a longer one (b1d338b).
 
 ## Drawn blocks
 
@@ -113,7 +114,7 @@ Three blocks are drawn in Magic by short Tcl scripts from fixed tables of their 
 | Block | Size, area | Row of the block alone | Planted fault |
 |---|---|---|---|
 | vinca_array | 109.2 x 157.8 um, 17271 um2 | dnl, 20 seeds at each corner | array_vbc_contact_height and array_last_row_dropped caught by LVS, array_transposed_drain by the script's netlist check |
-| vinca_driver_row | 111.40 x 67.08 um, 7472.7 um2 | driver_skew between the twelve pairs: 8.42, 11.82 and 8.07 ps at tt, ss and ff | driver_row_clock_via, caught by LVS |
+| vinca_driver_row | 111.40 x 67.08 um, 7472.7 um2 | driver_skew between the twelve pairs: 8.42, 11.91 and 8.10 ps at tt, ss and ff (CI run of 89f2dd3, with the input inverters at 3 and 1.5 um) | driver_row_clock_via, caught by LVS |
 | vinca_bias | 23.20 x 32.60 um, 761.67 um2 | unit_current, 0.5% at most: 0.013, 0.010 and 0.018% | bias_cascode_contact_spine, caught by LVS |
 
 ![vinca_array as drawn by make layout](doc/plots/vinca_array_layout.png)
@@ -162,18 +163,18 @@ vinca_testseq steps the code for a production tester. Its clock is clk, gated in
 
 A converter two bits finer than the DAC averages each 16-clock dwell, and the difference of the two averages at a carry, against the LSB from codes 0 and 255, is the DNL of that carry. rst_n clears seq and done at once, with the clock running or stopped, and is released 1 to 3 ns after a rising edge of clk.
 
-seq leaves a falling-edge register and must reach the drivers 3 ns before the next rising edge, the share of the mux and decoder. In the routed block at ss_n40C_1v60 with the 5% derate and 0.2 ns of clock uncertainty it needs a low phase of at least 4.80 ns (flow bench in the CI run of 9fd5836, routed netlist timed by OpenSTA), so the tester clock may run up to 104.1 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 51.9%. In the transistor run of testmode_ramp the decoder outputs settle 4.15 ns (tt_027C_1v80, CI) and 3.65 ns (ss_n40C_1v62, the slow corner of `make testmode-ramp` run alone on f226bcc's netlists at testmode_trtol 50) before the clock at the drivers.
+seq leaves a falling-edge register and must reach the drivers 3 ns before the next rising edge, the share of the mux and decoder. In the routed block at ss_n40C_1v60 with the 5% derate and 0.2 ns of clock uncertainty it needs a low phase of at least 4.80 ns (flow bench in the CI run of 9fd5836, routed netlist timed by OpenSTA), so the tester clock may run up to 104.1 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 51.9%. In the transistor run of testmode_ramp the decoder outputs settle 4.15 ns (tt_027C_1v80, CI) and 3.65 ns (ss_n40C_1v62, `make testmode-ramp` on 89f2dd3) before the clock at the drivers. The row testmode_capture takes the steps of the sequence that turn cells off (255 to 31, 32 to 31, 224 to 0) from registers of the sequencer's cells through the mux, the decoder, vinca_dwa and the drawn driver row, with the tester's longest high phase at 100 MHz (5.19 ns): at ss_n40C_1v62 every step is captured, the last driver input settling 2.84 ns before the clock against 0.22 ns of driver setup (CI).
 
 ## Data-weighted averaging
 
 With dem_en high, vinca_dwa rotates which of the seven unary cells a code turns on: a code of n unary cells takes the n cells from a pointer onward, modulo 7, and moves the pointer past them, so every unary cell is used equally often. It adds no pipeline stage, since the pointer moves on the same rising edge of clk_cells at which the drivers capture. dem_en is taken on the falling edge of clk, test mode bypasses the rotation, and power-down clears the pointer, so the first code after a release starts from t1. With dem_en low the thermometer passes through a bypass term of its own, and the macro is logically the one without the rotation.
 
-The RTL (rtl/vinca_dwa.sv) goes through the stock OpenROAD flow by the same script as the sequencer (flow/run.sh vinca_dwa), timed against the drivers' capture with the thermometer arriving after the mux and decoder: 6.1 ns into the 10 ns period in functional mode and 7.9 ns in test mode (flow/vinca_dwa.sdc and flow/vinca_dwa_test.sdc). The routed block is 147 kit cells, 1204.9 um2 without taps, typed out as 1388 transistors in vinca_core.
+The RTL (rtl/vinca_dwa.sv) goes through the stock OpenROAD flow by the same script as the sequencer (flow/run.sh vinca_dwa), timed against the drivers' capture with the thermometer arriving after the mux and decoder: 6.1 ns into the 10 ns period in functional mode and 7.9 ns in test mode (flow/vinca_dwa.sdc and flow/vinca_dwa_test.sdc). Each cells output drives the input of a driver in the row, 9 fF with its lane, and is timed into 25 fF. The routed block is 147 kit cells, 1211.2 um2 without taps, typed out as 1402 transistors in vinca_core.
 
 | Row (project's own) | Figure | Limit | Value (CI) |
 |---|---|---|---|
 | dwa_bench | errors of the self-checking Icarus bench of the RTL, 1025 captures | 0 | 0 |
-| dwa_routed, dwa_setup, dwa_hold | violations and worst slack of the routed block, slow and fast corners, functional and test mode | 0, 0 ns, 0 ns | 0, 0.283, 0.459 |
+| dwa_routed, dwa_setup, dwa_hold | violations and worst slack of the routed block, slow and fast corners, functional and test mode | 0, 0 ns, 0 ns | 0, 0.237, 0.452 |
 | dwa_rotation | captures whose switch pairs differ from the rotation, decoder, routed vinca_dwa and drawn driver row on transistors at tt_027C_1v80 | 0 | 0, each unary cell on 4 times |
 
 The planted fault dwa_pointer_short (the pointer advancing by one cell too few) is caught by dwa_bench. On the model, the rotation lifts the worst of 20 seeds from 64.48 to 68.13 dBc at ss_n40C_1v62. On transistors, under two mismatch draws at tt_027C_1v80, the settled levels' harmonics no longer depend on the draw, but the update-period means lose 4 to 8 dB of SFDR (53.4 to 53.5 dBc), because more cells switch each update, and the busy supply current rises from 1.627 to 1.816 mA (``make dwa-figures``; datasheet, Data-weighted averaging).
@@ -195,7 +196,7 @@ vinca_dac_model (rtl/vinca_dac_model.sv) is the real-number model of the macro, 
 | current_t1 to current_t7, current_b0 to current_b4 | the fit at tt_027C_1v80 | from DC runs of vinca_bias and the extracted vinca_array |
 | reference | 31.25 uA | 30.810 uA, the current at which the cell currents were taken |
 | load_resistance | 400 ohm | 400.15 ohm |
-| delay | 0.689 ns | from the driver row's clock pin, the 50% point less tau ln 2, mean of four steps |
+| delay | 0.685 ns | from the driver row's clock pin, the 50% point less tau ln 2, mean of four steps |
 | time_constant_on, time_constant_off | 0.490, 0.530 ns | the step through the drawn driver row into the loads |
 | retention_time, recharge_time | 3 ms, 806 ns | ``make retention`` at ff_085C_1v98 on b1d338b (wake within 200 ns up to 3 ms, 823 ns from the end state) |
 
@@ -232,7 +233,7 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make wake` | a 10 us power-down released into mid-scale at tt_027C_1v80, then the routed sequencer's leakage in reset | about 9 min |
 | `make wake-supply` | wake_sequence at the three corners: supplies rising under pd, a 200 ns wake, a second pd, the release | about 13 min at three runs at once, an estimated 36 CPU-min from the 12.5 CPU-min of the slow corner alone |
 | `make mismatch SEED=7` | the ramp and the major carry under mismatch at ss_n40C_1v62 and ff_085C_1v98 | 24 min at two runs at once, 41 CPU-min |
-| `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/vinca_crossings.toml) | about 100 min at four runs at once, 280 CPU-min |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (sweeps/vinca_crossings.toml) | about 100 min at four runs at once, 280 CPU-min, before testmode_cells joined it (about 6 CPU-min more) |
 | `make retention` | the droop of the held lines and the wake after holds from 1 ms to 100 s at ff_085C_1v98 | 30 min at three runs at once, 68 CPU-min, before the routed sequencer entered vinca_dac, which adds about half as much again |
 | `make branches` | every device current of the macro in power-down, at the three corners | 2 min at three runs at once, 6.5 CPU-min, before the routed sequencer entered vinca_dac |
 | `make tone` | the tone bench of the whole macro on transistors at ss_n40C_1v62 and ff_085C_1v98, then at 9.766 MHz at tt_027C_1v80 | about 22 min (the two corners at once, then the 9.766 MHz run), 32 CPU-min |
@@ -244,13 +245,14 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make dwa` | the self-checking Icarus bench of the rotation RTL | 4 s |
 | `make dwa-cells` | the rotation through the decoder, routed vinca_dwa and drawn driver row on transistors at tt_027C_1v80 | 1.5 min |
 | `make dwa-figures` | the tone bench under two mismatch draws with dem_en low and high, then the busy supply current at 10 and 100 MHz in both modes, at tt_027C_1v80 | about 1.5 hours, 70 CPU-min |
-| `make testmode-ramp` | the ramp and the first dwell of the test mode through the routed sequencer, mux and decoder as transistors, at tt_027C_1v80 and ss_n40C_1v62 | 10 min at two runs at once, 19 CPU-min |
+| `make testmode-ramp` | the ramp and the first dwell of the test mode through the routed sequencer, mux and decoder as transistors, at tt_027C_1v80 and ss_n40C_1v62 | 4.5 min at two runs at once, 8.7 CPU-min |
+| `make input-window` | d changed 1 and 5 ns after the rising edge of clk, with dem_en low, high and low again, through the clock gates, decoder, routed vinca_dwa and drawn driver row, at the three corners | 5.3 min at three runs at once, 14.6 CPU-min |
 | `make noise` | the output-noise estimate from .noise at the three corners | 9 s at three runs at once, 19 CPU-s |
 | `make datasheet-static` | full scale, offset, compliance, output impedance and supply rejection at the three corners, the drift of full scale at tt over -40 to 85 C, and the model SFDR against frequency | 1 min 44 s, 2.8 CPU-min |
 | `make datasheet-dynamics` | full-scale steps, the glitch at every major carry and the clock feedthrough through the whole macro at tt_027C_1v80 and ss_n40C_1v62 | 5 min 39 s at two runs at once, 10.8 CPU-min |
 | `make datasheet-rate` | supply current against update rate, with a held code and in test mode, and the tone at 24.61 MHz, at tt_027C_1v80 | 19 min at two runs at once, 31 CPU-min |
 | `make datasheet-plots` | the datasheet's curves in doc/plots from the run folders of a whole `signoff run`, `make noise` and the datasheet targets | seconds |
-| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml, signoff/vinca_bias.toml and signoff/vinca.toml | 22 to 27 min on eight cores, 107.9, 125.6 and 132.0 CPU-min for the whole `.ci/run` in three runs that simulate the same netlists (CI of 1546815, 83c993b and a5a0a13), against a budget of 120 |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml, signoff/vinca_bias.toml and signoff/vinca.toml | 14 min on eight cores and 69.1 CPU-min for the whole `.ci/run` of 89f2dd3, on a host on which the benches ran faster (cpu_s of settle at tt_027C_1v80 212, wake at tt 282 and the tone 339, against 322, 494 and 611 in the run of 1546815); 22 to 27 min and 107.9, 125.6 and 132.0 CPU-min in three runs of the netlists before 89f2dd3 (CI of 1546815, 83c993b and a5a0a13); the budget is 120 CPU-min |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
 
