@@ -2354,12 +2354,12 @@ The two rate benches ran at once on 06d2e2c. The busy pattern at 100 MHz took 1.
 Falling code at the driver
 --------------------------
 
-The runs that found and mended the slow write of a falling d into the driver's master latch (Design notes, Driver and decoder). "Before" is the driver of fbcb1b8 with the benches of 133caad, "after" the tree of 89f2dd3. Each is ``signoff sim`` with one ngspice thread a run, several runs sharing the machine.
+The runs that found and mended the slow write of a falling d into the driver's master latch (Design notes, Driver and decoder). "Before" is the driver of fbcb1b8 with the benches as they stood while the change was made, which differ from those of 133caad where noted, and "after" is the tree of 89f2dd3. Each is ``signoff sim`` with one ngspice thread a run, several runs sharing the machine.
 
 Driver setup
 ~~~~~~~~~~~~
 
-``signoff sim signoff/vinca.toml driver_setup --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 -j 3``, the schematic driver with d from a buf_2 and clk from a clkbuf_4 into an MSB pair's gates. Setup is the least d-to-clk time at which the clock-to-crossing delay stays within 10% of its value with 2.5 ns of lead, for each edge of d; the window closes at the largest d-to-clk time whose edge the pair does not take at that clock edge. Before, the deck stepped 96 leads down to 0.125 ns and printed no closing figure; each setup below lies inside that search.
+``signoff sim signoff/vinca.toml driver_setup --corner tt_027C_1v80,ss_n40C_1v62,ff_085C_1v98 -j 3``, the schematic driver with d from a buf_2 and clk from a clkbuf_4 into an MSB pair's gates. Setup is the least d-to-clk time at which the clock-to-crossing delay stays within 10% of its value with 2.5 ns of lead, for each edge of d; the window closes at the largest d-to-clk time whose edge the pair does not take at that clock edge. The runs before took an earlier form of the deck, which stepped 96 leads from 2.5 ns down to 0.125 ns and printed no closing figure; each setup below lies inside that search.
 
 .. list-table::
    :header-rows: 1
@@ -2401,7 +2401,7 @@ Test-mode capture
      - Wrong captures
      - Last driver input before clk_cells (ns)
      - CPU
-   * - before, ss_n40C_1v62
+   * - before, ss_n40C_1v62 (the bench printed no input_hold_ns yet)
      - 4: 255 to 31 and 32 to 31 read 63 (twice and once), 224 to 0 read 32, t1 one update late
      - 2.83
      - 81 s
