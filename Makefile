@@ -204,8 +204,8 @@ dwa-figures: netlist layout $(ROUTED_BLOCKS)
 testmode-ramp: netlist $(SEQUENCER)
 	$(SIGNOFF) sim $(CONFIG) testmode_ramp --corner $(TYPICAL),$(SLOW) -j $(JOBS) --out build/signoff/testmode_ramp
 
-# d changed on the pins 1 and 5 ns after the rising edge of clk, with dem_en high and then low, through the
-# clock gates, decoder, routed vinca_dwa and drawn driver row, at the three corners.
+# d changed on the pins 1 and 5 ns after the rising edge of clk, with dem_en low, then high, then low again,
+# through the clock gates, decoder, routed vinca_dwa and drawn driver row, at the three corners.
 input-window: netlist layout $(DWA)
 	$(SIGNOFF) sim $(CONFIG) input_window_early input_window_late --corner $(TYPICAL),$(SLOW),$(FAST) -j $(JOBS) \
 		--out build/signoff/input_window

@@ -216,7 +216,7 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
      - 10 ns, 50% duty
      - every whole-macro bench
    * - d[7:0] change after the rising edge of clk
-     - 1 to 5 ns. With d at either end, and dem_en low, then high, then low again, every capture is right at the three corners. With d at 5 ns the last driver input settles 3.40 ns or more before the gated clock at the drivers (ss_n40C_1v62), and with d at 1 ns the first one moves 0.61 ns or more after it (ff_085C_1v98). The other whole-macro benches change d at 2 ns
+     - 1 to 5 ns. With d at either end, and dem_en low, then high, then low again, every capture is right at the three corners (schematic pd and decoder, routed vinca_dwa, extracted driver row). With d at 5 ns the last driver input settles 3.40 ns or more before the gated clock at the drivers (ss_n40C_1v62), and with d at 1 ns the first one moves 0.61 ns or more after it (ff_085C_1v98). The other whole-macro benches change d at 2 ns
      - input_window_early and input_window_late, ``make input-window`` on 89f2dd3 (Recorded runs, Falling code at the driver); settle, ramp and wake benches
    * - Driver setup, d of one driver to clk
      - 0.18 ns for a rising d and 0.22 ns for a falling one at ss_n40C_1v62, 0.10 and 0.14 ns at tt_027C_1v80, 0.09 and 0.12 ns at ff_085C_1v98, and at most 0.22 ns at the crossings, on a schematic driver. The capture window closes 0.04 to 0.17 ns before the clock edge, so d may change from the edge on
@@ -249,7 +249,7 @@ The benches drive every digital pin from a kit buf_2 on a supply of its own, wit
      - asynchronous, low active. Released 1 to 3 ns after a rising edge of clk
      - the flow's constraints (flow/vinca_testseq.sdc). The reset test in Icarus checks that every output is known with the clock running or stopped
    * - Tester clock in test mode, highest rate and duty
-     - up to 104 MHz at 50% duty, and a high time of at most 51.9% at 100 MHz, from a low phase of at least 4.80 ns for seq. The sequencer's own paths need a period of at least 6.29 ns and a high phase of at least 0.94 ns. At 100 MHz with the 51.9% high time every step of the sequence is captured by the drivers at ss_n40C_1v62, the last driver input settling 2.84 ns before the gated clock, against 0.22 ns of driver setup
+     - up to 104 MHz at 50% duty, and a high time of at most 51.9% at 100 MHz, from a low phase of at least 4.80 ns for seq. The sequencer's own paths need a period of at least 6.29 ns and a high phase of at least 0.94 ns. At 100 MHz with the 51.9% high time every step of the sequence is captured by the extracted driver row at ss_n40C_1v62, the last driver input settling 2.84 ns before the gated clock, against 0.22 ns of driver setup
      - seq from the flow bench in CI 9fd5836 (setup slack 0.195 ns at ss_n40C_1v60 with the 5% derate and clk driven by a clkbuf_2). The register paths from ``make flow`` on f163c12 (Recorded runs, Test sequencer). The capture from the testmode_capture row in CI 89f2dd3
 
 Static transfer

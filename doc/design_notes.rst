@@ -35,7 +35,7 @@ Driver and decoder
 - **Power-down leakage of the standard PMOS.** pfet_01v8 at L=0.15 leaks about 52 nA/um at ff_085C_1v98, so the first driver drew 3.4 uA (41 uA for twelve). Every PMOS is now pfet_01v8_hvt (0.074 nA/um), with the output PMOS widened from 32 to 48 um and the clock, slave and sense stages upsized to keep the speed. One driver now leaks 3.6 nA there.
 - **First clock edge lost at ss_n40C_1v62.** The operating point left the master latch against d, and its 0.42 um keepers at L=0.15 beat the 0.5 um pass gates. The keepers are now at L=0.5 and the master pass gates 1 um wide.
 - **Skew of 21 ps with a 16 um output PMOS.** Most of it was the output resistance times the difference between the MSB and LSB gate loads. The 48 um output PMOS brings it to 7.8 ps at ss_n40C_1v62.
-- **A falling d written against the keeper.** The master latch is written on both sides through its pass gates while its keepers stay on. A rising d pulls master_b low through the input inverter's nfet, against the keeper's weak hvt pfet. A falling d must pull master_b high through the inverter's pfet_01v8_hvt, W=1, while the keeper's nfet, with master_a still high, holds it low, and data_p, which writes master_a, falls only after data_n has risen. At ss_n40C_1v62 the keeper sank 53 uA against the pull-up's 57 uA, so data_n crept up for 1.7 ns, and a falling d needed 1.53 ns of setup against 0.43 ns for a rising one (0.40 and 0.33 ns at tt_027C_1v80 and ff_085C_1v98, against 0.24 and 0.18 ns). No bench saw it: driver_setup stepped only a rising d, testmode_ramp reads the decoder outputs without vinca_dwa and the drivers, and the functional benches change d 2 ns after the edge. The new testmode_cells bench, with the tester's longest allowed high phase (5.19 ns at 100 MHz), read 63, 63 and 32 at the steps 255 to 31, 32 to 31 and 224 to 0 at ss_n40C_1v62, t1 one update late each time. At 50% duty the same capture of 255 to 31 resolved 56 ps before the clock edge. Both input inverters are now W=3 and 1.5 um, as the clock inverters, so the pull-up gives about 180 uA against the keeper's 53 uA, and the setup of a falling d is 0.22 ns against 0.18 ns for a rising one at ss_n40C_1v62. The driver's input is 9 fF with its lane in the extracted row, so vinca_dwa's outputs are timed into 25 fF in place of 20 fF (Recorded runs, Falling code at the driver).
+- **A falling d written against the keeper.** The master latch is written on both sides through its pass gates while its keepers stay on. A rising d pulls master_b low through the input inverter's nfet, against the keeper's weak hvt pfet. A falling d must pull master_b high through the inverter's pfet_01v8_hvt, W=1, while the keeper's nfet, with master_a still high, holds it low, and data_p, which writes master_a, falls only after data_n has risen. At ss_n40C_1v62 the keeper sank 53 uA against the pull-up's 57 uA, so data_n crept up for 1.7 ns, and a falling d needed 1.53 ns of setup against 0.43 ns for a rising one on the schematic driver (0.40 and 0.33 ns at tt_027C_1v80 and ff_085C_1v98, against 0.24 and 0.18 ns). No bench saw it: driver_setup stepped only a rising d, testmode_ramp reads the decoder outputs without vinca_dwa and the drivers, and the functional benches change d 2 ns after the edge. The new testmode_cells bench (extracted driver row), with the tester's longest allowed high phase (5.19 ns at 100 MHz), read 63, 63 and 32 at the steps 255 to 31, 32 to 31 and 224 to 0 at ss_n40C_1v62, t1 one update late each time. At 50% duty the same capture of 255 to 31 resolved 56 ps before the clock edge. Both input inverters are now W=3 and 1.5 um, as the clock inverters, so the pull-up gives about 180 uA against the keeper's 53 uA, and the setup of a falling d is 0.22 ns against 0.18 ns for a rising one at ss_n40C_1v62. The driver's input is 9 fF with its lane in the extracted row, so vinca_dwa's outputs are timed into 25 fF in place of 20 fF (Recorded runs, Falling code at the driver).
 
 Drawn array
 -----------
@@ -68,6 +68,8 @@ Benches
 - **Supply current that depends on the truncation allowance.** The first runs of the supply-current bench at the ramp's trtol of 1000 read vddd 4.7% lower at 100 MHz than at the settle bench's trtol of 20, because steps too coarse at the clock edges lose charge in the integral of i(vddd). The rate benches take the settle bench's allowance; trtol 7 was not tried.
 - **A mean window past the last time point.** rate_held stopped at its test-mode run on 7435506, since the simulator's final time point fell just short of the end of the window over which the mean is taken. The rate decks now run 1 ns past the last edge (RUN_ON_S), and rate_held passed on 4605a28.
 - **Clock feedthrough read through the trapezoidal rule.** The first reading of the ripple at 100 MHz integrated v(t) e^(-j w t) by the trapezoidal rule on the simulator's uneven steps. The output's DC level, about 1.6 V against a ripple of microvolts, then leaked into the result and gave 15 uV at code 128 at tt_027C_1v80, where the exact integral of the piecewise-linear output gives 0.3 uV. The slow settling of the bias lines adds 2k/w for a drift of k V/s as well, so a line through the period means is taken off first, and the peak to peak is taken within each period.
+- **A capture run that ended before its last read.** The first testmode_cells run at ss_n40C_1v62 stopped in its measurement: the run ended at the last nominal clock edge plus a period, but clk_cells lags the pin's edge by about 0.6 ns there, and the read 1 ns before the next edge fell 0.1 ns past the end. The run now goes 2 ns further.
+- **Layouts drawn again under a running bench.** ``make input-window`` started beside ``signoff sim`` runs of testmode_cells and testmode_ramp, which began while its ``make layout`` had deleted the GDS files, and stopped on a missing vinca_bias.gds. Every target that simulates the drawn blocks depends on ``layout``, so such runs are started after the layouts are drawn or through make.
 
 Model
 -----

@@ -163,7 +163,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The datasheet states the spread over 20 seeds. Data-weighted averaging of the unary cells (dem_en) is the second mode aimed at it
      - ``make sfdr-seeds`` on the linearity samples of a CI run, through the model with the RTL rotation: with dem_en low the worst seed (14) reads 66.03, 64.48 and 67.16 dBc at tt, ss and ff, with dem_en high every seed stays within 0.1 dB of the 68.22 dBc staircase (Recorded runs, Model of the whole macro)
    * - R19
-     - A falling d needed 1.53 ns of driver setup at ss_n40C_1v62, so test-mode steps turning a unary cell off were captured late
+     - A falling d needed 1.53 ns of setup (schematic driver, ss_n40C_1v62), so test-mode steps turning a unary cell off were captured late
      - serious
      - Driver input inverters W=3 and 1.5 um
-     - testmode_capture row at ss_n40C_1v62; driver_setup steps both edges
+     - testmode_capture row; driver_setup, both edges; make input-window

@@ -2433,7 +2433,7 @@ The first driver input moves at least 5.6 ns after each capture edge, because se
 Input window
 ~~~~~~~~~~~~
 
-``make input-window`` on 89f2dd3 (5 min 16 s wall, 14.6 CPU-min at three runs at once): d on the pins 1 ns (early) and 5 ns (late) after the rising edge of clk, 24 captures, dem_en low, then high from the third capture to the sixteenth, then low. All seven cells fall to none with the pointer at 0, 1, 3, 6 and 4, and three times in the fixed order. The first capture is not judged. Setup is the least time from the last driver input crossing to the capture edge after it, hold the least time from a capture edge to the first crossing after it; with the rotation the pointer moves on the capture edge, so the cells move then too.
+``make input-window`` on 89f2dd3 (5 min 16 s wall, 14.6 CPU-min at three runs at once), schematic vinca_pd and decoder, routed vinca_dwa and extracted driver row: d on the pins 1 ns (early) and 5 ns (late) after the rising edge of clk, 24 captures, dem_en low, then high from the third capture to the sixteenth, then low. All seven cells fall to none with the pointer at 0, 1, 3, 6 and 4, and three times in the fixed order. The first capture is not judged. Setup is the least time from the last driver input crossing to the capture edge after it, hold the least time from a capture edge to the first crossing after it; with the rotation the pointer moves on the capture edge, so the cells move then too.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,8 @@ import numpy as np
 
 from measure.decks import ROOT, cpu_seconds, run_deck
 from measure.dwa_cells import rotation
-from measure.waveform import MeasurementError, column, crossing, report, run_folder, read_table, value_at
+from measure.waveform import (MeasurementError, clock_edges, column, level_crossings, pair_states, read_table,
+                              report, run_folder)
 
 PERIOD_S = 10e-9
 EDGE_S = 100e-12
@@ -36,7 +37,8 @@ FUNCTIONAL_CODES = (0, 0, 255, 0, 32, 255, 0, 64, 224, 31, 96, 255, 31, 160, 255
 ROTATED = 15
 DEM_AFTER_EDGE_S = 2e-9  # dem_en changes in the high phase, away from the falling edge that takes it
 
-# Only settled gate levels are read, so the run takes the truncation allowance of dwa_cells.
+# The row reads settled gate levels, so the run takes the truncation allowance of dwa_cells. The input timing
+# figures, which no row holds, carry the step error of that allowance.
 TRUNCATION = 50
 
 INPUTS = [f"v(u{cell})" for cell in range(1, CELLS + 1)] + [f"v(b{bit})" for bit in range(BITS)]
@@ -120,49 +122,14 @@ def functional_active(count, rotated):
     return [2 <= index <= rotated for index in range(count)]
 
 
-def clock_edges(table, count):
-    time = column(table, "time")
-    clock = column(table, "v(clk_cells)")
-    level = 0.5 * np.max(clock)
-    if not level > 0.25:
-        raise MeasurementError("clk_cells never rises")
-    return np.array([crossing(time, clock, level, t - 0.2 * PERIOD_S, t + 0.4 * PERIOD_S, rising=True)
-                     for t in capture_times(count)]), level
-
-
-def pair_states(table, edges, level):
-    """Each pair at the end of its capture's period: on when its outp gate is above its outn gate."""
-    time = column(table, "time")
-    reads = edges + PERIOD_S - READ_BEFORE_S
-    if reads[-1] > time[-1]:
-        raise MeasurementError(f"the run ends at {time[-1]:.4g} s, before the last read at {reads[-1]:.4g} s")
-    states, unresolved = [], 0
-    for outp_name, outn_name in PAIRS:
-        outp = value_at(time, column(table, outp_name), reads)
-        outn = value_at(time, column(table, outn_name), reads)
-        states.append(outp > outn)
-        unresolved += int(np.count_nonzero(np.abs(outp - outn) < level))
-    return np.array(states).T, unresolved
-
-
-def input_crossings(table, start, stop, level):
-    """Crossings of level by any driver input between start and stop, in time order."""
-    time = column(table, "time")
-    window = (time > start) & (time < stop)
-    moments = []
-    for name in INPUTS:
-        t, v = time[window], column(table, name)[window]
-        for i in np.nonzero((v[1:] > level) != (v[:-1] > level))[0]:
-            moments.append(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
-    return sorted(moments)
-
-
 def input_timing(table, edges, level):
     """Least time from the last driver input crossing to the capture edge after it (setup), and from a capture
     edge to the first crossing after it (hold), over all captures."""
+    time = column(table, "time")
     setup, hold = [], []
     for previous, edge in zip(edges[:-1], edges[1:]):
-        moments = input_crossings(table, previous, edge, level)
+        moments = sorted(moment for name in INPUTS
+                         for moment in level_crossings(time, column(table, name), level, previous, edge))
         if moments:
             setup.append(edge - moments[-1])
             hold.append(moments[0] - previous)
@@ -173,8 +140,9 @@ def input_timing(table, edges, level):
 
 def judge(table, codes, active, first_judged):
     """Wrong captures and unresolved pairs from capture first_judged on, and the least input setup and hold."""
-    edges, level = clock_edges(table, len(codes))
-    states, unresolved = pair_states(table, edges[first_judged:], level)
+    time = column(table, "time")
+    edges, level = clock_edges(time, column(table, "v(clk_cells)"), capture_times(len(codes)), PERIOD_S)
+    states, unresolved = pair_states(table, PAIRS, edges[first_judged:] + PERIOD_S - READ_BEFORE_S, level)
     expected = expected_pairs(codes, active)[first_judged:]
     wrong = int(np.count_nonzero(np.any(states != expected, axis=1)))
     setup, hold = input_timing(table, edges, level)

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from measure.decks import ROOT, cpu_seconds, run_deck
-from measure.waveform import MeasurementError, column, crossing, read_table, report, run_folder, value_at
+from measure.waveform import MeasurementError, clock_edges, column, pair_states, read_table, report, run_folder
 
 PERIOD_S = 10e-9
 EDGE_S = 100e-12
@@ -67,23 +67,9 @@ def enabled(captures, rotated):
 def switch_states(table, captures, period=PERIOD_S):
     """Each unary pair at the end of each capture's period: on when its outp gate is above its outn gate."""
     time = column(table, "time")
-    clock = column(table, "v(clk_cells)")
-    level = 0.5 * np.max(clock)
-    if not level > 0.25:
-        raise MeasurementError("clk_cells never rises")
-    nominal = period * (np.arange(captures) + 1)
-    edges = np.array([crossing(time, clock, level, t - 0.2 * period, t + 0.4 * period, rising=True)
-                      for t in nominal])
-    reads = edges + period - READ_BEFORE_S
-    if reads[-1] > time[-1]:
-        raise MeasurementError(f"the run ends at {time[-1]:.4g} s, before the last read at {reads[-1]:.4g} s")
-    states, unresolved = [], 0
-    for cell in range(1, CELLS + 1):
-        outp = value_at(time, column(table, f"v(tp{cell})"), reads)
-        outn = value_at(time, column(table, f"v(tn{cell})"), reads)
-        states.append(outp > outn)
-        unresolved += int(np.count_nonzero(np.abs(outp - outn) < level))
-    return np.array(states).T, unresolved
+    edges, level = clock_edges(time, column(table, "v(clk_cells)"), period * (np.arange(captures) + 1), period)
+    pairs = [(f"v(tp{cell})", f"v(tn{cell})") for cell in range(1, CELLS + 1)]
+    return pair_states(table, pairs, edges + period - READ_BEFORE_S, level)
 
 
 def judge(states, expected, rotated_from, rotated_to):

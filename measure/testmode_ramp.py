@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from measure.waveform import MeasurementError, column, crossing, entry, run, value_at
+from measure.waveform import MeasurementError, clock_edges, column, entry, level_crossings, run, value_at
 
 SAMPLE_BEFORE_S = 0.5e-9  # decoder outputs are read 0.5 ns before a capture edge
 RAMP = 256
@@ -33,14 +33,8 @@ def measure(table, timing):
     period = entry(timing, "period_s")
     captures = int(entry(timing, "captures"))
     codes = expected_codes(captures)
-    high = np.max(clock)
-    if not high > 0.5:
-        raise MeasurementError("the gated clock at the drivers never rises")
-    level = 0.5 * high
-
     nominal = entry(timing, "first_edge_s") + period * np.arange(captures)
-    edges = np.array([crossing(time, clock, level, t - 0.2 * period, t + 0.4 * period, rising=True)
-                      for t in nominal])
+    edges, level = clock_edges(time, clock, nominal, period)
 
     decoder = np.array([value_at(time, column(table, name), edges - SAMPLE_BEFORE_S) > level
                         for name in DECODER]).T
@@ -50,17 +44,10 @@ def measure(table, timing):
     # last crossing of any decoder output between the previous capture edge and this one
     margins = []
     for k in range(1, captures):
-        window = (time > edges[k - 1]) & (time < edges[k])
-        last = None
-        for name in DECODER:
-            t, v = time[window], column(table, name)[window]
-            changes = np.nonzero((v[1:] > level) != (v[:-1] > level))[0]
-            if changes.size:
-                i = changes[-1]
-                moment = t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
-                last = moment if last is None else max(last, moment)
-        if last is not None:
-            margins.append(edges[k] - last)
+        moments = [moment for name in DECODER
+                   for moment in level_crossings(time, column(table, name), level, edges[k - 1], edges[k])]
+        if moments:
+            margins.append(edges[k] - max(moments))
     if not margins:
         raise MeasurementError("no decoder output changes between capture edges")
 

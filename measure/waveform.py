@@ -143,6 +143,39 @@ def crossing(time, values, level, start, stop, rising):
     return float(time[i] + fraction * (time[i + 1] - time[i]))
 
 
+def clock_edges(time, clock, nominal, period):
+    """The rising crossing of half the clock's peak near each nominal edge time, and that level."""
+    level = 0.5 * np.max(clock)
+    if not level > 0.25:
+        raise MeasurementError("the clock never rises")
+    edges = np.array([crossing(time, clock, level, t - 0.2 * period, t + 0.4 * period, rising=True)
+                      for t in np.atleast_1d(nominal)])
+    return edges, level
+
+
+def level_crossings(time, values, level, start, stop):
+    """Every crossing of level strictly between start and stop, by linear interpolation."""
+    window = (time > start) & (time < stop)
+    t, v = time[window], values[window]
+    found = np.nonzero((v[1:] > level) != (v[:-1] > level))[0]
+    return [float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])) for i in found]
+
+
+def pair_states(table, pairs, reads, level):
+    """Each switch pair at each read time: on where its outp gate is above its outn gate. Also the count of
+    reads at which a pair's gates lie within level of each other, unresolved."""
+    time = column(table, "time")
+    if np.max(reads) > time[-1]:
+        raise MeasurementError(f"the run ends at {time[-1]:.4g} s, before the last read at {np.max(reads):.4g} s")
+    states, unresolved = [], 0
+    for outp_name, outn_name in pairs:
+        outp = value_at(time, column(table, outp_name), reads)
+        outn = value_at(time, column(table, outn_name), reads)
+        states.append(np.atleast_1d(outp > outn))
+        unresolved += int(np.count_nonzero(np.abs(outp - outn) < level))
+    return np.array(states).T, unresolved
+
+
 def settling_time(time, values, start, stop, final, band):
     """Time from start to the last exit of values from final +- band before stop; zero if never outside."""
     if not band > 0:

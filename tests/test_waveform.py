@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
+from measure import waveform
 from measure.waveform import (MeasurementError, crossing, endpoint_linearity, mean_over, read_table,
                               read_timing, settling_time, value_at)
+from tests.synthetic import clock as clock_wave
 
 
 def test_settling_time_of_an_exponential():
@@ -91,3 +93,37 @@ def test_missing_files_fail(tmp_path):
     bad.write_text("period_s ten\n")
     with pytest.raises(MeasurementError):
         read_timing(bad)
+
+
+def test_level_crossings_interpolate_each_crossing_in_the_window():
+    time = np.linspace(0, 4e-9, 401)
+    values = np.zeros_like(time)
+    values[100:300] = 1.0                         # up between 0.99 and 1.00 ns, down between 2.99 and 3.00 ns
+    found = waveform.level_crossings(time, values, 0.5, 0.5e-9, 3.5e-9)
+    assert found == pytest.approx([0.995e-9, 2.995e-9], abs=1e-12)
+    assert waveform.level_crossings(time, values, 0.5, 1.5e-9, 2.5e-9) == []
+
+
+def test_clock_edges_take_the_rising_crossing_near_each_nominal_time():
+    time = np.arange(0, 40e-9, 10e-12)
+    clock = clock_wave(time, 10e-9, 10e-9)
+    edges, level = waveform.clock_edges(time, clock, [10e-9, 20e-9, 30e-9], 10e-9)
+    assert level == pytest.approx(0.9)
+    assert edges == pytest.approx([10.05e-9, 20.05e-9, 30.05e-9], abs=2e-12)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.clock_edges(time, 0.0 * clock, [10e-9], 10e-9)
+
+
+def test_pair_states_read_each_pair_and_count_unresolved_ones():
+    time = np.linspace(0, 10e-9, 101)
+    table = {"time": time, "v(p1)": np.full_like(time, 1.8), "v(n1)": np.zeros_like(time),
+             "v(p2)": np.where(time < 5e-9, 0.0, 1.8), "v(n2)": np.where(time < 5e-9, 1.8, 0.0),
+             "v(p3)": np.full_like(time, 0.9), "v(n3)": np.full_like(time, 0.9)}
+    states, unresolved = waveform.pair_states(table, [("v(p1)", "v(n1)"), ("v(p2)", "v(n2)"), ("v(p3)", "v(n3)")],
+                                              np.array([2e-9, 8e-9]), 0.9)
+    assert states.tolist() == [[True, False, False], [True, True, False]]
+    assert unresolved == 2
+    with pytest.raises(waveform.MeasurementError):
+        waveform.pair_states(table, [("v(p1)", "v(n1)")], np.array([11e-9]), 0.9)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.pair_states(table, [("v(p4)", "v(n4)")], np.array([2e-9]), 0.9)

@@ -163,7 +163,7 @@ vinca_testseq steps the code for a production tester. Its clock is clk, gated in
 
 A converter two bits finer than the DAC averages each 16-clock dwell, and the difference of the two averages at a carry, against the LSB from codes 0 and 255, is the DNL of that carry. rst_n clears seq and done at once, with the clock running or stopped, and is released 1 to 3 ns after a rising edge of clk.
 
-seq leaves a falling-edge register and must reach the drivers 3 ns before the next rising edge, the share of the mux and decoder. In the routed block at ss_n40C_1v60 with the 5% derate and 0.2 ns of clock uncertainty it needs a low phase of at least 4.80 ns (flow bench in the CI run of 9fd5836, routed netlist timed by OpenSTA), so the tester clock may run up to 104.1 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 51.9%. In the transistor run of testmode_ramp the decoder outputs settle 4.15 ns (tt_027C_1v80, CI) and 3.65 ns (ss_n40C_1v62, `make testmode-ramp` on 89f2dd3) before the clock at the drivers. The row testmode_capture takes the steps of the sequence that turn cells off (255 to 31, 32 to 31, 224 to 0) from registers of the sequencer's cells through the mux, the decoder, vinca_dwa and the drawn driver row, with the tester's longest high phase at 100 MHz (5.19 ns): at ss_n40C_1v62 every step is captured, the last driver input settling 2.84 ns before the clock against 0.22 ns of driver setup (CI).
+seq leaves a falling-edge register and must reach the drivers 3 ns before the next rising edge, the share of the mux and decoder. In the routed block at ss_n40C_1v60 with the 5% derate and 0.2 ns of clock uncertainty it needs a low phase of at least 4.80 ns (flow bench in the CI run of 9fd5836, routed netlist timed by OpenSTA), so the tester clock may run up to 104.1 MHz at 50% duty, and at 100 MHz its duty cycle (high time) may be up to 51.9%. In the transistor run of testmode_ramp (routed sequencer, schematic decoder) the decoder outputs settle 4.15 ns (tt_027C_1v80, CI) and 3.65 ns (ss_n40C_1v62, `make testmode-ramp` on 89f2dd3) before the clock at the drivers. The row testmode_capture takes the steps of the sequence that turn cells off (255 to 31, 32 to 31, 224 to 0) from registers of the sequencer's cells through the schematic mux and decoder, the routed vinca_dwa and the extracted driver row, with the tester's longest high phase at 100 MHz (5.19 ns): at ss_n40C_1v62 every step is captured, the last driver input settling 2.84 ns before the clock against 0.22 ns of driver setup (CI).
 
 ## Data-weighted averaging
 
