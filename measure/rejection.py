@@ -4,11 +4,12 @@ import numpy as np
 
 from measure.columns import check_log, read_columns
 from measure.impedance import at_frequency
-from measure.waveform import MeasurementError, report, run_folder
+from measure.waveform import MeasurementError, read_values, report, run_folder
 
 SUPPLIES = ("vdda", "vddd")
 CODES = (128, 255)
 SPOT_HZ = 1e6
+IREF_PIN = ("iref_pin_v", "iref_pin_ua", "iref_source_margin_v", "iref_switch_v")
 
 
 def rejection(frequency, real, imaginary, spot=SPOT_HZ):
@@ -27,6 +28,7 @@ def measure(folder):
             frequency, real, imaginary = read_columns(folder / f"rejection_{supply}_code_{code}.txt",
                                                       ["gain_re", "gain_im"])
             figures[f"{supply}_code_{code}_db"] = rejection(frequency, real, imaginary)
+    figures.update(read_values(folder / "iref_pin.txt", IREF_PIN))
     return figures
 
 

@@ -118,9 +118,22 @@ def test_rejection_post_names_each_supply_and_code(tmp_path):
             frequency, real, imaginary = transfer(gain * (2 if code == 255 else 1), 1e9)
             rows = "\n".join(f"{f:.10e} {r:.10e} {i:.10e}" for f, r, i in zip(frequency, real, imaginary))
             (tmp_path / f"rejection_{supply}_code_{code}.txt").write_text(f"frequency gain_re gain_im\n{rows}\n")
+    (tmp_path / "iref_pin.txt").write_text("iref_pin_v = 1.2\niref_pin_ua = 31.0\niref_source_margin_v = 0.2\niref_switch_v = 0.01\n")
     figures = rejection.measure(tmp_path)
     assert figures["vdda_code_128_db"] == pytest.approx(80.0, abs=1e-3)
     assert figures["vddd_code_255_db"] == pytest.approx(40.0 - 20 * np.log10(2), abs=1e-3)
+    assert figures["iref_pin_v"] == pytest.approx(1.2)
+
+
+def test_rejection_post_without_the_iref_pin_fails(tmp_path):
+    frequency, real, imaginary = transfer(1e-3, 1e9)
+    rows = "\n".join(f"{f:.10e} {r:.10e} {i:.10e}" for f, r, i in zip(frequency, real, imaginary))
+    for supply in rejection.SUPPLIES:
+        for code in rejection.CODES:
+            (tmp_path / f"rejection_{supply}_code_{code}.txt").write_text(f"frequency gain_re gain_im\n{rows}\n")
+    (tmp_path / "iref_pin.txt").write_text("iref_pin_v = 1.2\niref_pin_ua = 31.0\n")
+    with pytest.raises(MeasurementError):
+        rejection.measure(tmp_path)
 
 
 # COLUMNS AND LOGS

@@ -28,7 +28,7 @@ option sparse
 set numdgt = 10
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xpower.iso) v(xpower.open)
+save v(outp) v(outn) v(xpower.iso) v(xpower.open) v(iref) v(iin) v(vbench)
 
 * CODE 128
 foreach cell t1 t2 t3 t4
@@ -57,6 +57,16 @@ end
 op
 echo "code_255_outp_v $&v(outp)" >> rejection_levels.txt
 echo "code_255_outn_v $&v(outn)" >> rejection_levels.txt
+
+* IREF PIN
+* The pin voltage sets the compliance of a user's source. The margin is the bench reference's own.
+let iref_pin_ua = abs(@m.xiref.xoutput.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let iref_source_margin = v(vbench) - v(iref) - abs(@m.xiref.xoutput.msky130_fd_pr__pfet_01v8[vdsat])
+echo "iref_pin_v = $&v(iref)" > iref_pin.txt
+echo "iref_pin_ua = $&iref_pin_ua" >> iref_pin.txt
+echo "iref_source_margin_v = $&iref_source_margin" >> iref_pin.txt
+let iref_switch = v(iref) - v(iin)
+echo "iref_switch_v = $&iref_switch" >> iref_pin.txt
 ac dec 10 1k 100meg
 let gain_re = real(v(outn) - v(outp))
 let gain_im = imag(v(outn) - v(outp))
