@@ -44,7 +44,7 @@ The pins select four modes. The supply current is the mean into vdda (with the t
      - extracted, routed sequencer
      - rate_held on 4605a28 (Supply current)
    * - Power-down
-     - pd high, any other pin
+     - pd high, any other pin. pd takes effect once bias-ready is high (Power-down)
      - 3.0 nA (66.0 nA at ff_085C_1v98)
      - extracted, leakage of the routed sequencer and vinca_dwa
      - wake, CI 89f2dd3
@@ -52,7 +52,7 @@ The pins select four modes. The supply current is the mean into vdda (with the t
 Power-down
 ----------
 
-At entry vinca_pd forces both switches of every cell off, stops the drivers' clock with a gate that closes only in the low phase of clk, isolates vbn and vbc, and opens the iref path. At release it closes the iref path and releases the drivers, and the clock gate opens after the next falling edge of clk, so the cells restart from the held lines. The held lines are reconnected to the mirror only once its side has settled, 112 to 196 ns after the release, and bias-ready is set again 2.5 to 3.5 us after that (``make wake-supply`` on b1d338b, Recorded runs, Supplies rising under pd). The lines are isolated only when bias-ready is high. A pd that comes earlier, after supply-up or soon after a release, keeps the mirror running with the lines connected and the cells off.
+At entry vinca_pd forces both switches of every cell off, stops the drivers' clock with a gate that closes only in the low phase of clk, isolates vbn and vbc, and opens the iref path. At release it closes the iref path and releases the drivers, and the clock gate opens after the next falling edge of clk, so the cells restart from the held lines. The held lines are reconnected to the mirror only once its side has settled, 112 to 196 ns after the release, and bias-ready is set again 2.5 to 3.5 us after that (``make wake-supply`` on b1d338b, Recorded runs, Supplies rising under pd). The lines are isolated only when bias-ready is high. A pd that comes while bias-ready is low, after supply-up or within a few microseconds of a release, is not acted on until bias-ready rises. Until then the cells keep conducting and the macro draws its active current.
 
 The held lines leak slowly, so a power-down must not last longer than 3 ms at ff_085C_1v98 for a wake within the specification's 200 ns (Retention of the held bias). A longer one still wakes, later the longer the hold (238 ns after 5 ms, 433 ns after 30 ms), and in about 0.82 us once the held lines have reached their end state. These figures come from ``make retention`` on the first drawn array with static clock gates, and have not been repeated on the drawn path.
 
@@ -177,7 +177,7 @@ Pins
      - 100 MHz update clock. In test mode the tester drives it at its own rate
    * - pd
      - in
-     - Power-down, high active, asynchronous
+     - Power-down, high active, asynchronous. Takes effect once bias-ready is high (Power-down)
    * - test_en
      - in
      - Selects the sequencer code in place of d[7:0]. Taken on the falling edge of clk, so it may change in either phase
@@ -192,7 +192,7 @@ Pins
      - Sequencer finished. High from the end of the last dwell until rst_n is asserted
    * - iref
      - in
-     - 31.25 uA into the pin from a PMOS source. Opened in power-down, where the source rests at its compliance
+     - 31.25 uA into the pin from a PMOS source. The pin sits at 1.25 to 1.37 V over the corners run, so on a 1.62 V supply the source has 0.25 V for its compliance. The full scale is 255/8 of the current that arrives, so a source out of compliance lowers it (Static transfer, iref pin). Opened in power-down, where the source rests at its compliance
    * - outp, outn
      - out
      - Complementary current outputs to the external loads, which return to vdda
@@ -290,7 +290,48 @@ Full scale and offset come from the DC cell currents of the linearity deck witho
      - 4.5e-6 LSB
      - 2.0e-5 LSB
 
-At tt_027C_1v80 from -40 to 85 C the full scale is 0.9826, 0.9821 and 0.9810 mA, a drift of -13.1 ppm/K, which is almost all the bench reference's own -13.6 ppm/K. The gain error against the iref current drifts by +0.48 ppm/K. The offset grows to 0.076 nA at 85 C. Runs: ``make datasheet-static`` on 374c335 (extracted array and mirror). The ramp through the whole macro and its loads, where the reference reaches vinca_bias through the iref switch of vinca_pd, gives 0.981, 0.951 and 0.988 mA (CI 9fd5836). We have not split the 1% between the two at ss_n40C_1v62.
+At tt_027C_1v80 from -40 to 85 C the full scale is 0.9826, 0.9821 and 0.9810 mA, a drift of -13.1 ppm/K, which is almost all the bench reference's own -13.6 ppm/K. The gain error against the iref current drifts by +0.48 ppm/K. The offset grows to 0.076 nA at 85 C. Runs: ``make datasheet-static`` on 374c335 (extracted array and mirror). The ramp through the whole macro and its loads, where the reference reaches vinca_bias through the iref switch of vinca_pd, gives 0.981, 0.951 and 0.988 mA (CI 9fd5836). The 1% between the two at ss_n40C_1v62 is the bench reference, which delivers less through the switch (iref pin, below).
+
+iref pin
+~~~~~~~~
+
+The pin voltage is read at the operating point of the rejection bench at code 255: the extracted array and mirror, the schematic vinca_pd with its iref switch conducting, and the bench reference, a kit pfet_01v8 mirror with both devices w=16 l=2, fed 31.25 uA on a bench supply at the corner's vdd (bench_iref in benches/fixture.spice). The bench also gives the current that arrives, the drop across the iref switch and what the bench reference keeps above its own Vdsat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure (rejection bench, code 255)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+     - ss_n40C_1v62 at vdd 1.98 V
+   * - Pin voltage (iref_pin_v)
+     - 1.303 V
+     - 1.345 V
+     - 1.246 V
+     - 1.371 V
+   * - Current into the pin (iref_pin_ua)
+     - 30.78 uA
+     - 29.84 uA
+     - 31.01 uA
+     - 30.90 uA
+   * - Across the iref switch (iref_switch_v)
+     - 24.5 mV
+     - 31.3 mV
+     - 23.3 mV
+     - 38.2 mV
+   * - Bench reference above its Vdsat (iref_source_margin_v)
+     - 0.202 V
+     - 0.017 V
+     - 0.412 V
+     - 0.351 V
+
+- At ss_n40C_1v62 the bench reference has only 0.275 V across it and keeps 17 mV above its Vdsat. It delivers 29.84 uA, 4.5% short of 31.25 uA and 1.0% less than in the full_scale bench, where it feeds vinca_bias without the switch's 31 mV. 255/8 of 29.84 uA is 0.951 mA, the full scale of the ramp at that corner.
+- With the supply at 1.98 V at the same process and temperature the reference delivers 30.90 uA and the pin rises to 1.371 V. A source that holds 31.25 uA therefore needs its compliance up to about 1.37 V, 0.25 V below a 1.62 V supply.
+- A source with less compliance lowers the full scale by its own shortfall. The first bench reference, a w=4 l=2 mirror, delivered 27.1 uA at ss_n40C_1v62 on the first-cut circuit, which puts the full scale 13% low (Design notes, Array and linearity bench).
+
+Runs: ``signoff sim signoff/vinca.toml rejection`` at each corner on a7b4698, and at ss_n40C_1v62 with ``--at vdd=1.98`` (Recorded runs, The iref pin). The rejection figures of those runs equal those of 374c335 below.
 
 Output compliance and impedance
 -------------------------------

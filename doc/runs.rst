@@ -2465,3 +2465,49 @@ Driver row and vinca_dwa
 - ``make layout`` and ``signoff run signoff/vinca_driver_row.toml`` on 89f2dd3's driver: the row is still 111.40 x 67.08 um, since the wider inverters fit their rows, DRC and LVS pass, driver_skew 8.42, 11.91 and 8.10 ps at tt, ss and ff, the planted via fault caught (SIGNOFF PASS, 50 s wall).
 - Input of one driver of the extracted row, the charge into t1 and b0 for a 1.8 V step at tt_027C_1v80 with clk low, by hand: 8.8 and 9.3 fF.
 - ``make flow`` on 89f2dd3, vinca_dwa with its outputs timed into 25 fF: 147 cells, 1211.2 um2 without taps, 1402 transistors, 0 violations, setup slack 0.237 ns (slow, functional), hold slack 0.452 ns (fast, functional), test-mode setup slack 0.347 ns (slow). The sequencer's netlist and figures did not change.
+
+The iref pin
+------------
+
+``signoff sim signoff/vinca.toml rejection --corner CORNER`` on a7b4698 at tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and at ss_n40C_1v62 with ``--at vdd=1.98``, one run at a time with nothing else running, about 6 s wall each. The bench holds the extracted array and mirror, vinca_pd and the loads as schematics, and the fixture's w=16 l=2 reference on the bench supply. The four rejection figures of each corner are those of 374c335 (Datasheet figures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_085C_1v98
+     - ss_n40C_1v62, vdd 1.98
+   * - iref_pin_v
+     - 1.3031
+     - 1.3451
+     - 1.2464
+     - 1.3713
+   * - iref_pin_ua
+     - 30.777
+     - 29.843
+     - 31.005
+     - 30.896
+   * - iref_switch_v
+     - 0.024492
+     - 0.031335
+     - 0.023284
+     - 0.038155
+   * - iref_source_margin_v
+     - 0.20219
+     - 0.016844
+     - 0.41209
+     - 0.35068
+   * - rejection: vdda_code_128_db, vdda_code_255_db
+     - 108.12, 53.181
+     - 102.13, 48.048
+     - 102.03, 52.673
+     - 104.36, 56.278
+   * - rejection: vddd_code_128_db, vddd_code_255_db
+     - 93.936, 38.94
+     - 94.2, 38.028
+     - 93.871, 40.188
+     - 92.611, 38.382
+
+The w=4 l=2 reference's 27.1 uA at ss_n40C_1v62 (pin at 1.24 V) is from the first-cut circuit of 850c84e, with R1 of res_high_po at L=11 in a schematic mirror, and was not repeated. We have not traced the 0.1 V between that pin voltage and today's 1.345 V.

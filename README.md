@@ -37,12 +37,12 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 |---|---|---|
 | d[7:0] | in | Code, offset binary, captured on the rising edge of clk |
 | clk | in | 100 MHz update clock |
-| pd | in | Power-down, high active, asynchronous |
+| pd | in | Power-down, high active, asynchronous. Takes effect once bias-ready is high (datasheet, Power-down) |
 | test_en | in | Selects the sequencer code in place of d. Taken on the falling edge of clk, so it may change in either phase |
 | dem_en | in | Rotates the unary cells (data-weighted averaging) when high. Taken on the falling edge of clk, so it may change in either phase; bypassed in test mode and cleared in power-down |
 | rst_n | in | Asynchronous reset of the sequencer |
 | done | out | Sequencer finished, high from the end of the last dwell until rst_n is asserted |
-| iref | in | 31.25 uA into the pin from a PMOS source, opened in power-down |
+| iref | in | 31.25 uA into the pin from a PMOS source, opened in power-down. The pin sits at 1.25 to 1.37 V over the corners run, so the source needs its compliance up to 1.37 V (datasheet, Static transfer) |
 | outp, outn | out | outp carries code x I_unit and outn (255 - code) x I_unit, with I_unit = 3.906 uA |
 | vdda, vddd, vss | supply | Analog and digital 1.8 V supplies and ground. The loads return to vdda |
 
@@ -181,7 +181,7 @@ The planted fault dwa_pointer_short (the pointer advancing by one cell too few) 
 
 ## Model
 
-vinca_dac_model (rtl/vinca_dac_model.sv) is the real-number model of the macro, for Icarus, with every pin of vinca_dac. Each rising edge of clk takes the code, a clock-to-output delay later each output moves exponentially toward vdda less the load resistance times the current steered to it, with one time constant for the output that the cells turn onto and another for the one that they leave. The cell currents scale with iref against the reference at which they were fitted. The sequencer (rtl/vinca_testseq.sv) and the rotation (rtl/vinca_dwa.sv) are instances of their own RTL, with test_en and dem_en taken on the falling edge of clk as vinca_pd and vinca_dwa take them. In power-down the cells are off, so both outputs rise to vdda, and after the release the first edge is taken once the clock gate has opened; a power-down longer than the retention time holds the cells off for the recharge time after it.
+vinca_dac_model (rtl/vinca_dac_model.sv) is the real-number model of the macro, for Icarus, with every pin of vinca_dac. Each rising edge of clk takes the code, a clock-to-output delay later each output moves exponentially toward vdda less the load resistance times the current steered to it, with one time constant for the output that the cells turn onto and another for the one that they leave. The cell currents scale with iref against the reference at which they were fitted. The sequencer (rtl/vinca_testseq.sv) and the rotation (rtl/vinca_dwa.sv) are instances of their own RTL, with test_en and dem_en taken on the falling edge of clk as vinca_pd and vinca_dwa take them. In power-down the cells are off, so both outputs rise to vdda, and after the release the first edge is taken once the clock gate has opened; a power-down longer than the retention time holds the cells off for the recharge time after it. The model has no bias-ready: it acts on every pd at once, where the macro does not act on a pd until bias-ready is high, after supply-up or within a few microseconds of a release (datasheet, Power-down).
 
 | Port | Direction | Description |
 |---|---|---|
