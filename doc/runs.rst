@@ -6,9 +6,11 @@ Each figure below names the command that made it and the commit it ran on. Unles
 Sign-off run in CI
 ------------------
 
-The last one, ``d=$(mktemp -d) && git clone . "$d/main" && cp -r ../shared "$d/" && cd "$d/main" && time bash .ci/run`` with an empty HOME on e78e284 (the model's delay at the new fit, the shared edge, crossing and pair readers of the measurements, docs), from 04:29 UTC with nothing else running: SIGNOFF PASS on all four configurations, every planted fault caught, 411 pytest passed, every figure of the four spec/values.csv equal to those of 89f2dd3 below (testmode_capture 0, input_margin_ns 2.837), exit 0, in 14 min 15 s wall and 68 min 42 s user plus 0 min 59 s system, 69.7 CPU-minutes against the budget of 120. cpu_s of settle at tt_027C_1v80 220, testmode_cells 86, the model bench 57.
+The last one, the same command on 29a32a1 (the rejection bench's iref pin figures, which no row uses, and docs), from 05:07 UTC with nothing else running: SIGNOFF PASS on all four configurations, every planted fault caught, 412 pytest passed, every figure of the four spec/values.csv equal to those of e78e284, exit 0, in 20 min 59 s wall and 100 min 39 s user plus 1 min 22 s system, 102.0 CPU-minutes against the budget of 120. The host ran each bench slower than that of e78e284: cpu_s of settle at tt_027C_1v80 290 against 220, testmode_cells 114 against 86, the model bench 69 against 57.
 
-The one before, a clean-clone ``.ci/run`` of 89f2dd3 (git clone into a mktemp -d folder, ../shared copied beside it, an empty HOME, ``env -i`` with PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), from 04:02 UTC with nothing else running:
+The one before, ``d=$(mktemp -d) && git clone . "$d/main" && cp -r ../shared "$d/" && cd "$d/main" && time bash .ci/run`` with an empty HOME on e78e284 (the model's delay at the new fit, the shared edge, crossing and pair readers of the measurements, docs), from 04:29 UTC with nothing else running: SIGNOFF PASS on all four configurations, every planted fault caught, 411 pytest passed, every figure of the four spec/values.csv equal to those of 89f2dd3 below (testmode_capture 0, input_margin_ns 2.837), exit 0, in 14 min 15 s wall and 68 min 42 s user plus 0 min 59 s system, 69.7 CPU-minutes against the budget of 120. cpu_s of settle at tt_027C_1v80 220, testmode_cells 86, the model bench 57.
+
+The one before that, a clean-clone ``.ci/run`` of 89f2dd3 (git clone into a mktemp -d folder, ../shared copied beside it, an empty HOME, ``env -i`` with PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE), from 04:02 UTC with nothing else running:
 
 - Build: xschem netlists, the three layouts, and ``make flow``: the sequencer 58 kit cells and 859 transistors as before, vinca_dwa 147 kit cells and 1402 transistors with its outputs timed into 25 fF.
 - pytest: 408 passed.

@@ -48,7 +48,7 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 89f2dd3 (the CI run) unless the Run column names another; the run of e78e284 gave every figure equal. Every whole-macro bench simulates the three drawn blocks (vinca_array, vinca_driver_row and vinca_bias) as drawn and extracted by Magic (capacitance only), which the Netlist column calls extracted; vinca_pd, vinca_decoder and the loads are schematic netlists, and the wake bench holds the routed sequencer as kit-cell transistors. The linearity bench takes the extracted array and mirror. Where a row holds one corner, the other corners come from the same runs and are marked (not judged). Recorded runs (in doc) has every run in full, and the datasheet (doc) gives the curves.
+Figures from the clean-clone `.ci/run` of commit 89f2dd3 (the CI run) unless the Run column names another; the runs of e78e284 and 29a32a1 gave every figure equal. Every whole-macro bench simulates the three drawn blocks (vinca_array, vinca_driver_row and vinca_bias) as drawn and extracted by Magic (capacitance only), which the Netlist column calls extracted; vinca_pd, vinca_decoder and the loads are schematic netlists, and the wake bench holds the routed sequencer as kit-cell transistors. The linearity bench takes the extracted array and mirror. Where a row holds one corner, the other corners come from the same runs and are marked (not judged). Recorded runs (in doc) has every run in full, and the datasheet (doc) gives the curves.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ff_085C_1v98 | Netlist | Run | Status |
 |---|---|---|---|---|---|---|---|
@@ -252,7 +252,7 @@ A transistor run prints nothing until it ends, so the table gives the time of ea
 | `make datasheet-dynamics` | full-scale steps, the glitch at every major carry and the clock feedthrough through the whole macro at tt_027C_1v80 and ss_n40C_1v62 | 5 min 39 s at two runs at once, 10.8 CPU-min |
 | `make datasheet-rate` | supply current against update rate, with a held code and in test mode, and the tone at 24.61 MHz, at tt_027C_1v80 | 19 min at two runs at once, 31 CPU-min |
 | `make datasheet-plots` | the datasheet's curves in doc/plots from the run folders of a whole `signoff run`, `make noise` and the datasheet targets | seconds |
-| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml, signoff/vinca_bias.toml and signoff/vinca.toml | 14 min on eight cores and 69.1 and 69.7 CPU-min for the whole `.ci/run` of 89f2dd3 and e78e284, on a host on which the benches ran faster (cpu_s of settle at tt_027C_1v80 212, wake at tt 282 and the tone 339, against 322, 494 and 611 in the run of 1546815); 22 to 27 min and 107.9, 125.6 and 132.0 CPU-min in three runs of the netlists before 89f2dd3 (CI of 1546815, 83c993b and a5a0a13); the budget is 120 CPU-min |
+| `make test` | the pytest cases of the measurement code, then `signoff run` on signoff/vinca_array.toml, signoff/vinca_driver_row.toml, signoff/vinca_bias.toml and signoff/vinca.toml | 21 min on eight cores and 102.0 CPU-min for the whole `.ci/run` of 29a32a1 (cpu_s of settle at tt_027C_1v80 290); 14 min and 69.1 and 69.7 CPU-min for those of 89f2dd3 and e78e284, on a host on which the benches ran faster (cpu_s of settle at tt 212 and 220, wake at tt 282 and the tone 339, against 322, 494 and 611 in the run of 1546815); 22 to 27 min and 107.9, 125.6 and 132.0 CPU-min in three runs of the netlists before 89f2dd3 (CI of 1546815, 83c993b and a5a0a13); the budget is 120 CPU-min |
 
 `JOBS` (3 by default) sets how many runs a target starts at once, one ngspice thread each.
 
