@@ -96,6 +96,17 @@ def transfer(gain, pole):
     return frequency, value.real, value.imag
 
 
+def write_rejection_run(folder, iref_pin):
+    """The four transfers of a rejection run, vddd 40 dB below vdda and code 255 6 dB below code 128, and
+    the iref pin's lines."""
+    for supply, gain in (("vdda", 1e-4), ("vddd", 1e-2)):
+        for code in rejection.CODES:
+            frequency, real, imaginary = transfer(gain * (2 if code == 255 else 1), 1e9)
+            rows = "\n".join(f"{f:.10e} {r:.10e} {i:.10e}" for f, r, i in zip(frequency, real, imaginary))
+            (folder / f"rejection_{supply}_code_{code}.txt").write_text(f"frequency gain_re gain_im\n{rows}\n")
+    (folder / "iref_pin.txt").write_text(iref_pin)
+
+
 def test_rejection_of_a_known_transfer():
     assert rejection.rejection(*transfer(1e-3, 1e9)) == pytest.approx(60.0, abs=1e-3)
     expected = -20 * np.log10(1e-2 / np.sqrt(2))
@@ -113,12 +124,8 @@ def test_rejection_with_no_transfer_fails():
 
 
 def test_rejection_post_names_each_supply_and_code(tmp_path):
-    for supply, gain in (("vdda", 1e-4), ("vddd", 1e-2)):
-        for code in rejection.CODES:
-            frequency, real, imaginary = transfer(gain * (2 if code == 255 else 1), 1e9)
-            rows = "\n".join(f"{f:.10e} {r:.10e} {i:.10e}" for f, r, i in zip(frequency, real, imaginary))
-            (tmp_path / f"rejection_{supply}_code_{code}.txt").write_text(f"frequency gain_re gain_im\n{rows}\n")
-    (tmp_path / "iref_pin.txt").write_text("iref_pin_v = 1.2\niref_pin_ua = 31.0\niref_source_margin_v = 0.2\niref_switch_v = 0.01\n")
+    write_rejection_run(tmp_path, "iref_pin_v = 1.2\niref_pin_ua = 31.0\niref_source_margin_v = 0.2\n"
+                                  "iref_switch_v = 0.01\n")
     figures = rejection.measure(tmp_path)
     assert figures["vdda_code_128_db"] == pytest.approx(80.0, abs=1e-3)
     assert figures["vddd_code_255_db"] == pytest.approx(40.0 - 20 * np.log10(2), abs=1e-3)
@@ -126,12 +133,7 @@ def test_rejection_post_names_each_supply_and_code(tmp_path):
 
 
 def test_rejection_post_without_the_iref_pin_fails(tmp_path):
-    frequency, real, imaginary = transfer(1e-3, 1e9)
-    rows = "\n".join(f"{f:.10e} {r:.10e} {i:.10e}" for f, r, i in zip(frequency, real, imaginary))
-    for supply in rejection.SUPPLIES:
-        for code in rejection.CODES:
-            (tmp_path / f"rejection_{supply}_code_{code}.txt").write_text(f"frequency gain_re gain_im\n{rows}\n")
-    (tmp_path / "iref_pin.txt").write_text("iref_pin_v = 1.2\niref_pin_ua = 31.0\n")
+    write_rejection_run(tmp_path, "iref_pin_v = 1.2\niref_pin_ua = 31.0\n")
     with pytest.raises(MeasurementError):
         rejection.measure(tmp_path)
 
