@@ -52,7 +52,7 @@ The pins select four modes. The supply current is the mean into vdda (with the t
 Power-down
 ----------
 
-At entry vinca_pd forces both switches of every cell off, stops the drivers' clock with a gate that closes only in the low phase of clk, isolates vbn and vbc, and opens the iref path. At release it closes the iref path and releases the drivers, and the clock gate opens after the next falling edge of clk, so the cells restart from the held lines. The held lines are reconnected to the mirror only once its side has settled, 112 to 196 ns after the release, and bias-ready is set again 2.5 to 3.5 us after that (``make wake-supply`` on b1d338b, Recorded runs, Supplies rising under pd). The lines are isolated only when bias-ready is high. A pd that comes while bias-ready is low, after supply-up or within a few microseconds of a release, is not acted on until bias-ready rises. Until then the cells keep conducting and the macro draws its active current.
+At entry vinca_pd forces both switches of every cell off, stops the drivers' clock with a gate that closes only in the low phase of clk, isolates vbn and vbc, and opens the iref path. At release it closes the iref path and releases the drivers, and the clock gate opens after the next falling edge of clk, so the cells restart from the held lines. The held lines are reconnected to the mirror only once its side has settled, 112 to 196 ns after the release, and bias-ready is set again 2.5 to 3.5 us after that (``make wake-supply`` on b1d338b, Recorded runs, Supplies rising under pd). The lines are isolated only when bias-ready is high. A pd that comes while bias-ready is low, after supply-up or within a few microseconds of a release, is not acted on until bias-ready rises. Until then the cells keep conducting and the macro draws its active current. In the pd_sequence block bench (schematic vinca_pd, extracted mirror, df0d5d8) the force-off line stays below 0.4 mV through such a pd, and bias-ready rises 3.24 to 3.66 us after supply-up or a release at tt_027C_1v80 and ss_n40C_1v62 (Recorded runs, The iref pin and pd before bias-ready).
 
 The held lines leak slowly, so a power-down must not last longer than 3 ms at ff_085C_1v98 for a wake within the specification's 200 ns (Retention of the held bias). A longer one still wakes, later the longer the hold (238 ns after 5 ms, 433 ns after 30 ms), and in about 0.82 us once the held lines have reached their end state. These figures come from ``make retention`` on the first drawn array with static clock gates, and have not been repeated on the drawn path.
 
@@ -192,7 +192,7 @@ Pins
      - Sequencer finished. High from the end of the last dwell until rst_n is asserted
    * - iref
      - in
-     - 31.25 uA into the pin from a PMOS source. The pin sits at 1.25 to 1.37 V over the corners run, so on a 1.62 V supply the source has 0.25 V for its compliance. The full scale is 255/8 of the current that arrives, so a source out of compliance lowers it (Static transfer, iref pin). Opened in power-down, where the source rests at its compliance
+     - 31.25 uA into the pin from a PMOS source. The pin sits at 1.25 to 1.37 V over the corners run (rejection bench on a7b4698, extracted mirror), so on a 1.62 V supply the source has 0.25 V for its compliance. The full scale is 255/8 of the current that arrives, so a source out of compliance lowers it (Static transfer, iref pin). Opened in power-down, where the source rests at its compliance
    * - outp, outn
      - out
      - Complementary current outputs to the external loads, which return to vdda
@@ -331,7 +331,7 @@ The pin voltage is read at the operating point of the rejection bench at code 25
 - With the supply at 1.98 V at the same process and temperature the reference delivers 30.90 uA and the pin rises to 1.371 V. A source that holds 31.25 uA therefore needs its compliance up to about 1.37 V, 0.25 V below a 1.62 V supply.
 - A source with less compliance lowers the full scale by its own shortfall. The first bench reference, a w=4 l=2 mirror, delivered 27.1 uA at ss_n40C_1v62 on the first-cut circuit, which puts the full scale 13% low (Design notes, Array and linearity bench).
 
-Runs: ``signoff sim signoff/vinca.toml rejection`` at each corner on a7b4698, and at ss_n40C_1v62 with ``--at vdd=1.98`` (Recorded runs, The iref pin). The rejection figures of those runs equal those of 374c335 below.
+Runs: ``signoff sim signoff/vinca.toml rejection`` at each corner on a7b4698, and at ss_n40C_1v62 with ``--at vdd=1.98`` (Recorded runs, The iref pin and pd before bias-ready). The rejection figures of those runs equal those of 374c335 below.
 
 Output compliance and impedance
 -------------------------------

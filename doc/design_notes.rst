@@ -24,7 +24,7 @@ Array and linearity bench
 - **Figures cut to six digits.** ``echo`` and ``set x = $&v`` print about six significant digits, which is too coarse for unit currents of 3.9 uA read against a 1 mA total. The deck writes the cell currents with ``print`` after ``set numdgt=12``, and the Python subtracts the all-off current.
 - **AC sweep of two points failed.** ``ac lin 2`` gave "indexing a scalar", so the output capacitance bench uses two single-point AC runs.
 - **Cascode gate too low in a first stand-in bias.** It left 0.085 V of saturation margin on the unit source at ss_n40C_1v62, where Vdsat is 0.25 V at -40 C. The real vinca_bias gives 0.186 V there.
-- **Bench mirror out of saturation.** The first bench PMOS mirror (w=4 l=2) delivered only 29.7 uA at tt and 27.1 uA at ss_n40C_1v62 into the iref pin at 1.24 V. It is now w=16 l=2, with a smaller Vdsat. With the drawn mirror (R1 at L=11.6) and the iref switch of vinca_pd, the pin now sits at 1.345 V at ss_n40C_1v62, so the w=16 mirror has only 0.275 V and keeps 17 mV above its Vdsat, and it delivers 29.84 uA there (Recorded runs, The iref pin). We have not widened it again, since that would move every recorded figure at ss_n40C_1v62; the datasheet states the pin voltage and this margin.
+- **Bench mirror out of saturation.** The first bench PMOS mirror (w=4 l=2) delivered only 29.7 uA at tt and 27.1 uA at ss_n40C_1v62 into the iref pin at 1.24 V (first-cut circuit of 850c84e, schematic mirror). It is now w=16 l=2, with a smaller Vdsat. With the drawn mirror (R1 at L=11.6) and the iref switch of vinca_pd, the pin now sits at 1.345 V at ss_n40C_1v62, so the w=16 mirror has only 0.275 V and keeps 17 mV above its Vdsat, and it delivers 29.84 uA there (rejection bench on a7b4698, extracted mirror, schematic vinca_pd; Recorded runs, The iref pin and pd before bias-ready). We have not widened it again, since that would move every recorded figure at ss_n40C_1v62; the datasheet states the pin voltage and this margin.
 
 Driver and decoder
 ------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (R1 to R3 below), a review of the first whole-macro circuit added four more (R4 to R7), and a review of the complete macro added R8 to R18. R8 to R13, on the drawn analog path and the clock gates, and R14 to R18, on the model and the datasheet, are answered below. Each row gives the failing case, its severity, what the design does about it and the run or test that covers it.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan later added three cases (R1 to R3 below), a review of the first whole-macro circuit added four more (R4 to R7), and a review of the complete macro added R8 to R18. R8 to R13, on the drawn analog path and the clock gates, and R14 to R18, on the model and the datasheet, are answered below, and so are R19, from a bench of the test-mode capture, and R20 and R21, from a reading of the datasheet against the circuit. Each row gives the failing case, its severity, what the design does about it and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - serious
      - Driver input inverters W=3 and 1.5 um
      - testmode_capture row; driver_setup, both edges; make input-window
+   * - R20
+     - The datasheet said that a pd before bias-ready leaves the cells off. vinca_pd acts on pd only once bias-ready is high (DR 3, R1), so the cells conduct and the macro draws its active current until then
+     - minor
+     - The datasheet's Power-down section, Modes table and pd pin, and the README's pd port, say that pd takes effect once bias-ready is high
+     - pd_sequence block bench (schematic vinca_pd, extracted mirror) at tt_027C_1v80 and ss_n40C_1v62 on df0d5d8: with pd high from supply-up, after a 200 ns wake and during reconnection, off stays below 0.4 mV until bias-ready rises, 3.26 and 3.66 us after supply-up (Recorded runs, The iref pin and pd before bias-ready)
+   * - R21
+     - The datasheet gave the iref current but not the pin's voltage or the source its figures assume, so a user could not size the source's compliance
+     - minor
+     - The datasheet's iref pin and Static transfer give the pin voltage at each corner, the bench source (pfet_01v8 mirror, w=16 l=2, on the supply) and its margin, and that a source out of compliance lowers the full scale
+     - rejection bench at the three corners and at ss_n40C_1v62 with vdd 1.98 V on a7b4698 (extracted array and mirror): pin 1.246 to 1.371 V, 29.84 uA at ss_n40C_1v62 with the bench source 17 mV above its Vdsat (Recorded runs, The iref pin and pd before bias-ready)

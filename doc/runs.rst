@@ -2468,8 +2468,8 @@ Driver row and vinca_dwa
 - Input of one driver of the extracted row, the charge into t1 and b0 for a 1.8 V step at tt_027C_1v80 with clk low, by hand: 8.8 and 9.3 fF.
 - ``make flow`` on 89f2dd3, vinca_dwa with its outputs timed into 25 fF: 147 cells, 1211.2 um2 without taps, 1402 transistors, 0 violations, setup slack 0.237 ns (slow, functional), hold slack 0.452 ns (fast, functional), test-mode setup slack 0.347 ns (slow). The sequencer's netlist and figures did not change.
 
-The iref pin
-------------
+The iref pin and pd before bias-ready
+-------------------------------------
 
 ``signoff sim signoff/vinca.toml rejection --corner CORNER`` on a7b4698 at tt_027C_1v80, ss_n40C_1v62 and ff_085C_1v98, and at ss_n40C_1v62 with ``--at vdd=1.98``, one run at a time with nothing else running, about 6 s wall each. The bench holds the extracted array and mirror, vinca_pd and the loads as schematics, and the fixture's w=16 l=2 reference on the bench supply. The four rejection figures of each corner are those of 374c335 (Datasheet figures).
 
@@ -2513,3 +2513,26 @@ The iref pin
      - 92.611, 38.382
 
 The w=4 l=2 reference's 27.1 uA at ss_n40C_1v62 (pin at 1.24 V) is from the first-cut circuit of 850c84e, with R1 of res_high_po at L=11 in a schematic mirror, and was not repeated. We have not traced the 0.1 V between that pin voltage and today's 1.345 V.
+
+``signoff sim signoff/vinca.toml pd_sequence --corner tt_027C_1v80,ss_n40C_1v62 -j 2`` on df0d5d8 (schematic vinca_pd and kit cells, extracted mirror), beside no other run, 24 min 3 s wall, 45 min 4 s user and 2 s system. pd is high from supply-up, released at 6 us for 200 ns, released at 12 us and raised again after 50 ns while the lines are being reconnected, and released at 18 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+   * - off_before_ready_v, off_short_wake_v, off_reconnect_v
+     - 0.00039, 0.00039, 0.00039
+     - 0.00025, 0.00025, 0.00025
+   * - open_reconnect_v
+     - 0.00020
+     - 0.00012
+   * - first_ready_us, short_ready_us, late_ready_us
+     - 3.2643, 3.2366, 3.2366
+     - 3.6566, 3.6601, 3.6601
+   * - short_reconnect_ns, late_reconnect_ns
+     - 142.92, 142.92
+     - 196.05, 196.05
+
+off, which forces the cells off, and open, which opens the iref path, stay at 0 V through every pd that comes while bias-ready is low; the pd raised during reconnection is acted on as bias-ready rises, when the lines are isolated within 1.2 ns of it (iso3 against ready3).

@@ -42,7 +42,7 @@ In power-down the cells are forced off and the bias mirror stops, while the gate
 | dem_en | in | Rotates the unary cells (data-weighted averaging) when high. Taken on the falling edge of clk, so it may change in either phase; bypassed in test mode and cleared in power-down |
 | rst_n | in | Asynchronous reset of the sequencer |
 | done | out | Sequencer finished, high from the end of the last dwell until rst_n is asserted |
-| iref | in | 31.25 uA into the pin from a PMOS source, opened in power-down. The pin sits at 1.25 to 1.37 V over the corners run, so the source needs its compliance up to 1.37 V (datasheet, Static transfer) |
+| iref | in | 31.25 uA into the pin from a PMOS source, opened in power-down. The pin sits at 1.25 to 1.37 V over the corners run, so the source needs its compliance up to 1.37 V (rejection bench on a7b4698, extracted mirror, schematic vinca_pd; datasheet, Static transfer) |
 | outp, outn | out | outp carries code x I_unit and outn (255 - code) x I_unit, with I_unit = 3.906 uA |
 | vdda, vddd, vss | supply | Analog and digital 1.8 V supplies and ground. The loads return to vdda |
 
